@@ -1,0 +1,292 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Bias} 40 -760 0 0 0.5 0.5 {}
+T {Cascoded mirrors copy every bias of the macro from the 1 uA IBIAS input. No loop and no start-up circuit.
+Every mirror uses the same 1u/2u NMOS unit (m copies), and each output has a cascode, because these long devices
+still show about 30% more current at 0.6 V than at the 0.2 V of the diode.
+VBN has its own diode behind a PMOS turnaround, so the pad's noise and capacitance stay off the VBN line.} 40 -700 0 0 0.25 0.25 {}
+C {iopin.sym} 60 -600 0 0 {name=p1 lab=VDD}
+C {iopin.sym} 60 -570 0 0 {name=p2 lab=VSS}
+C {iopin.sym} 60 -540 0 0 {name=p3 lab=IBIAS}
+C {opin.sym} 60 -510 0 0 {name=p4 lab=VBN}
+C {opin.sym} 60 -480 0 0 {name=p5 lab=VBP}
+C {opin.sym} 60 -450 0 0 {name=p6 lab=VREF}
+C {iopin.sym} 60 -420 0 0 {name=p7 lab=IBIAS_R}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -550 0 0 {name=M_IN_CASCODE
+l=2u
+w=1u
+ng=1
+m=20
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+}
+C {lab_pin.sym} 320 -580 0 1 {name=l1 lab=IBIAS}
+C {lab_pin.sym} 280 -550 0 0 {name=l2 lab=IBIAS}
+C {lab_pin.sym} 320 -520 0 1 {name=l3 lab=BOTTOM}
+C {lab_pin.sym} 320 -550 0 1 {name=l4 lab=VSS}
+T {Input cascode diode. IBIAS settles near 0.45 V,
+the cascode gate of every output.} 370 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=M_IN
+l=2u
+w=1u
+ng=1
+m=20
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+}
+C {lab_pin.sym} 320 -430 0 1 {name=l5 lab=BOTTOM}
+C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=BOTTOM}
+C {lab_pin.sym} 320 -370 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 320 -400 0 1 {name=l8 lab=VSS}
+T {Input diode, 20 units at 50 nA each.} 370 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -250 0 0 {name=M_TURN_CASCODE
+l=2u
+w=1u
+ng=1
+m=6
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+}
+C {lab_pin.sym} 620 -280 0 1 {name=l9 lab=TURN}
+C {lab_pin.sym} 580 -250 0 0 {name=l10 lab=IBIAS}
+C {lab_pin.sym} 620 -220 0 1 {name=l11 lab=TURN_BOTTOM}
+C {lab_pin.sym} 620 -250 0 1 {name=l12 lab=VSS}
+T {Cascode.} 670 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=M_TURN
+l=2u
+w=1u
+ng=1
+m=6
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+}
+C {lab_pin.sym} 620 -130 0 1 {name=l13 lab=TURN_BOTTOM}
+C {lab_pin.sym} 580 -100 0 0 {name=l14 lab=BOTTOM}
+C {lab_pin.sym} 620 -70 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 620 -100 0 1 {name=l16 lab=VSS}
+T {Six units: 0.3 uA into the turnaround.} 670 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 -250 0 0 {name=M_VBP_CASCODE
+l=2u
+w=1u
+ng=1
+m=3
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+}
+C {lab_pin.sym} 970 -280 0 1 {name=l17 lab=VBP}
+C {lab_pin.sym} 930 -250 0 0 {name=l18 lab=IBIAS}
+C {lab_pin.sym} 970 -220 0 1 {name=l19 lab=VBP_BOTTOM}
+C {lab_pin.sym} 970 -250 0 1 {name=l20 lab=VSS}
+T {Cascode.} 1020 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 -100 0 0 {name=M_VBP
+l=2u
+w=1u
+ng=1
+m=3
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+}
+C {lab_pin.sym} 970 -130 0 1 {name=l21 lab=VBP_BOTTOM}
+C {lab_pin.sym} 930 -100 0 0 {name=l22 lab=BOTTOM}
+C {lab_pin.sym} 970 -70 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 970 -100 0 1 {name=l24 lab=VSS}
+T {Three units: 0.15 uA for the load reference.} 1020 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -250 0 0 {name=M_VREF_CASCODE
+l=2u
+w=1u
+ng=1
+m=6
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+}
+C {lab_pin.sym} 1320 -280 0 1 {name=l25 lab=VREF}
+C {lab_pin.sym} 1280 -250 0 0 {name=l26 lab=IBIAS}
+C {lab_pin.sym} 1320 -220 0 1 {name=l27 lab=VREF_BOTTOM}
+C {lab_pin.sym} 1320 -250 0 1 {name=l28 lab=VSS}
+T {Cascode.} 1370 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=M_VREF
+l=2u
+w=1u
+ng=1
+m=6
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+}
+C {lab_pin.sym} 1320 -130 0 1 {name=l29 lab=VREF_BOTTOM}
+C {lab_pin.sym} 1280 -100 0 0 {name=l30 lab=BOTTOM}
+C {lab_pin.sym} 1320 -70 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 1320 -100 0 1 {name=l32 lab=VSS}
+T {Six units: 0.3 uA into the VREF diode.} 1370 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -250 0 0 {name=M_RAMP_CASCODE
+l=2u
+w=1u
+ng=1
+m=5
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+}
+C {lab_pin.sym} 1670 -280 0 1 {name=l33 lab=IBIAS_R}
+C {lab_pin.sym} 1630 -250 0 0 {name=l34 lab=IBIAS}
+C {lab_pin.sym} 1670 -220 0 1 {name=l35 lab=RAMP_BOTTOM}
+C {lab_pin.sym} 1670 -250 0 1 {name=l36 lab=VSS}
+T {Cascode.} 1720 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -100 0 0 {name=M_RAMP
+l=2u
+w=1u
+ng=1
+m=5
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+}
+C {lab_pin.sym} 1670 -130 0 1 {name=l37 lab=RAMP_BOTTOM}
+C {lab_pin.sym} 1630 -100 0 0 {name=l38 lab=BOTTOM}
+C {lab_pin.sym} 1670 -70 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 1670 -100 0 1 {name=l40 lab=VSS}
+T {Five units: 0.25 uA sunk from IBIAS_R for the ramp DAC.} 1720 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -550 0 0 {name=M_TURN_DIODE
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+}
+C {lab_pin.sym} 620 -520 0 1 {name=l41 lab=TURN}
+C {lab_pin.sym} 580 -550 0 0 {name=l42 lab=TURN}
+C {lab_pin.sym} 620 -580 0 1 {name=l43 lab=VDD}
+C {lab_pin.sym} 620 -550 0 1 {name=l44 lab=VDD}
+T {Turnaround diode.} 670 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 -700 0 0 {name=M_TURN_OUT
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+}
+C {lab_pin.sym} 970 -670 0 1 {name=l45 lab=VBN}
+C {lab_pin.sym} 930 -700 0 0 {name=l46 lab=TURN}
+C {lab_pin.sym} 970 -730 0 1 {name=l47 lab=VDD}
+C {lab_pin.sym} 970 -700 0 1 {name=l48 lab=VDD}
+T {Turnaround output, 0.3 uA.} 1020 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 -550 0 0 {name=M_VBN
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+}
+C {lab_pin.sym} 970 -580 0 1 {name=l49 lab=VBN}
+C {lab_pin.sym} 930 -550 0 0 {name=l50 lab=VBN}
+C {lab_pin.sym} 970 -520 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 970 -550 0 1 {name=l52 lab=VSS}
+T {VBN diode, the 1u/2u unit at 0.3 uA that every
+NMOS source of the macro copies.} 1020 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -550 0 0 {name=M_LOAD
+l=8u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
+}
+C {lab_pin.sym} 1320 -520 0 1 {name=l53 lab=VBP}
+C {lab_pin.sym} 1280 -550 0 0 {name=l54 lab=VBP}
+C {lab_pin.sym} 1320 -580 0 1 {name=l55 lab=VDD}
+C {lab_pin.sym} 1320 -550 0 1 {name=l56 lab=VDD}
+T {Load reference, the same size as column_load,
+so each column sources 0.15 uA.} 1370 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -550 0 0 {name=M_REF
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+}
+C {lab_pin.sym} 1670 -520 0 1 {name=l57 lab=VREF}
+C {lab_pin.sym} 1630 -550 0 0 {name=l58 lab=VREF}
+C {lab_pin.sym} 1670 -580 0 1 {name=l59 lab=VDD}
+C {lab_pin.sym} 1670 -550 0 1 {name=l60 lab=VDD}
+T {VREF diode. Its V_SG at 0.3 uA puts VREF between
+VSIG in reset and VSIG with M_AMP off.} 1720 -570 0 0 0.2 0.2 {}

@@ -1,0 +1,226 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Ramp buffer} 40 -1120 0 0 0.5 0.5 {}
+T {Two-stage Miller op-amp in unity gain. It copies the ramp from INP onto the row ramp line through the force switch,
+and FB senses the line through the sense switch, so the force switch's drop is inside the loop.
+A PMOS pair with its n-well on TAIL takes inputs from below 0.1 V to above 0.6 V. The NMOS output stage sinks
+the 19 uA that the row's 128 M_AMP push into the line. Every current is a copy of VBN (1u/2u diode at 0.3 uA).
+It draws 51 uA at tt and 46 uA at ss. The buffer_loop bench gives a phase margin of 79 deg at tt and 81 deg at ss,
+the lower of the line with 0.5 pF (pixels off) and about 5 pF (pixels on).} 40 -1060 0 0 0.25 0.25 {}
+C {iopin.sym} 60 -900 0 0 {name=p1 lab=VDD}
+C {iopin.sym} 60 -870 0 0 {name=p2 lab=VSS}
+C {ipin.sym} 60 -840 0 0 {name=p3 lab=INP}
+C {opin.sym} 60 -810 0 0 {name=p4 lab=OUT}
+C {ipin.sym} 60 -780 0 0 {name=p5 lab=FB}
+C {ipin.sym} 60 -750 0 0 {name=p6 lab=VBN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M_BIAS
+l=2u
+w=1u
+ng=1
+m=4
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+}
+C {lab_pin.sym} 320 -330 0 1 {name=l_M_BIAS_top lab=PBIAS}
+C {lab_pin.sym} 280 -300 0 0 {name=l_M_BIAS_gate lab=VBN}
+C {lab_pin.sym} 320 -270 0 1 {name=l_M_BIAS_bottom lab=VSS}
+C {lab_pin.sym} 320 -300 0 1 {name=l_M_BIAS_bulk lab=VSS}
+T {Bias sink. Four copies of the 1u/2u VBN diode,
+1.2 uA (about 1.6 uA with its drain near 0.8 V).} 390 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=M_DIODE
+l=1u
+w=4u
+ng=1
+m=2
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p
+ad=1.36p
+ps=8.68u
+pd=8.68u
+}
+C {lab_pin.sym} 320 -630 0 1 {name=l_M_DIODE_top lab=VDD}
+C {lab_pin.sym} 280 -600 0 0 {name=l_M_DIODE_gate lab=PBIAS}
+C {lab_pin.sym} 320 -570 0 1 {name=l_M_DIODE_bottom lab=PBIAS}
+C {lab_pin.sym} 320 -600 0 1 {name=l_M_DIODE_bulk lab=VDD}
+T {PMOS bias diode. W/L = 8 keeps it near weak inversion,
+so its copies saturate at about 0.12 V.} 390 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=M_TAIL
+l=1u
+w=4u
+ng=1
+m=4
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p
+ad=1.36p
+ps=8.68u
+pd=8.68u
+}
+C {lab_pin.sym} 820 -830 0 1 {name=l_M_TAIL_top lab=VDD}
+C {lab_pin.sym} 780 -800 0 0 {name=l_M_TAIL_gate lab=PBIAS}
+C {lab_pin.sym} 820 -770 0 1 {name=l_M_TAIL_bottom lab=TAIL}
+C {lab_pin.sym} 820 -800 0 1 {name=l_M_TAIL_bulk lab=VDD}
+T {Tail, twice the diode (about 3.3 uA).
+Its 0.12 V saturation voltage sets the top
+of the input range.} 890 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -600 0 0 {name=M_INN
+l=1u
+w=20u
+ng=1
+m=2
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8p
+ad=6.8p
+ps=40.68u
+pd=40.68u
+}
+C {lab_pin.sym} 720 -630 0 1 {name=l_M_INN_top lab=TAIL}
+C {lab_pin.sym} 680 -600 0 0 {name=l_M_INN_gate lab=FB}
+C {lab_pin.sym} 720 -570 0 1 {name=l_M_INN_bottom lab=MIRROR}
+C {lab_pin.sym} 720 -600 0 1 {name=l_M_INN_bulk lab=TAIL}
+T {Inverting input.} 560 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=M_INP
+l=1u
+w=20u
+ng=1
+m=2
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8p
+ad=6.8p
+ps=40.68u
+pd=40.68u
+}
+C {lab_pin.sym} 1020 -630 0 1 {name=l_M_INP_top lab=TAIL}
+C {lab_pin.sym} 980 -600 0 0 {name=l_M_INP_gate lab=INP}
+C {lab_pin.sym} 1020 -570 0 1 {name=l_M_INP_bottom lab=FIRST}
+C {lab_pin.sym} 1020 -600 0 1 {name=l_M_INP_bulk lab=TAIL}
+T {Non-inverting input. W/L = 40 per side in weak inversion:
+V_SG about 0.34 V (tt) and 0.40 V (ss), gm about 45 uS.
+The n-well on TAIL removes the body effect, so the input
+range reaches 0.68 V at ss 1.08 V 0 C. L = 1u for matching.} 1090 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=M_MIRROR
+l=8u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p
+ad=1.36p
+ps=8.68u
+pd=8.68u
+}
+C {lab_pin.sym} 720 -330 0 1 {name=l_M_MIRROR_top lab=MIRROR}
+C {lab_pin.sym} 680 -300 0 0 {name=l_M_MIRROR_gate lab=MIRROR}
+C {lab_pin.sym} 720 -270 0 1 {name=l_M_MIRROR_bottom lab=VSS}
+C {lab_pin.sym} 720 -300 0 1 {name=l_M_MIRROR_bulk lab=VSS}
+T {Load diode.} 560 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=M_LOAD
+l=8u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p
+ad=1.36p
+ps=8.68u
+pd=8.68u
+}
+C {lab_pin.sym} 1020 -330 0 1 {name=l_M_LOAD_top lab=FIRST}
+C {lab_pin.sym} 980 -300 0 0 {name=l_M_LOAD_gate lab=MIRROR}
+C {lab_pin.sym} 1020 -270 0 1 {name=l_M_LOAD_bottom lab=VSS}
+C {lab_pin.sym} 1020 -300 0 1 {name=l_M_LOAD_bulk lab=VSS}
+T {First-stage load. L = 8u for output resistance at
+only 0.3 V drain voltage. W/L = 0.5 puts V_GS at the
+level M_OUT needs, so the stage balances with
+little systematic offset.} 1090 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -300 0 0 {name=M_OUT
+l=2u
+w=40u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=13.6p
+ad=13.6p
+ps=80.68u
+pd=80.68u
+}
+C {lab_pin.sym} 1720 -330 0 1 {name=l_M_OUT_top lab=OUT}
+C {lab_pin.sym} 1680 -300 0 0 {name=l_M_OUT_gate lab=FIRST}
+C {lab_pin.sym} 1720 -270 0 1 {name=l_M_OUT_bottom lab=VSS}
+C {lab_pin.sym} 1720 -300 0 1 {name=l_M_OUT_bulk lab=VSS}
+T {Output sink, 46 uA idle and 66 uA with the row on (tt).
+W/L = 20 keeps it in weak to moderate inversion, so it
+stays saturated with the line at 0.15 V, and gm near 0.8 mS puts the
+output pole well above 2 MHz on 5 pF of line.} 1790 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -800 0 0 {name=M_PULLUP
+l=1u
+w=4u
+ng=1
+m=55
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p
+ad=1.36p
+ps=8.68u
+pd=8.68u
+}
+C {lab_pin.sym} 1720 -830 0 1 {name=l_M_PULLUP_top lab=VDD}
+C {lab_pin.sym} 1680 -800 0 0 {name=l_M_PULLUP_gate lab=PBIAS}
+C {lab_pin.sym} 1720 -770 0 1 {name=l_M_PULLUP_bottom lab=OUT}
+C {lab_pin.sym} 1720 -800 0 1 {name=l_M_PULLUP_bulk lab=VDD}
+T {Pull-up, 27.5 times the diode (about 45 uA).
+This quiescent current sets gm of M_OUT, and so the
+error step when the row's 19 uA comes on
+(0.8 LSB at tt in the rowline bench),
+and the rising slew on 5 pF.} 1790 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -520 0 0 {name=R_ZERO
+w=0.5e-6
+l=10e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1400 -550 0 0 {name=l_R_ZERO_top lab=FIRST}
+C {lab_pin.sym} 1400 -490 0 0 {name=l_R_ZERO_bottom lab=ZERO}
+T {Nulling resistor, rppd 0.5u x 10u, about 5.3 kOhm
+(about 4/gm of M_OUT). It moves the Miller zero into
+the left half plane near the output pole with the
+full line. Its body is tied to VSS.} 1460 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -380 0 0 {name=C_MILLER
+model=cap_cmim
+w=45e-6
+l=45e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 -410 0 0 {name=l_C_MILLER_top lab=ZERO}
+C {lab_pin.sym} 1400 -350 0 0 {name=l_C_MILLER_bottom lab=OUT}
+T {Miller capacitor, 45u x 45u, about 3.0 pF. With gm
+of the pair near 45 uS it sets the unity-gain frequency
+near 2 MHz, so the 0.3 V reset step settles to 0.5 LSB
+in under 1 us and the slew rate is about 1 V/us.} 1460 -440 0 0 0.2 0.2 {}

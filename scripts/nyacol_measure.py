@@ -1,0 +1,82 @@
+"""nyacol measurement helpers
+
+Figures that the bench scripts compute from simulator output: counts from comparator trip instants,
+window placement, the CDS error and the spread of a column's codes.
+"""
+
+import math
+import re
+
+LSB = 0.300 / 512
+PERIOD = 200e-9
+V_START = 0.45
+WINDOW_CODES = 16
+SYNC_LATENCY = 2
+WINDOW_LENGTH = WINDOW_CODES + SYNC_LATENCY
+MISS = 511
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+
+
+class MeasureError(Exception):
+    """A simulation result that is missing or cannot be read."""
+
+
+def parse_figures(text):
+    """Every 'name = number' line of a simulator log, by name in lower case. The last value wins."""
+    figures = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if match:
+            figures[match[1].lower()] = float(match[2])
+    return figures
+
+
+def require(figures, names, where):
+    """The named figures, or MeasureError naming those that are absent or not finite."""
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise MeasureError(f"{where}: no value for {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def code_from_trip(trip, start, window, length=WINDOW_LENGTH, period=PERIOD):
+    """The code that the column logic latches for a comparator edge at time trip.
+
+    The conversion starts at the clock edge start with the counter at window. The edge is sampled at the
+    next clock edge and passes two flip-flops, so the code is window + k + 1, where k counts the edges up
+    to and including the first one after the trip. An edge before the first period or too late for the
+    synchroniser to finish inside the conversion is a miss, read as 511."""
+    if trip is None or not math.isfinite(trip):
+        return MISS
+    edges = math.ceil((trip - start) / period - 1e-9)
+    if edges < 1 or edges > length - SYNC_LATENCY:
+        return MISS
+    return min(window + edges + 1, MISS)
+
+
+def window_for(crossing_volts, margin=8):
+    """The window code that puts a crossing at the given ramp level about margin codes into its window."""
+    predicted = (V_START - crossing_volts) / LSB + 1
+    return max(0, min(MISS - WINDOW_CODES, round(predicted) - margin))
+
+
+def cds_error(cds_code, crossing_reset, crossing_signal):
+    """The CDS code minus the analog difference of the two crossing levels, in LSB."""
+    return cds_code - (crossing_reset - crossing_signal) / LSB
+
+
+def sigma(values):
+    """Sample standard deviation about the mean; needs two values or more."""
+    values = list(values)
+    if len(values) < 2 or not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"a spread needs two finite values or more, got {values}")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def mean(values):
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"a mean needs finite values, got {values}")
+    return sum(values) / len(values)

@@ -1,0 +1,88 @@
+"""Tests of the bench measurement helpers"""
+
+import pathlib
+import sys
+import unittest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+
+import nyacol_measure as measure  # noqa: E402
+
+T = measure.PERIOD
+
+
+class CodeFromTrip(unittest.TestCase):
+
+    def test_known_code(self):
+        # Trip 3.5 periods in: sampled at the 4th edge, latched two edges later
+        self.assertEqual(measure.code_from_trip(10e-6 + 3.5 * T, 10e-6, 100), 105)
+
+    def test_edge_side(self):
+        just_before = measure.code_from_trip(10e-6 + 4 * T - 1e-9, 10e-6, 100)
+        just_after = measure.code_from_trip(10e-6 + 4 * T + 1e-9, 10e-6, 100)
+        self.assertEqual((just_before, just_after), (105, 106))
+
+    def test_period_scales(self):
+        self.assertEqual(measure.code_from_trip(10e-6 + 8 * T, 10e-6, 0, length=40, period=2 * T), 5)
+
+    def test_misses(self):
+        self.assertEqual(measure.code_from_trip(10e-6 - T, 10e-6, 100), 511)
+        self.assertEqual(measure.code_from_trip(10e-6 + 17 * T, 10e-6, 100), 511)
+        self.assertEqual(measure.code_from_trip(None, 10e-6, 100), 511)
+        self.assertEqual(measure.code_from_trip(float("nan"), 10e-6, 100), 511)
+
+    def test_saturates(self):
+        self.assertEqual(measure.code_from_trip(10e-6 + 10 * T, 10e-6, 505), 511)
+
+
+class Levels(unittest.TestCase):
+
+    def test_cds_error_zero(self):
+        self.assertAlmostEqual(measure.cds_error(256, 0.43, 0.43 - 256 * measure.LSB), 0.0, places=9)
+
+    def test_cds_error_sign(self):
+        self.assertAlmostEqual(measure.cds_error(256, 0.43 - 256 * measure.LSB, 0.43), 512.0, places=6)
+        self.assertAlmostEqual(measure.cds_error(258, 0.43, 0.43 - 256 * measure.LSB), 2.0, places=6)
+
+    def test_window_centres_crossing(self):
+        crossing = measure.V_START - 200 * measure.LSB
+        self.assertEqual(measure.window_for(crossing), 193)
+        self.assertEqual(measure.window_for(measure.V_START + 0.1), 0)
+        self.assertEqual(measure.window_for(0.0), 495)
+
+
+class Spread(unittest.TestCase):
+
+    def test_known_sigma(self):
+        self.assertAlmostEqual(measure.sigma([1, 2, 3, 4]), 1.2909944, places=6)
+        self.assertAlmostEqual(measure.sigma([4, 3, 2, 1]), 1.2909944, places=6)
+        self.assertAlmostEqual(measure.sigma([2, 4, 6, 8]), 2 * 1.2909944, places=6)
+
+    def test_bad_input(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.sigma([1.0])
+        with self.assertRaises(measure.MeasureError):
+            measure.sigma([1.0, float("nan")])
+        with self.assertRaises(measure.MeasureError):
+            measure.mean([])
+
+
+class Parsing(unittest.TestCase):
+
+    def test_reads_figures(self):
+        text = "Doing analysis at TEMP = 27.0\nvx_reset            =  4.285965e-01\ntrip = 2.9e-05 at= 3e-05\nnoise = garbled\n"
+        figures = measure.parse_figures(text)
+        self.assertAlmostEqual(figures["vx_reset"], 0.4285965)
+        self.assertAlmostEqual(figures["trip"], 2.9e-05)
+        self.assertNotIn("noise", figures)
+
+    def test_missing_figure_fails(self):
+        figures = measure.parse_figures("vx_reset = 0.4\nvx_signal = failed\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.require(figures, ["vx_reset", "vx_signal"], "test")
+        with self.assertRaises(measure.MeasureError):
+            measure.require({"a": float("nan")}, ["a"], "test")
+
+
+if __name__ == "__main__":
+    unittest.main()

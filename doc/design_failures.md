@@ -1,0 +1,53 @@
+# Design failures
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that went in. Figures come from the plain ngspice runs named in each entry, at the corner given.
+
+## Bias
+
+**Mirror ratios off by up to 25%.** The first bias fed IBIAS_R from a 0.83 um device mirrored off a 3.33 um input diode. IBIAS_R came out at 0.19 uA at ss and 0.31 uA at ff instead of 0.25 uA. Narrow-width threshold shifts differ between the two widths, and in weak inversion that moves the current. Every mirror now uses the same 1u/2u NMOS unit, repeated with m.
+
+**30% more current at the output than in the diode.** With equal units the outputs still carried 0.34 uA for 0.25 uA at tt. The input diode sits at 0.19 V of drain and the outputs at about 0.6 V, and even L = 2u devices show that much drain-induced current. Every output now has a cascode whose gate is the input cascode diode's drain, and IBIAS_R reads 0.253, 0.251 and 0.257 uA at tt, ss and ff.
+
+**VBN and IBIAS on one node.** A subcircuit cannot give two ports to one net, so the plan's separate VBN and IBIAS pins could not both be the input diode. VBN now has its own diode behind a PMOS turnaround at 0.3 uA.
+
+## Column comparator
+
+**Micro-amps of crowbar current in the output inverter.** With VSIG below VREF the mirror output STAGE only falls to the tail node, about 0.44 V at tt, so an inverter there stayed half on and the column drew 7.3 uA. The inverter became a PMOS stage with a quarter-unit NMOS sink (about 75 nA), and the column with its bias drew 2.8 uA at the same point.
+
+## Row driver
+
+**Well collapse at hand-over.** With the line-side well switch's gate at VDD, the well floated while the precharge gate charged from it. The well fell to 0.8 V, OUT forward-biased it by 0.62 V and the boost reached only 1.91 V at tt. The switch's gate now comes from the slow WELLB node, which turns it on before the precharge ends, and the switch is 4 um wide. The worst forward bias is 0.05 V.
+
+**False leakage from the operating point.** A weakly held node made the operating point need gmin or source stepping, and ngspice then left a shunt in the transient, which showed as 0.11 nA of static current and 15 mV of droop. The boost benches start from zero with uic and a 1 us supply ramp.
+
+**Step size error.** A 1 us step limit while the line holds gave a 9 mV droop error. The boost benches use 50 ns throughout.
+
+**Idle drivers dominated the whole-circuit runs.** The first driver had 37 transistors, and with 30 of the 32 drivers idle a 20 us whole-circuit run took 56 s against 13 s with only the two active drivers. The driver was redrawn with 14 transistors: one input inverter, an RC delay node (a 0.3/10 um NMOS into 55 fF) whose falling edge orders well hand-over, end of precharge and boost, the precharge PMOS, its gate pair, the bottom-plate inverter, the well switch pair and the stacked pull-down.
+
+**Well dip at the end of a row.** In the first lean draft the precharge gate fell to 0 V when IN fell, so the precharge PMOS turned on and dragged the floating well 0.22 V below VDD. A PMOS now holds that gate at the well while IN is low, and the dip is 0.045 V.
+
+**Power-up well lag.** With the delay capacitor to VSS, WELLB stayed low during the supply ramp and pulled the well 0.295 V below the line at ss. The capacitor now goes to VDD, and the lag is 0.211 V during power-up only.
+
+## Ramp generator
+
+**Bent ramp.** A lone weak-inversion NMOS mirror changed its current by 7 to 25% between 0.15 and 0.45 V of drain. A small amplifier with a Miller capacitor now holds the mirror's input drain at the RAMP voltage.
+
+**Slope rising 5% along the ramp at ff 70 C.** Off NMOS trim switches leaked from floating nodes into the DAC output. The trim switches are now PMOS at the supply end of each unit, with L = 1u, driven through inverters.
+
+**Gate tunnelling into the ramp.** A thin-oxide run switch in the mirror output's drain passed about 1.1 nA into RAMP at ff 70 C (gain -3.4%). A thick-oxide switch there dropped 77 mV at ss. The run switch now sits in the mirror output's source, with a matching copy on the reference side, and both are thick oxide. The same change cured a 3.4 LSB droop of the held ramp.
+
+## Ramp buffer
+
+**Low first-stage gain.** The NMOS mirror load at L = 1u had poor output resistance at 0.3 V of drain. L = 8u raised the loop gain to about 66 dB.
+
+**Load step above 1 LSB.** The step when a dark row's 19 uA comes on is set by the closed-loop output resistance. Raising the output pull-up from 34 to 46 uA brought it to 0.80 LSB at tt and 0.93 LSB at ss. A wide-swing cascoded load was tried and dropped, because its cascodes sat in triode below the output device's gate voltage.
+
+**Loop break too small.** A 1 kH break inductor let the sense switch load the loop at 1 Hz, and the bench read 41 dB of gain. The break is 1 MH.
+
+## Whole circuit
+
+**The co-simulation stalled at the first row.** ngspice's d_cosim with Icarus stops advancing once an output port wider than 32 bits changes (a 33-bit counter stalls, a 32-bit one runs). The logic had 34 outputs, 16 of them a one-hot row reset. The row reset is now one strobe, decoded with each row's select by kit AND gates in the macro, and the logic's output vector is 19 bits.
+
+**No operating point.** With 1,500 devices and co-simulated logic the operating point failed every homotopy, and ngspice repeated its transient fallback without end. Every whole-circuit bench now starts from zero with uic, ramps its supplies over 1 us and lets bias and ramp settle for 4 us before the first row.
+
+**Photodiode referred to V_START with one coupling figure.** The coupling k = dV_PD/dV_line is 0.03 with M_AMP off but 0.09 to 0.13 close to its crossing, so referring the run's photodiode level to V_START with one k was wrong by several LSB. The crossing bench now starts each copy's line at the level the run's line had at that window start, with the photodiode at the run's level there.
