@@ -122,13 +122,8 @@ xmacro vdda vddb vddr vddo vddd 0 ibias vramp trim4 trim3 trim2 trim1 trim0 ramp
 save v(pd5) v(comparator) v(xmacro.xanalog.line5) v(xmacro.xanalog.rs5) v(xmacro.xanalog.rr5) v(xmacro.xanalog.ramp) i(vdda) i(vddr)
 tran 10n 68u 0 20n uic
 
-* First row: the dark reset level
-meas tran reset_line_v find v(xmacro.xanalog.line5) at=24u
-meas tran reset_pd_v find v(pd5) at=24u
-meas tran first_trip_reset when v(comparator)=half rise=1 td=26.1u
 * Second row: photodiode with the line at V_START before the pixel reset, and after it
 meas tran pd_at_start find v(pd5) at=49.6u
-meas tran line_at_start find v(xmacro.xanalog.line5) at=49.6u
 meas tran pd_after_reset find v(pd5) at=60.9u
 meas tran line_after_reset find v(xmacro.xanalog.line5) at=60.9u
 * Second row: levels at each window start
@@ -138,6 +133,9 @@ meas tran pd_at_reset find v(pd5) at=63.1u
 meas tran line_at_reset find v(xmacro.xanalog.line5) at=63.1u
 meas tran trip_signal when v(comparator)=half rise=1 td=44.1u
 meas tran trip_reset when v(comparator)=half rise=1 td=63.1u
+* Crossing levels: the row line where the comparator trips, photodiode floating
+meas tran vx_signal find v(xmacro.xanalog.line5) when v(comparator)=half rise=1 td=44.1u
+meas tran vx_reset find v(xmacro.xanalog.line5) when v(comparator)=half rise=1 td=63.1u
 meas tran rs_high_v max v(xmacro.xanalog.rs5) from=44u to=67u
 meas tran rr_high_v max v(xmacro.xanalog.rr5) from=56u to=60u
 .endc

@@ -1,8 +1,8 @@
 * Row bench scout: where a reset pixel and an exposed pixel cross
 
 * Included by scripts/row_bench.py after the models, the cells and the parameters.
-* Two copies of the column's pixel, load and comparator see a bench ramp at the nominal slope,
-* so the script can place the 16-code windows of the whole-circuit run.
+* Two copies of the column's pixel, load and comparator, reset through real row drivers, see a bench ramp at the
+* nominal slope, so the script can place the 16-code windows of the whole-circuit run.
 
 .param period = 200n
 .csparam half = {vdd / 2}
@@ -20,11 +20,25 @@ rbias vdd ibias 100meg
 xbias vdd 0 ibias vbn vbp vref ibias_r bias
 rramp_reference vdd ibias_r 1meg
 
-* Row lines from the bench, at the boosted level
-vrs rs_source 0 pwl(0 {vdd + 0.75} 5.6u {vdd + 0.75} 5.61u 0 20u 0 20.01u {vdd + 0.75})
-rrs rs_source rs 10k
-vrr rr_source 0 pwl(0 0 0.5u 0 0.51u {vdd + 0.75} 3.5u {vdd + 0.75} 3.51u 0)
-rrr rr_source rr 10k
+* Row lines from two row drivers, as in the macro
+* The reset level depends on how far rr rises and how fast it falls, so bench sources would place the windows
+* several codes away from the run's crossings.
+vrs_in rs_in_source 0 pwl(0 0 0.2u 0 0.201u {vdd} 5.6u {vdd} 5.601u 0 20u 0 20.001u {vdd})
+rrs_in rs_in_source rs_in 1k
+xrs_buffer rs_gate rs_in vdd 0 sg13g2_buf_2
+xrs_driver vdd 0 rs_gate rs row_driver
+vrr_in rr_in_source 0 pwl(0 0 0.7u 0 0.701u {vdd} 3.7u {vdd} 3.701u 0)
+rrr_in rr_in_source rr_in 1k
+xrr_buffer rr_gate rr_in vdd 0 sg13g2_buf_2
+xrr_driver vdd 0 rr_gate rr row_driver
+
+* The rest of the row on each line: 126 gates with their channels on a bench node, and the wire
+vchannel channel_source 0 0.6
+rchannel channel_source channel 10k
+xrs_gates channel rs channel 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=126 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrr_gates channel rr channel 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 m=126 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+cw_rs rs 0 150f
+cw_rr rr 0 150f
 
 * Ramp line: reset level, idle at VDD, then a full ramp
 vline line_source 0 pwl(0 {vrrst} 5.7u {vrrst} 5.8u {vdd} 20.2u {vdd} 20.3u {vstart} {ramp_begin} {vstart} {ramp_end} 0.15)
@@ -46,6 +60,10 @@ xload_signal vdd vsig_signal vbp column_load
 xcomparator_signal vdd 0 vsig_signal vref vbn out_signal column_comparator
 cw_out_signal out_signal 0 5f
 cw_vsig_signal vsig_signal 0 30f
+
+* Start both photodiodes at an exposed level, as the run's pixel is before its reset
+* The pixel reset is not complete in 15 periods, so the level before it still shows a little after it.
+.ic v(pd_reset)=0.55 v(pd_signal)=0.55
 
 .control
 save v(line) v(pd_reset) v(pd_signal) v(out_reset) v(out_signal)

@@ -12,6 +12,7 @@ import sys
 import nyacol_measure as measure
 from nyacol_measure import PERIOD
 from row_sequence import Row, Sequence
+from row_bench import MARGIN
 from spice_run import LEVELS, ROOT, Bench
 
 LIGHT = {"dark": 0.0, "mid": 240e-12}
@@ -65,7 +66,7 @@ def main():
     vx_reset, vx_signal = measure.require(scout, ["scout_vx_reset", "scout_vx_signal"], "scout")
     if kind == "dark":
         vx_signal = vx_reset
-    win_signal, win_reset = measure.window_for(vx_signal), measure.window_for(vx_reset)
+    win_signal, win_reset = measure.window_for(vx_signal, MARGIN), measure.window_for(vx_reset, MARGIN)
     expected = (vx_reset - vx_signal) / measure.LSB
     print(f"fpn_{kind}: windows {win_signal} (signal) and {win_reset} (reset)")
 

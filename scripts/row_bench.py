@@ -1,20 +1,25 @@
 #!/usr/bin/env python3
 """Row bench: one row converted by the whole circuit
 
-Runs three decks at one corner. The scout deck finds where a reset pixel and an exposed pixel cross, so the
-16-code windows can be placed. The row deck converts the row with every analog block as transistors and the
-logic co-simulated in Icarus. The crossing deck then takes V_X at the two photodiode levels of the row run,
-from floating-photodiode copies of the same pixel, load and comparator that replay each conversion's line
-history from the run. Prints cds_error_lsb and the figures behind it.
+Runs two decks at one corner. The scout deck finds where a reset pixel and an exposed pixel cross on a bench
+ramp, so the 16-code windows can be placed. The row deck converts the row with every analog block as
+transistors and the logic co-simulated in Icarus. V_X of each conversion is the row line's level where the
+comparator trips, with the photodiode floating. It is read in the run itself, because in window mode M_AMP
+already conducts in weak inversion while the ramp is held at the window start, so a copy started from a static
+state trips at another level. Prints cds_error_lsb and the figures behind it.
 """
 
+import re
 import sys
 
 import nyacol_measure as measure
 from spice_run import LEVELS, ROOT, Bench
 
-FIRST_ROW = 5.1e-6
 SECOND_ROW = 42.1e-6
+
+# Window start above the scout's crossing, in codes
+# The run crosses a few codes later than the scout predicts, so this puts both crossings near mid-window.
+MARGIN = 10
 SIGNAL_START = 10
 RESET_START = 105
 
@@ -29,7 +34,7 @@ def main():
     # Scout the crossings
     scout = measure.parse_figures(bench.run("scout", [".include " + str(ROOT / "benches" / "row_scout.sp")]))
     vx_reset, vx_signal = measure.require(scout, ["scout_vx_reset", "scout_vx_signal"], "scout")
-    win_signal, win_reset = measure.window_for(vx_signal), measure.window_for(vx_reset)
+    win_signal, win_reset = measure.window_for(vx_signal, MARGIN), measure.window_for(vx_reset, MARGIN)
     print(f"row: scout crossings at {vx_signal:.4f} V and {vx_reset:.4f} V")
     print(f"row: windows {win_signal} (signal) and {win_reset} (reset)")
 
@@ -42,41 +47,32 @@ def main():
             ".include " + str(ROOT / "benches" / "row.sp")]
     text = bench.run("row", body, LEVELS)
     row = measure.parse_figures(text)
-    codes = [line.split() for line in text.splitlines() if line.startswith("row_logic: at ")]
+    # Icarus prints into ngspice's progress line, so the codes are found anywhere in the text.
+    codes = re.findall(r"row_logic: at (\d+) ns signal (\d+) reset (\d+) cds (-?\d+)", text)
     if len(codes) != 2:
         raise measure.MeasureError(f"row: expected two rows of logic codes, found {len(codes)}")
-    logic_signal, logic_reset, logic_cds = (int(codes[1][index]) for index in (5, 7, 9))
-    pd_signal, line_signal, pd_reset, line_reset, reset_line = measure.require(row, [
-        "pd_at_signal", "line_at_signal", "pd_at_reset", "line_at_reset", "reset_line_v"], "row")
-    pd_start, line_start, pd_settled, line_settled = measure.require(
-        row, ["pd_at_start", "line_at_start", "pd_after_reset", "line_after_reset"], "row")
+    logic_signal, logic_reset, logic_cds = (int(value) for value in codes[1][1:])
+    pd_signal, line_signal, pd_reset, line_reset = measure.require(row, [
+        "pd_at_signal", "line_at_signal", "pd_at_reset", "line_at_reset"], "row")
+    pd_start, pd_settled, reset_line, vx_signal, vx_reset, rs_high, rr_high = measure.require(
+        row, ["pd_at_start", "pd_after_reset", "line_after_reset", "vx_signal", "vx_reset", "rs_high_v", "rr_high_v"], "row")
 
     # Cross-check against the trip instants
     period = measure.PERIOD
-    first_reset = measure.code_from_trip(row.get("first_trip_reset"), FIRST_ROW + RESET_START * period, win_reset)
     trip_signal = measure.code_from_trip(row.get("trip_signal"), SECOND_ROW + SIGNAL_START * period, win_signal)
     trip_reset = measure.code_from_trip(row.get("trip_reset"), SECOND_ROW + RESET_START * period, win_reset)
-
-    # Take V_X at the run's photodiode levels
-    crossing = measure.parse_figures(bench.run("crossing", [
-        f".param line_start={line_start:.6f}", f".param line_signal={line_signal:.6f}",
-        f".param line_settle={line_settled:.6f}", f".param line_reset={line_reset:.6f}",
-        f".ic v(pd_signal)={pd_start:.6f} v(pd_reset)={pd_settled:.6f}",
-        ".include " + str(ROOT / "benches" / "row_vx.sp")]))
-    vx_signal, vx_reset, pd_copy = measure.require(crossing, ["vx_signal", "vx_reset", "pd_signal_window"], "crossing")
 
     # Report
     figures = {
         "win_signal": win_signal, "win_reset": win_reset,
         "pd_signal_v": pd_signal, "pd_reset_v": pd_reset, "pd_start_v": pd_start, "pd_after_reset_v": pd_settled,
         "line_signal_v": line_signal, "line_reset_v": line_reset, "vx_signal_v": vx_signal, "vx_reset_v": vx_reset,
-        "copy_pd_error_mv": (pd_copy - pd_signal) * 1e3,
         "logic_signal": logic_signal, "logic_reset": logic_reset, "logic_cds": logic_cds,
         "trip_signal_code": trip_signal, "trip_reset_code": trip_reset,
         "logic_minus_trip_signal": logic_signal - trip_signal, "logic_minus_trip_reset": logic_reset - trip_reset,
+        "reset_above_window": logic_reset - win_reset, "signal_above_window": logic_signal - win_signal,
         "reset_level_v": reset_line, "reset_level_error_lsb": (reset_line - (measure.V_START - 32 * measure.LSB)) / measure.LSB,
-        "first_reset_code": first_reset, "first_reset_above_window": first_reset - win_reset,
-        "rs_high_v": row.get("rs_high_v", float("nan")), "rr_high_v": row.get("rr_high_v", float("nan")),
+        "rs_high_v": rs_high, "rr_high_v": rr_high,
         "cds_error_lsb": measure.cds_error(logic_cds, vx_reset, vx_signal),
     }
     for name, value in figures.items():

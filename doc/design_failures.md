@@ -50,4 +50,6 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **No operating point.** With 1,500 devices and co-simulated logic the operating point failed every homotopy, and ngspice repeated its transient fallback without end. Every whole-circuit bench now starts from zero with uic, ramps its supplies over 1 us and lets bias and ramp settle for 4 us before the first row.
 
-**Photodiode referred to V_START with one coupling figure.** The coupling k = dV_PD/dV_line is 0.03 with M_AMP off but 0.09 to 0.13 close to its crossing, so referring the run's photodiode level to V_START with one k was wrong by several LSB. The crossing bench now starts each copy's line at the level the run's line had at that window start, with the photodiode at the run's level there.
+**Crossing levels from copies of the pixel did not match the run.** The first row bench took V_X from floating-photodiode copies of the pixel, load and comparator, started from the run's photodiode level. Referring that level to V_START with one coupling figure failed, because k = dV_PD/dV_line is 0.03 with M_AMP off and 0.09 to 0.13 near its crossing. Copies that replayed the line's history still tripped up to 30 mV away, because in window mode M_AMP already conducts in weak inversion while the ramp is held 8 codes above the crossing, so the trip depends on the column line's and M_AMP drain's history. The row bench now reads V_X as the row line's level where the comparator trips in the run itself, and cds_error_lsb came to -0.75 LSB at tt where the copies gave +12.
+
+**Windows placed late.** The scout copies were reset with 10 ns edges at VDD + 0.75 V, while the row drivers reach about 1.8 VDD and take rr down over half a microsecond. The run's crossings then fell 13 and 14 codes into their 16-code windows. The scout now drives rs and rr at 1.8 VDD with the driver's slow fall.
