@@ -88,25 +88,23 @@ def main():
     figures = measure.parse_figures(bench.run("column", clock + deck_body(sequence, rows, LIGHT[kind], exposure_start), LEVELS))
 
     # Count each pixel
-    signal_codes, reset_codes, cds, reset_levels = [], [], [], []
+    signal_codes, reset_codes, reset_levels = [], [], []
     for row in rows:
         index = row.row
         signal_codes.append(measure.code_from_trip(figures.get(f"trip_signal{index}"), row.time(row.signal_start), win_signal))
         reset_codes.append(measure.code_from_trip(figures.get(f"trip_reset{index}"), row.time(row.reset_start), win_reset))
-        cds.append(signal_codes[-1] - reset_codes[-1])
         reset_levels.append(measure.require(figures, [f"pd_reset{index}"], "column")[0])
-        print(f"fpn_{kind}: row {index} signal {signal_codes[-1]} reset {reset_codes[-1]} cds {cds[-1]}")
-    misses = sum(code == measure.MISS for code in signal_codes + reset_codes)
-
-    # Report
+        print(f"fpn_{kind}: row {index} signal {signal_codes[-1]} reset {reset_codes[-1]}")
     print(f"win_signal = {win_signal}")
     print(f"win_reset = {win_reset}")
-    print(f"misses = {misses}")
+    print(f"pd_reset_spread_mv = {measure.sigma(reset_levels) * 1e3:.6g}")
+    cds = measure.column_codes(signal_codes, reset_codes)
+
+    # Report
     print(f"cds_mean = {measure.mean(cds):.6g}")
     print(f"mean_shift_lsb = {measure.mean(cds) - expected:.6g}")
     print(f"sigma_raw_lsb = {measure.sigma(signal_codes):.6g}")
     print(f"sigma_lsb = {measure.sigma(cds):.6g}")
-    print(f"pd_reset_spread_mv = {measure.sigma(reset_levels) * 1e3:.6g}")
     return 0
 
 

@@ -80,3 +80,14 @@ def mean(values):
     if not values or not all(math.isfinite(value) for value in values):
         raise MeasureError(f"a mean needs finite values, got {values}")
     return sum(values) / len(values)
+
+
+def column_codes(signal_codes, reset_codes):
+    """The CDS codes of a column, signal minus reset. A conversion that missed its window leaves the pixel
+    without a code, so the column has no spread to report and MeasureError names the misses."""
+    if len(signal_codes) != len(reset_codes) or not signal_codes:
+        raise MeasureError("a column needs one signal and one reset code for each pixel")
+    missed = [index for index, codes in enumerate(zip(signal_codes, reset_codes)) if MISS in codes]
+    if missed:
+        raise MeasureError(f"{len(missed)} of {len(signal_codes)} pixels missed a window (pixels {missed})")
+    return [signal - reset for signal, reset in zip(signal_codes, reset_codes)]

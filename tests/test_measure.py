@@ -67,6 +67,21 @@ class Spread(unittest.TestCase):
             measure.mean([])
 
 
+class Column(unittest.TestCase):
+
+    def test_cds_codes(self):
+        self.assertEqual(measure.column_codes([300, 302], [40, 41]), [260, 261])
+        self.assertEqual(measure.column_codes([40, 41], [300, 302]), [-260, -261])
+
+    def test_a_miss_has_no_spread(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.column_codes([300, 511], [40, 41])
+        with self.assertRaises(measure.MeasureError):
+            measure.column_codes([511, 511], [511, 511])
+        with self.assertRaises(measure.MeasureError):
+            measure.column_codes([300], [40, 41])
+
+
 class Parsing(unittest.TestCase):
 
     def test_reads_figures(self):

@@ -53,3 +53,9 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Crossing levels from copies of the pixel did not match the run.** The first row bench took V_X from floating-photodiode copies of the pixel, load and comparator, started from the run's photodiode level. Referring that level to V_START with one coupling figure failed, because k = dV_PD/dV_line is 0.03 with M_AMP off and 0.09 to 0.13 near its crossing. Copies that replayed the line's history still tripped up to 30 mV away, because in window mode M_AMP already conducts in weak inversion while the ramp is held 8 codes above the crossing, so the trip depends on the column line's and M_AMP drain's history. The row bench now reads V_X as the row line's level where the comparator trips in the run itself, and cds_error_lsb came to -0.75 LSB at tt where the copies gave +12.
 
 **Windows placed late.** The scout copies were reset with 10 ns edges at VDD + 0.75 V, while the row drivers reach about 1.8 VDD and take rr down over half a microsecond. The run's crossings then fell 13 and 14 codes into their 16-code windows. The scout now drives rs and rr at 1.8 VDD with the driver's slow fall.
+
+## Open
+
+**FPN signal windows open too late.** In a plain run of the fpn_mid bench at tt (`python3 scripts/fpn_bench.py mid`), all 16 reset conversions landed 6 to 7 codes into their window, but only 2 of the 16 signal conversions did, and the others crossed before their window opened. The bench's short pre-reset takes the ramp straight to the reset level through VRAMP, while a real row runs it 32 counts from V_START, and the two paths leave the photodiode a few millivolts apart, which the scout does not see. The fix is to pre-reset through the row's own ramp run, at about 100 us more of simulation. It is not done in this release, and fpn_mid and fpn_dark stay open.
+
+**Row bench windows at ss.** At ss 1.08 V 0 C the scout put the reset crossing at 0.395 V, but in the whole-circuit run the comparator had already tripped when the reset window opened at 0.401 V, so the reset count read 511. The scout resets its copies through real row drivers from an exposed level, yet its full ramp from V_START does not reproduce the reset conversion in window mode, where M_AMP sits at its crossing from the pixel reset on. conversion_corners stays open.
