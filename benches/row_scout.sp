@@ -1,7 +1,7 @@
 * Row bench scout: where a reset pixel and an exposed pixel cross
 
 * Included by scripts/row_bench.py after the models, the cells and the parameters.
-* Two copies of the column's pixel, load and comparator, reset through real row drivers, see a bench ramp at the
+* Two copies of the column's pixel, load and comparator, reset through real row drivers, see bench ramps at the
 * nominal slope, so the script can place the 16-code windows of the whole-circuit run.
 
 .param period = 200n
@@ -20,7 +20,7 @@ rbias vdd ibias 100meg
 xbias vdd 0 ibias vbn vbp vref ibias_r bias
 rramp_reference vdd ibias_r 1meg
 
-* Row lines from two row drivers, as in the macro
+* Row lines from row drivers, as in the macro
 * The reset level depends on how far rr rises and how fast it falls, so bench sources would place the windows
 * several codes away from the run's crossings.
 vrs_in rs_in_source 0 pwl(0 0 0.2u 0 0.201u {vdd} 5.6u {vdd} 5.601u 0 20u 0 20.001u {vdd})
@@ -32,10 +32,18 @@ rrr_in rr_in_source rr_in 1k
 xrr_buffer rr_gate rr_in vdd 0 sg13g2_buf_2
 xrr_driver vdd 0 rr_gate rr row_driver
 
+* The reset copy stays selected through its reset and conversion, as in a row
+vrs_reset_in rs_reset_in_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
+rrs_reset_in rs_reset_in_source rs_reset_in 1k
+xrs_reset_buffer rs_reset_gate rs_reset_in vdd 0 sg13g2_buf_2
+xrs_reset_driver vdd 0 rs_reset_gate rs_reset row_driver
+
 * The rest of the row on each line: 126 gates with their channels on a bench node, and the wire
 vchannel channel_source 0 0.6
 rchannel channel_source channel 10k
 xrs_gates channel rs channel 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=126 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrs_reset_gates channel rs_reset channel 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=126 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cw_rs_reset rs_reset 0 150f
 xrr_gates channel rr channel 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 m=126 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 cw_rs rs 0 150f
 cw_rr rr 0 150f
@@ -44,8 +52,17 @@ cw_rr rr 0 150f
 vline line_source 0 pwl(0 {vrrst} 5.7u {vrrst} 5.8u {vdd} 20.2u {vdd} 20.3u {vstart} {ramp_begin} {vstart} {ramp_end} 0.15)
 rline line_source line 100
 
+* Reset copy's line: reset level through the pixel reset and settling, then 10 codes above it, then the ramp
+* The reset conversion starts from the reset state, where M_AMP sits at its crossing, so a ramp from V_START
+* after an idle spell at VDD would not show where it trips.
+.param level_reset = 5.7u
+.param reset_ramp = {level_reset + 10 * period}
+vline_reset line_reset_source 0 pwl(0 {vrrst} {level_reset} {vrrst} {level_reset + 100n} {vrrst + 10 * lsb}
++ {reset_ramp} {vrrst + 10 * lsb} {reset_ramp + (vrrst + 10 * lsb - 0.15) / (lsb / period)} 0.15)
+rline_reset line_reset_source line_reset 100
+
 * Reset copy
-xpixel_reset pd_reset vsig_reset line rs rr 0 pixel
+xpixel_reset pd_reset vsig_reset line_reset rs_reset rr 0 pixel
 cphotodiode_reset pd_reset 0 10f
 xload_reset vdd vsig_reset vbp column_load
 xcomparator_reset vdd 0 vsig_reset vref vbn out_reset column_comparator
@@ -66,12 +83,12 @@ cw_vsig_signal vsig_signal 0 30f
 .ic v(pd_reset)=0.55 v(pd_signal)=0.55
 
 .control
-save v(line) v(pd_reset) v(pd_signal) v(out_reset) v(out_signal)
+save v(line) v(line_reset) v(pd_reset) v(pd_signal) v(out_reset) v(out_signal)
 tran 20n 126u 0 100n
 
 meas tran scout_pd_reset find v(pd_reset) at=5.4u
-meas tran scout_trip_reset when v(out_reset)=half rise=1 td=22u
+meas tran scout_trip_reset when v(out_reset)=half rise=1 td=7.7u
 meas tran scout_trip_signal when v(out_signal)=half rise=1 td=22u
-meas tran scout_vx_reset find v(line) when v(out_reset)=half rise=1 td=22u
+meas tran scout_vx_reset find v(line_reset) when v(out_reset)=half rise=1 td=7.7u
 meas tran scout_vx_signal find v(line) when v(out_signal)=half rise=1 td=22u
 .endc

@@ -2,7 +2,7 @@
 """FPN bench: 16 pixels of one column, dark or at mid-scale
 
 The bench drives the sequencer's waveforms itself, so the logic stays out of this long run. Every row is
-first reset the short way, light with equal photocurrent then falls on all 16 photodiodes (none for dark),
+first reset as the reset half of a row, light with equal photocurrent then falls on all 16 photodiodes (none for dark),
 and each row is converted in window mode. Each count is taken from the comparator's trip instant on the
 clock grid, with the synchroniser's latency, as the column logic would latch it.
 """

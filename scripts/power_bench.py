@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Power bench: one full 350 us row at mid-scale
 
-Row 5 is reset the short way, exposed to mid-scale, and converted in normal mode with full 512-count ramps.
+Row 5 is reset as the reset half of a row, exposed to mid-scale, and converted in normal mode with full 512-count ramps.
 The supply currents are averaged over the 350 us row time. The column's figure carries a 1/128 share of the
 bias; the ramp generator, buffer, selects and drivers carry the rest of it.
 """

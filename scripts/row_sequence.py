@@ -15,7 +15,6 @@ PIXEL_SETTLE = 10
 CDS = 2
 FULL_LENGTH = 512 + SYNC_LATENCY
 EDGE = 1e-9
-V_RESET_LEVEL = V_START - 32 * LSB
 
 
 class Row:
@@ -102,19 +101,21 @@ class Sequence:
         self.select[row.row].set(edge(row.end), 0)
 
     def pre_reset(self, row, first_edge):
-        """A short reset of one row before exposure: the ramp reset straight to the reset level, then rr.
-        It stands in for the previous frame's row, which would leave the pixel at the same level."""
+        """The reset half of a row before exposure: the ramp reset to V_START, run 32 counts to the reset level and
+        held, then rr. It stands in for the previous frame's row and leaves the pixel where that row would."""
         time = lambda periods: first_edge + periods * PERIOD + EDGE
-        self.vramp.set(first_edge, V_RESET_LEVEL)
+        run_end = RESET_RAMP + SETTLE_RUN
+        reset_end = run_end + PIXEL_RESET
+        self.vramp.set(first_edge, V_START)
         self.select[row].set(time(0), 1)
         self.ramp_reset.set(time(0), 1)
         self.ramp_hold.set(time(0), 0)
         self.ramp_reset.set(time(RESET_RAMP), 0)
-        self.ramp_hold.set(time(RESET_RAMP), 1)
-        self.row_reset.set(time(RESET_RAMP), 1)
-        self.row_reset.set(time(RESET_RAMP + PIXEL_RESET), 0)
-        self.select[row].set(time(RESET_RAMP + PIXEL_RESET + PIXEL_SETTLE), 0)
-        return first_edge + (RESET_RAMP + PIXEL_RESET + PIXEL_SETTLE + 1) * PERIOD
+        self.ramp_hold.set(time(run_end), 1)
+        self.row_reset.set(time(run_end), 1)
+        self.row_reset.set(time(reset_end), 0)
+        self.select[row].set(time(reset_end + PIXEL_SETTLE), 0)
+        return first_edge + (reset_end + PIXEL_SETTLE + 1) * PERIOD
 
     def sources(self, high="{vdd}"):
         """SPICE source lines that drive the macro's control pins through 1 kOhm, and VRAMP through 5 kOhm."""
