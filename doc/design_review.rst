@@ -65,7 +65,7 @@ on this release (``build/signoff/nyacol/spec/table.md``), and the other runs are
      - The ramp line couples into the floating photodiode (k about 3%), so a DC-forced V_X sweep misses 23 to 29 mV.
      - major
      - V_X is taken with the photodiode floating. The row bench reads it as the line's level at the comparator's trip in the run.
-     - pixel bench: coupling_k 0.091 at ss (M_AMP off, line from 0.6 V to VDD); row bench at tt: pd_signal_v, pd_reset_v and cds_error_lsb -0.59 LSB, CI.
+     - pixel bench: coupling_k 0.091 at ss (M_AMP off, line from 0.6 V to VDD); row bench at tt: pd_signal_v, pd_reset_v and cds_error_lsb -0.30 LSB, CI.
    * - R11
      - A short-channel PMOS input pair tops out at 0.41 to 0.49 V at ss 1.08 V 0 C.
      - major

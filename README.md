@@ -26,15 +26,15 @@ The 127 other columns of each row are a lumped load (spice/far_columns.spice), s
 
 ## Results
 
-The table is the one that `make check` leaves in build/signoff/nyacol/spec/table.md, from the sign-off run of this release at the corners tt, ss and ff. Every figure is from the schematic (leaf cells netlisted from xschem, with the estimated wire loads of the SPICE levels). A row with no figure is not built yet or its run gave no value; signoff/pending says why for each. The FPN rows are open: their windows are placed from a scout run that misses the whole circuit's crossings at ss (doc/design_failures.md).
+The table is the one that `make check` leaves in build/signoff/nyacol/spec/table.md, from the sign-off run of this release at the corners tt, ss and ff. Every figure is from the schematic (leaf cells netlisted from xschem, with the estimated wire loads of the SPICE levels). A row with no figure is not built yet or its run gave no value; signoff/pending says why for each. conversion_corners is open at ff and the FPN rows are open at ss, because their 16-code windows miss crossings there (doc/design_failures.md, section Open).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole-circuit row conversion, CDS code against the photodiode swing, typical | at least -5, at most 5 | -0.59055 | LSB | tt_1p20V_27C | -0.59055 | -0.59055 | met on the schematic |
+| Whole-circuit row conversion, CDS code against the photodiode swing, typical | at least -5, at most 5 | -0.29958 | LSB | tt_1p20V_27C | -0.29958 | -0.29958 | met on the schematic |
 | Whole-circuit row conversion, CDS code against the photodiode swing, every corner | at least -5, at most 5 |  | LSB |  |  |  | not measured |
-| Whole-circuit row conversion at 1.0 V | at least -5, at most 5 | -0.53269 | LSB | tt_1p20V_27C vdd=1.0 | -0.53269 | -0.53269 | met on the schematic (stretch) |
+| Whole-circuit row conversion at 1.0 V | at least -5, at most 5 | -0.65726 | LSB | tt_1p20V_27C vdd=1.0 | -0.65726 | -0.65726 | met on the schematic (stretch) |
 | Pixel FPN after CDS and trim, dark, sigma about the column mean | at most 1.5 |  | LSB |  |  |  | not measured |
-| Pixel FPN after CDS and trim, mid-scale, sigma about the column mean | at most 1.5 | 216.8 | LSB | ss_1p08V_0C sample 1 | 0 | 216.8 | missed on the schematic |
+| Pixel FPN after CDS and trim, mid-scale, sigma about the column mean | at most 1.5 |  | LSB |  |  |  | not measured |
 | Ramp full-scale gain error at the trim code that the model's search picks | at least -1.5, at most 1.5 | 0.60248 | % | ss_1p08V_0C | -0.40774 | 0.60248 | met on the schematic |
 | Untrimmed slope deficit that the trim can correct | at least 20 | 21.592 | % | ff_1p32V_70C | 21.592 | 21.774 | met on the schematic |
 | Untrimmed slope excess that the trim can correct | at least 20 | 21.082 | % | ff_1p32V_70C | 21.082 | 21.36 | met on the schematic |
@@ -42,8 +42,8 @@ The table is the one that `make check` leaves in build/signoff/nyacol/spec/table
 | Bootstrapped level droop over a 350 us row | at most 30 | 6.495 | mV | ff_1p32V_70C | 6.495 | 6.495 | met on the schematic |
 | Ramp difference from near to far end of a 128-pixel row line at peak M_AMP current | at most 0.5 | 0.21525 | LSB | ss_1p08V_0C | 0.20427 | 0.21525 | met on the schematic |
 | INL from photodiode voltage to CDS code about a best-fit line, all codes (model) | at most 2 |  | LSB |  |  |  | not measured |
-| Power of one analog column | at most 2 | 0.601 | uW | tt_1p20V_27C | 0.601 | 0.601 | met on the schematic |
-| Power of the ramp generator, ramp buffer and bootstrap drivers together | at most 250 | 60.742 | uW | tt_1p20V_27C | 60.742 | 60.742 | met on the schematic |
+| Power of one analog column | at most 2 | 0.60239 | uW | tt_1p20V_27C | 0.60239 | 0.60239 | met on the schematic |
+| Power of the ramp generator, ramp buffer and bootstrap drivers together | at most 250 | 60.74 | uW | tt_1p20V_27C | 60.74 | 60.74 | met on the schematic |
 | Ramp buffer loop phase margin in unity gain on the row line, the lower of before and after the row crosses | at least 60 | 75.556 | deg | ff_1p32V_70C | 75.556 | 80.591 | met on the schematic |
 | Mid-scale CDS code, model minus transistors | at least -2, at most 2 |  | LSB |  |  |  | not measured |
 | Self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured |
@@ -55,7 +55,7 @@ The table is the one that `make check` leaves in build/signoff/nyacol/spec/table
 | VSIG below VDD - 0.15 V at the end of the pixel reset, so the load stays saturated | at least 0 | 0.17582 | V | ss_1p08V_0C | 0.17582 | 0.17582 | met on the schematic |
 | Highest ramp buffer input within 1 LSB of follower error | at least 0.55 | 0.68153 | V | ss_1p08V_0C | 0.68153 | 0.68153 | met on the schematic |
 
-The stretch rows of FPN print no figure yet. The sign-off verdict of this release is SIGNOFF OPEN.
+In the same run the row bench gave -0.30 LSB at tt and -0.81 LSB at ss, and no value at ff, so conversion_corners reads as not measured. The stretch rows of FPN print no figure yet. The sign-off verdict of this release is SIGNOFF OPEN.
 
 ## Blocks
 

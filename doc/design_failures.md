@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that went in. Figures come from the plain ngspice runs named in each entry, at the corner given.
+Each entry is a failure met while the first cut was built, with its cause and the fix that went in. Figures come from plain ngspice runs of the block (its bench or a short deck of the same cells) at the corner given, unless an entry names another run. Those plain runs are not part of CI.
 
 ## Bias
 
@@ -52,10 +52,16 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Crossing levels from copies of the pixel did not match the run.** The first row bench took V_X from floating-photodiode copies of the pixel, load and comparator, started from the run's photodiode level. Referring that level to V_START with one coupling figure failed, because k = dV_PD/dV_line is 0.03 with M_AMP off and 0.09 to 0.13 near its crossing. Copies that replayed the line's history still tripped up to 30 mV away, because in window mode M_AMP already conducts in weak inversion while the ramp is held 8 codes above the crossing, so the trip depends on the column line's and M_AMP drain's history. The row bench now reads V_X as the row line's level where the comparator trips in the run itself, and cds_error_lsb came to -0.75 LSB at tt where the copies gave +12.
 
-**Windows placed late.** The scout copies were reset with 10 ns edges at VDD + 0.75 V, while the row drivers reach about 1.8 VDD and take rr down over half a microsecond. The run's crossings then fell 13 and 14 codes into their 16-code windows. The scout now drives rs and rr at 1.8 VDD with the driver's slow fall.
+**Windows placed from the wrong reset level.** The scout copies were first reset with 10 ns edges at VDD + 0.75 V, and the run's crossings fell 13 and 14 codes into their 16-code windows at tt. The pixel reset does not settle fully in 15 periods, so the reset level depends on how far rr rises, how fast it falls and where the photodiode starts. The scout now resets its copies through real row drivers, from an exposed photodiode level, and at tt both crossings land 4 to 10 codes into their windows.
+
+**Reset window at ss.** The scout's reset copy first ran a full ramp from V_START after an idle spell with the line at VDD. At ss 1.08 V 0 C that put the reset crossing at 0.395 V, but in the run the comparator had already tripped when the reset window opened at 0.401 V, and the reset count read 511. After its reset the pixel sits at its crossing, and its floating photodiode follows the line strongly, so the trip depends on the line's path. The scout's reset copy now stays selected, holds the line at the reset level through the reset and settling, steps 10 codes above it and ramps down, as a conversion does.
+
+**FPN signal windows opened too late.** In a plain run of the fpn_mid bench at tt (`python3 scripts/fpn_bench.py mid`), all 16 reset conversions landed 6 to 7 codes into their window, but only 2 of the 16 signal conversions did, and the others crossed before their window opened. The bench's short pre-reset took the ramp straight to the reset level through VRAMP, while a real row runs it 32 counts from V_START, and the two paths leave the photodiode a few millivolts apart. The pre-reset is now the reset half of a row, ramp run included.
+
+**A column with missed windows reported no spread.** In the first sign-off run one FPN sample missed all 32 windows, every code read 511, and the bench printed sigma_lsb = 0, which met the limit. The bench now stops with an error whenever a pixel misses a window, because such a column has no spread to report.
 
 ## Open
 
-**FPN signal windows open too late.** In a plain run of the fpn_mid bench at tt (`python3 scripts/fpn_bench.py mid`), all 16 reset conversions landed 6 to 7 codes into their window, but only 2 of the 16 signal conversions did, and the others crossed before their window opened. The bench's short pre-reset takes the ramp straight to the reset level through VRAMP, while a real row runs it 32 counts from V_START, and the two paths leave the photodiode a few millivolts apart, which the scout does not see. The fix is to pre-reset through the row's own ramp run, at about 100 us more of simulation. It is not done in this release, and fpn_mid and fpn_dark stay open.
+**Reset at ff.** At ff 1.32 V 70 C the pixel still conducts after its reset with the line 10 codes above the reset level, so the scout's reset copy never trips and the row bench places no window. The reset leaves the photodiode so close to the crossing, with the gate following the line, that a ramp starting near V_START cannot turn M_AMP off. conversion_corners stays open at ff.
 
-**Row bench windows at ss.** At ss 1.08 V 0 C the scout put the reset crossing at 0.395 V, but in the whole-circuit run the comparator had already tripped when the reset window opened at 0.401 V, so the reset count read 511. The scout resets its copies through real row drivers from an exposed level, yet its full ramp from V_START does not reproduce the reset conversion in window mode, where M_AMP sits at its crossing from the pixel reset on. conversion_corners stays open.
+**FPN signal windows at ss.** In the sign-off run every reset conversion of the three FPN samples at ss landed 10 to 11 codes into its window, within one code of each other, but 15 of the 16 signal conversions of each sample missed their window. In the dark, the photodiode levels at the signal windows spread from 0.724 to 0.735 V across the column, while a pixel's reset-level crossing does not depend on its mismatch. Each photodiode floats for 200 to 400 us between its pre-reset and its row, against about 100 us in a real frame, and in the bench the rows float for different times. The cause of the spread is not found yet. Three attempts are recorded above (window margin, scout through real drivers, pre-reset through the row's ramp run), and fpn_dark and fpn_mid stay open.
