@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := pixel column_load column_comparator row_driver ramp_select ramp_generator ramp_buffer bias
+CELLS := pixel column_load column_comparator row_driver ramp_select ramp_generator ramp_buffer bias park_level
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := rtl/nyacol_ctrl.sv rtl/column_digital.sv rtl/nyacol_logic.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -34,11 +34,33 @@ build/logic/row_logic: $(RTL) benches/row_logic.sv
 row: netlists logic
 	python3 scripts/row_bench.py
 
+# Draw the column's layout with the kit's PCells
+# PYTHON_EXE is the Python that has the klayout module.
+.PHONY: layout layout-png
+layout:
+	$(or $(PYTHON_EXE),python3) layout/column.py build/gds/column.gds
+
+layout-png:
+	$(or $(PYTHON_EXE),python3) layout/column.py build/gds/column.gds doc/column_layout.png
+
+# Convert one pixel by a full 512-code row and by a window row at typical, outside CI
+.PHONY: full-row
+full-row: netlists
+	python3 scripts/column_cases.py full
+
+# Run the shortest benches at the crossing corners, outside CI
+# The page is written even when a row is missed, and make still fails with the run's status.
+.PHONY: crossings
+crossings: netlists build/cells/park_level.spice
+	@status=0; signoff run verification/crossings.toml || status=$$?; \
+	python3 scripts/crossings_page.py verification/crossings.toml build/signoff/crossings doc/crossings.md || exit 1; \
+	exit $$status
+
 test:
 	python3 tests/run_tests.py
 
 # Run the tests, then every sign-off configuration
-check: netlists logic test
+check: netlists logic layout test
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -46,10 +46,17 @@ vpd pd_source 0 {pd_high*vdd}
 rpd pd_source pd 100meg
 cpd pd 0 1.28p
 
+* Hold the park line at its level
+* The park switch is off while the row is selected. 300 kOhm and 3 pF stand
+* for park_level's output and the 15 idle lines that share it.
+vpark park_source 0 0.52
+rpark park_source park 300k
+cpark park 0 3p
+
 * buffer
 xbuffer vdd_buffer 0 inp bus fb vbn ramp_buffer
 * select switches
-xselect vdd 0 sel bus sense line ramp_select
+xselect vdd 0 sel bus sense park line ramp_select
 * row line
 xline line line_far pd rs vbp vdd 0 row_line
 

@@ -2,6 +2,8 @@ ramp buffer input range
 * Sweeps INP with the loop closed through the select switches and the row
 * line, and finds where the follower error leaves 1 LSB of its value at
 * 0.3 V. Both photodiode states are swept, and the narrower range is given.
+* The sweep is a slow transient from a start at zero with uic, because the
+* buffer's operating point converges only by ngspice's transient fallback.
 .include ../build/cells/ramp_buffer.spice
 .include ../build/cells/ramp_select.spice
 .include ../spice/row_line.spice
@@ -13,9 +15,9 @@ ramp buffer input range
 * photodiode state
 .param pd_high=0
 
-* supplies
-vdd vdd 0 {vdd}
-vbuffer vdd_buffer 0 {vdd}
+* supplies, ramped up over 1 us
+vdd vdd 0 pwl(0 0 1u {vdd})
+vbuffer vdd_buffer 0 pwl(0 0 1u {vdd})
 
 * Make VBN with the bias diode
 ibias_n vdd vbn 0.3u
@@ -28,80 +30,78 @@ rbias_p vbp 0 100meg
 xdiode_p vbp vbp vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Feed the ramp level into the ramp capacitor node
-vramp ramp_source 0 0.3
+* Hold 0.3 V, sweep up to VDD at 1 mV/us, return, then sweep down to 0 V.
+.param up_end = {20u + (vdd - 0.3) * 1m}
+.param down_start = {up_end + 40u}
+.csparam down_start_time = {down_start}
+vramp ramp_source 0 pwl(0 0.3 20u 0.3 {up_end} {vdd} {up_end + 10u} 0.3 {down_start} 0.3 {down_start + 0.3m} 0)
 rramp ramp_source inp 5k
 c_ramp inp 0 20p
 
 * Drive row select 0.6 V above VDD
-vrs rs_source 0 {vdd+0.6}
+vrs rs_source 0 pwl(0 0 1u {vdd+0.6})
 rrs rs_source rs 1k
 * Drive the ramp select switches on
-vsel sel_source 0 {vdd}
+vsel sel_source 0 pwl(0 0 1u {vdd})
 rsel sel_source sel 1k
 * Hold every photodiode low or high
-vpd pd_source 0 {pd_high*vdd}
+vpd pd_source 0 pwl(0 0 1u {pd_high*vdd})
 rpd pd_source pd 100meg
 cpd pd 0 1.28p
 
 * buffer
 xbuffer vdd_buffer 0 inp bus fb vbn ramp_buffer
 * select switches
-xselect vdd 0 sel bus fb line ramp_select
+* Hold the park line at its level
+* The park switch is off while the row is selected. 300 kOhm and 3 pF stand
+* for park_level's output and the 15 idle lines that share it.
+vpark park_source 0 0.52
+rpark park_source park 300k
+cpark park 0 3p
+xselect vdd 0 sel bus fb park line ramp_select
 * row line
 xline line line_far pd rs vbp vdd 0 row_line
 
 .control
-save v(line) v(inp) v(vdd)
+save v(line) v(inp)
 let lsb = 0.3/512
-* Read the supply for the sweep's end
-op
-let sweep_end = v(vdd)
-set sweep_stop = "$&sweep_end"
-* Sweep with the pixels off
-dc vramp 0 $sweep_stop 1m
-let error = v(line) - v(inp)
-meas dc error_off find error at=0.3
-let drift = abs(error - error_off)
 * Preset failure marks, since a failed measure keeps the old value.
-let top_off_v = -1
-let bottom_off_v = -1
-meas dc top_off_v when drift=lsb rise=1 from=0.3
-meas dc bottom_off_v when drift=lsb fall=last to=0.3
-let offset_mv = error_off*1e3
-print offset_mv
-set top_off = "$&top_off_v"
-set bottom_off = "$&bottom_off_v"
-* Sweep with the pixels conducting
-alterparam pd_high=1
-reset
-dc vramp 0 $sweep_stop 1m
-let error = v(line) - v(inp)
-meas dc error_on find error at=0.3
-let drift = abs(error - error_on)
-let top_on_v = -1
-let bottom_on_v = -1
-meas dc top_on_v when drift=lsb rise=1 from=0.3
-meas dc bottom_on_v when drift=lsb fall=last to=0.3
-let offset_conducting_mv = error_on*1e3
-print offset_conducting_mv
+let top = vector(2) - 1
+let bottom = vector(2) - 1
+* Sweep with the pixels off, then conducting
+foreach state 0 1
+  alterparam pd_high=$state
+  reset
+  tran 200n 1.7m 0 1u uic
+  let error = v(line) - v(inp)
+  meas tran error_ref find error at=19u
+  let drift = abs(error - error_ref)
+  let top_time = -1
+  let bottom_time = -1
+  meas tran top_time when drift=lsb rise=1 from=20u
+  meas tran bottom_time when drift=lsb rise=1 from=down_start_time
+  if top_time > 0 and bottom_time > 0
+    meas tran top_v find v(inp) at=top_time
+    meas tran bottom_v find v(inp) at=bottom_time
+    let top[$state] = top_v
+    let bottom[$state] = bottom_v
+    let offset_mv = error_ref * 1e3
+    echo "pixels $state: offset $&offset_mv mV, range $&bottom_v V to $&top_v V"
+  end
+end
 * Report the narrower range
-if $top_off < 0 or top_on_v < 0
+if top[0] < 0 or top[1] < 0 or bottom[0] < 0 or bottom[1] < 0
   echo "input_top_v = failed"
 else
-  let input_top_v = top_on_v
-  if $top_off < top_on_v
-    let input_top_v = $top_off
+  let input_top_v = top[0]
+  if top[1] < top[0]
+    let input_top_v = top[1]
   end
-  print input_top_v
-end
-if $bottom_off < 0 or bottom_on_v < 0
-  echo "input_bottom_v = failed"
-else
-  let input_bottom_v = bottom_on_v
-  if $bottom_off > bottom_on_v
-    let input_bottom_v = $bottom_off
+  let input_bottom_v = bottom[0]
+  if bottom[1] > bottom[0]
+    let input_bottom_v = bottom[1]
   end
-  print input_bottom_v
+  print input_top_v input_bottom_v
 end
 .endc
 .end

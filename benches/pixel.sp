@@ -15,7 +15,7 @@ vload_supply vdd_load 0 {vdd}
 vreference_supply vdd_reference 0 {vdd}
 ibias vdd ibias 1u
 rbias vdd ibias 100meg
-xbias vdd 0 ibias vbn vbp vref ibias_r bias
+xbias vdd 0 ibias vbn vbp vref ibias_r line bias
 rramp_reference vdd ibias_r 1meg
 
 * Saturated load for reference

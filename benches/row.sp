@@ -119,7 +119,7 @@ xmacro vdda vddb vddr vddo vddd 0 ibias vramp trim4 trim3 trim2 trim1 trim0 ramp
 .ic v(pd5)=0.55
 
 .control
-save v(pd5) v(comparator) v(xmacro.xanalog.line5) v(xmacro.xanalog.rs5) v(xmacro.xanalog.rr5) v(xmacro.xanalog.ramp) i(vdda) i(vddr)
+save v(xmacro.xanalog.vbp) v(xmacro.xanalog.vref) v(xmacro.xanalog.xcolumn.vsig) v(pd5) v(comparator) v(xmacro.xanalog.line5) v(xmacro.xanalog.rs5) v(xmacro.xanalog.rr5) v(xmacro.xanalog.ramp) i(vdda) i(vddr)
 tran 10n 68u 0 20n uic
 
 * Second row: photodiode with the line at V_START before the pixel reset, and after it
@@ -136,6 +136,15 @@ meas tran trip_reset when v(comparator)=half rise=1 td=63.1u
 * Crossing levels: the row line where the comparator trips, photodiode floating
 meas tran vx_signal find v(xmacro.xanalog.line5) when v(comparator)=half rise=1 td=44.1u
 meas tran vx_reset find v(xmacro.xanalog.line5) when v(comparator)=half rise=1 td=63.1u
+* Column state at each window start, and VBP over the second row
+meas tran vsig_at_signal find v(xmacro.xanalog.xcolumn.vsig) at=44.1u
+meas tran vref_at_signal find v(xmacro.xanalog.vref) at=44.1u
+meas tran vsig_at_reset find v(xmacro.xanalog.xcolumn.vsig) at=63.1u
+meas tran vref_at_reset find v(xmacro.xanalog.vref) at=63.1u
+meas tran vbp_high max v(xmacro.xanalog.vbp) from=42.1u to=67u
+meas tran vbp_low min v(xmacro.xanalog.vbp) from=42.1u to=67u
+let vbp_excursion_mv = (vbp_high - vbp_low) * 1000
+print vbp_excursion_mv
 meas tran rs_high_v max v(xmacro.xanalog.rs5) from=44u to=67u
 meas tran rr_high_v max v(xmacro.xanalog.rr5) from=56u to=60u
 .endc

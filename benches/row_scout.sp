@@ -14,11 +14,16 @@
 .param ramp_end = {ramp_begin + 512 * period}
 
 * Supplies and bias
+* Each copy has its own bias, because VREF comes from a replica pixel on that copy's ramp line.
 vsupply vdd 0 {vdd}
-ibias vdd ibias 1u
-rbias vdd ibias 100meg
-xbias vdd 0 ibias vbn vbp vref ibias_r bias
-rramp_reference vdd ibias_r 1meg
+ibias_reset vdd ibias_reset 1u
+rbias_reset vdd ibias_reset 100meg
+xbias_reset vdd 0 ibias_reset vbn_reset vbp_reset vref_reset ibias_r_reset line_reset bias
+rramp_reference_reset vdd ibias_r_reset 1meg
+ibias_signal vdd ibias_signal 1u
+rbias_signal vdd ibias_signal 100meg
+xbias_signal vdd 0 ibias_signal vbn_signal vbp_signal vref_signal ibias_r_signal line bias
+rramp_reference_signal vdd ibias_r_signal 1meg
 
 * Row lines from row drivers, as in the macro
 * The reset level depends on how far rr rises and how fast it falls, so bench sources would place the windows
@@ -48,8 +53,9 @@ xrr_gates channel rr channel 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 m=126 as=0.102p 
 cw_rs rs 0 150f
 cw_rr rr 0 150f
 
-* Ramp line: reset level, idle at VDD, then a full ramp
-vline line_source 0 pwl(0 {vrrst} 5.7u {vrrst} 5.8u {vdd} 20.2u {vdd} 20.3u {vstart} {ramp_begin} {vstart} {ramp_end} 0.15)
+* Ramp line: reset level, parked, then a full ramp
+.param park = 0.5
+vline line_source 0 pwl(0 {vrrst} 5.7u {vrrst} 5.8u {park} 20.2u {park} 20.3u {vstart} {ramp_begin} {vstart} {ramp_end} 0.15)
 rline line_source line 100
 
 * Reset copy's line: reset level through the pixel reset and settling, then 10 codes above it, then the ramp
@@ -64,8 +70,8 @@ rline_reset line_reset_source line_reset 100
 * Reset copy
 xpixel_reset pd_reset vsig_reset line_reset rs_reset rr 0 pixel
 cphotodiode_reset pd_reset 0 10f
-xload_reset vdd vsig_reset vbp column_load
-xcomparator_reset vdd 0 vsig_reset vref vbn out_reset column_comparator
+xload_reset vdd vsig_reset vbp_reset column_load
+xcomparator_reset vdd 0 vsig_reset vref_reset vbn_reset out_reset column_comparator
 cw_out_reset out_reset 0 5f
 cw_vsig_reset vsig_reset 0 30f
 
@@ -73,8 +79,8 @@ cw_vsig_reset vsig_reset 0 30f
 xpixel_signal pd_signal vsig_signal line rs rr 0 pixel
 cphotodiode_signal pd_signal 0 10f
 ilight pd_signal 0 pwl(0 0 8u 0 8.01u {ilight} 18u {ilight} 18.01u 0)
-xload_signal vdd vsig_signal vbp column_load
-xcomparator_signal vdd 0 vsig_signal vref vbn out_signal column_comparator
+xload_signal vdd vsig_signal vbp_signal column_load
+xcomparator_signal vdd 0 vsig_signal vref_signal vbn_signal out_signal column_comparator
 cw_out_signal out_signal 0 5f
 cw_vsig_signal vsig_signal 0 30f
 
@@ -83,7 +89,7 @@ cw_vsig_signal vsig_signal 0 30f
 .ic v(pd_reset)=0.55 v(pd_signal)=0.55
 
 .control
-save v(line) v(line_reset) v(pd_reset) v(pd_signal) v(out_reset) v(out_signal)
+save v(line) v(line_reset) v(pd_reset) v(pd_signal) v(out_reset) v(out_signal) v(vsig_reset) v(vsig_signal) v(vref_reset) v(vref_signal)
 tran 20n 126u 0 100n
 
 meas tran scout_pd_reset find v(pd_reset) at=5.4u

@@ -6,6 +6,9 @@ S {}
 E {}
 T {Bias} 40 -760 0 0 0.5 0.5 {}
 T {Cascoded mirrors copy every bias of the macro from the 1 uA IBIAS input. No loop and no start-up circuit.
+VREF comes from a replica of the pixel held in reset on the selected row line's sense node, so it follows the pixel's reset level
+and not VDD. The sense node carries no row current, so the force switch's drop, which moves with how many columns conduct,
+stays out of VREF.
 Every mirror uses the same 1u/2u NMOS unit (m copies), and each output has a cascode, because these long devices
 still show about 30% more current at 0.6 V than at the 0.2 V of the diode.
 VBN has its own diode behind a PMOS turnaround, so the pad's noise and capacitance stay off the VBN line.} 40 -700 0 0 0.25 0.25 {}
@@ -16,6 +19,7 @@ C {opin.sym} 60 -510 0 0 {name=p4 lab=VBN}
 C {opin.sym} 60 -480 0 0 {name=p5 lab=VBP}
 C {opin.sym} 60 -450 0 0 {name=p6 lab=VREF}
 C {iopin.sym} 60 -420 0 0 {name=p7 lab=IBIAS_R}
+C {iopin.sym} 60 -390 0 0 {name=p8 lab=SENSE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -550 0 0 {name=M_IN_CASCODE
 l=2u
 w=1u
@@ -93,7 +97,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 950 -250 0 0 {name=M_VBP_CASCODE
 l=2u
 w=1u
 ng=1
-m=3
+m=96
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -111,7 +115,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 950 -100 0 0 {name=M_VBP
 l=2u
 w=1u
 ng=1
-m=3
+m=96
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -124,43 +128,7 @@ C {lab_pin.sym} 970 -130 0 1 {name=l21 lab=VBP_BOTTOM}
 C {lab_pin.sym} 930 -100 0 0 {name=l22 lab=BOTTOM}
 C {lab_pin.sym} 970 -70 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 970 -100 0 1 {name=l24 lab=VSS}
-T {Three units: 0.15 uA for the load reference.} 1020 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -250 0 0 {name=M_VREF_CASCODE
-l=2u
-w=1u
-ng=1
-m=6
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
-}
-C {lab_pin.sym} 1320 -280 0 1 {name=l25 lab=VREF}
-C {lab_pin.sym} 1280 -250 0 0 {name=l26 lab=IBIAS}
-C {lab_pin.sym} 1320 -220 0 1 {name=l27 lab=VREF_BOTTOM}
-C {lab_pin.sym} 1320 -250 0 1 {name=l28 lab=VSS}
-T {Cascode.} 1370 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=M_VREF
-l=2u
-w=1u
-ng=1
-m=6
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
-}
-C {lab_pin.sym} 1320 -130 0 1 {name=l29 lab=VREF_BOTTOM}
-C {lab_pin.sym} 1280 -100 0 0 {name=l30 lab=BOTTOM}
-C {lab_pin.sym} 1320 -70 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 1320 -100 0 1 {name=l32 lab=VSS}
-T {Six units: 0.3 uA into the VREF diode.} 1370 -120 0 0 0.2 0.2 {}
+T {96 units: 4.8 uA for the load reference, so VBP is stiff.} 1020 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -250 0 0 {name=M_RAMP_CASCODE
 l=2u
 w=1u
@@ -256,7 +224,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -550 0 0 {name=M_LOAD
 l=8u
 w=0.5u
 ng=1
-m=1
+m=32
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -269,24 +237,55 @@ C {lab_pin.sym} 1320 -520 0 1 {name=l53 lab=VBP}
 C {lab_pin.sym} 1280 -550 0 0 {name=l54 lab=VBP}
 C {lab_pin.sym} 1320 -580 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 1320 -550 0 1 {name=l56 lab=VDD}
-T {Load reference, the same size as column_load,
-so each column sources 0.15 uA.} 1370 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -550 0 0 {name=M_REF
-l=1u
-w=1u
+T {Load reference, 32 copies of column_load at 4.8 uA, so each column
+sources 0.15 uA. With 32 times a load's gm on the 20 pF decoupling, VBP
+recovers from a row's kick with a time constant near 0.15 us.} 1370 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -250 0 0 {name=M_REPLICA_LOAD
+l=8u
+w=0.5u
 ng=1
-m=1
+m=4
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
 }
-C {lab_pin.sym} 1670 -520 0 1 {name=l57 lab=VREF}
-C {lab_pin.sym} 1630 -550 0 0 {name=l58 lab=VREF}
-C {lab_pin.sym} 1670 -580 0 1 {name=l59 lab=VDD}
-C {lab_pin.sym} 1670 -550 0 1 {name=l60 lab=VDD}
-T {VREF diode. Its V_SG at 0.3 uA puts VREF between
-VSIG in reset and VSIG with M_AMP off.} 1720 -570 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 -280 0 1 {name=l80 lab=VDD}
+C {lab_pin.sym} 1280 -250 0 0 {name=l81 lab=VBP}
+C {lab_pin.sym} 1320 -220 0 1 {name=l82 lab=VREF}
+C {lab_pin.sym} 1320 -250 0 1 {name=l83 lab=VDD}
+T {Replica load, four column loads: 0.6 uA.} 1370 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=M_REPLICA
+l=1u
+w=2u
+ng=1
+m=16
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
+}
+C {lab_pin.sym} 1320 -130 0 1 {name=l84 lab=VREF}
+C {lab_pin.sym} 1280 -100 0 0 {name=l85 lab=VREF}
+C {lab_pin.sym} 1320 -70 0 1 {name=l86 lab=SENSE}
+C {lab_pin.sym} 1320 -100 0 1 {name=l87 lab=VSS}
+T {Replica of M_AMP in reset, 16 copies at four times I_LOAD.
+Its V_GS is the pixel's less n U_T ln 4 (45 to 57 mV),
+so VREF sits that far below VSIG in reset, on the same row line.} 1370 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -700 0 0 {name=C_VBP
+model=cap_cmim
+w=57.7e-6
+l=57.7e-6
+m=4
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 -730 0 1 {name=l88 lab=VDD}
+C {lab_pin.sym} 1300 -670 0 1 {name=l89 lab=VBP}
+T {VBP decoupling, 4 x 57.7u x 57.7u = 20 pF to VDD. The 128 loads put about 1.8 pF
+of moving drain on VBP, so a row's swing kicks it by a few mV instead of 50.} 1370 -720 0 0 0.2 0.2 {}

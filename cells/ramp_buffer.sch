@@ -21,7 +21,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M_BIAS
 l=2u
 w=1u
 ng=1
-m=4
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

@@ -55,6 +55,16 @@ def code_from_trip(trip, start, window, length=WINDOW_LENGTH, period=PERIOD):
     return min(window + edges + 1, MISS)
 
 
+def fractional_code(trip, start, window, length=WINDOW_LENGTH, period=PERIOD):
+    """The code of a comparator edge at time trip with its fraction of a period, for spreads below one LSB.
+
+    The conversion starts at the clock edge start with the counter at window, so an edge k periods in reads
+    window + k. An edge that code_from_trip counts as a miss is a MeasureError."""
+    if code_from_trip(trip, start, window, length, period) == MISS:
+        raise MeasureError(f"no crossing inside the window from code {window}")
+    return window + (trip - start) / period
+
+
 def window_for(crossing_volts, margin=8):
     """The window code that puts a crossing at the given ramp level about margin codes into its window."""
     predicted = (V_START - crossing_volts) / LSB + 1

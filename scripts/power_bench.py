@@ -9,7 +9,7 @@ bias; the ramp generator, buffer, selects and drivers carry the rest of it.
 import sys
 
 import nyacol_measure as measure
-from fpn_bench import FIRST_EDGE, deck_body
+from macro_deck import FIRST_EDGE, deck_body
 from row_sequence import Row, Sequence
 from spice_run import LEVELS, Bench
 
@@ -26,7 +26,7 @@ def main():
     row = Row(first, window=False, row=5)
     sequence.row(row)
     end = first + ROW_TIME
-    body = deck_body(sequence, [row], 240e-12, exposure_start)
+    body = deck_body(sequence, [row], [(5, exposure_start, 240e-12)])
 
     # Average over the row time, not just the conversion
     control = body.index(".control")

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Row bench: one row converted by the whole circuit
 
-Runs two decks at one corner. The scout deck finds where a reset pixel and an exposed pixel cross on a bench
-ramp, so the 16-code windows can be placed. The row deck converts the row with every analog block as
+Runs three decks at one corner. Pixel copies on a bench ramp estimate where the reset and the exposed pixel
+cross, and the macro itself, driven at the sequencer's timing, then finds both crossings in 64-code windows, so
+the 16-code windows of the run can be placed. The row deck converts the row with every analog block as
 transistors and the logic co-simulated in Icarus. V_X of each conversion is the row line's level where the
 comparator trips, with the photodiode floating. It is read in the run itself, because in window mode M_AMP
 already conducts in weak inversion while the ramp is held at the window start, so a copy started from a static
@@ -12,14 +13,15 @@ state trips at another level. Prints cds_error_lsb and the figures behind it.
 import re
 import sys
 
+import macro_deck
 import nyacol_measure as measure
+from macro_deck import MARGIN
 from spice_run import LEVELS, ROOT, Bench
 
+# The logic's two rows start at these clock edges
+FIRST_ROW = 5.1e-6
 SECOND_ROW = 42.1e-6
-
-# Window start above the scout's crossing, in codes
-# The run crosses a few codes later than the scout predicts, so this puts both crossings near mid-window.
-MARGIN = 10
+LIGHT = 240e-12
 SIGNAL_START = 10
 RESET_START = 105
 
@@ -31,9 +33,9 @@ def bits(prefix, code):
 def main():
     bench = Bench("row")
 
-    # Scout the crossings
-    scout = measure.parse_figures(bench.run("scout", [".include " + str(ROOT / "benches" / "row_scout.sp")]))
-    vx_reset, vx_signal = measure.require(scout, ["scout_vx_reset", "scout_vx_signal"], "scout")
+    # Scout the crossings on pixel copies, then on row 5 of the macro
+    estimate_signal, estimate_reset = macro_deck.estimate(bench)
+    vx_signal, vx_reset, _, _ = macro_deck.scout(bench, estimate_signal, estimate_reset, LIGHT, 5, FIRST_ROW)
     win_signal, win_reset = measure.window_for(vx_signal, MARGIN), measure.window_for(vx_reset, MARGIN)
     print(f"row: scout crossings at {vx_signal:.4f} V and {vx_reset:.4f} V")
     print(f"row: windows {win_signal} (signal) and {win_reset} (reset)")
@@ -56,6 +58,8 @@ def main():
         "pd_at_signal", "line_at_signal", "pd_at_reset", "line_at_reset"], "row")
     pd_start, pd_settled, reset_line, vx_signal, vx_reset, rs_high, rr_high = measure.require(
         row, ["pd_at_start", "pd_after_reset", "line_after_reset", "vx_signal", "vx_reset", "rs_high_v", "rr_high_v"], "row")
+    vsig_signal, vref_signal, vsig_reset, vref_reset, vbp_excursion = measure.require(
+        row, ["vsig_at_signal", "vref_at_signal", "vsig_at_reset", "vref_at_reset", "vbp_excursion_mv"], "row")
 
     # Cross-check against the trip instants
     period = measure.PERIOD
@@ -73,6 +77,8 @@ def main():
         "reset_above_window": logic_reset - win_reset, "signal_above_window": logic_signal - win_signal,
         "reset_level_v": reset_line, "reset_level_error_lsb": (reset_line - (measure.V_START - 32 * measure.LSB)) / measure.LSB,
         "rs_high_v": rs_high, "rr_high_v": rr_high,
+        "vsig_signal_v": vsig_signal, "vref_signal_v": vref_signal, "vsig_reset_v": vsig_reset, "vref_reset_v": vref_reset,
+        "vbp_excursion_mv": vbp_excursion,
         "cds_error_lsb": measure.cds_error(logic_cds, vx_reset, vx_signal),
     }
     for name, value in figures.items():

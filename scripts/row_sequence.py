@@ -20,9 +20,9 @@ EDGE = 1e-9
 class Row:
     """The phase boundaries of one row, in clock periods from its first edge."""
 
-    def __init__(self, first_edge, window=True, row=0):
+    def __init__(self, first_edge, window=True, row=0, length=None):
         self.first_edge, self.row = first_edge, row
-        self.length = WINDOW_LENGTH if window else FULL_LENGTH
+        self.length = length or (WINDOW_LENGTH if window else FULL_LENGTH)
         length = self.length
         self.signal_start = SELECT
         self.run_reset = SELECT + length
@@ -79,21 +79,22 @@ class Sequence:
         self.ramp_hold.points = [(0.0, 1)]
         self.vramp = Analog(V_START)
 
-    def row(self, row, win_signal=0, win_reset=0):
-        """A whole row, as the sequencer runs it (window mode when the row's length is the window's)."""
+    def row(self, row, win_signal=0, win_reset=0, start=V_START):
+        """A whole row, as the sequencer runs it (window mode when the row's length is the window's). start is the
+        tester's VRAMP level for the row, V_START in use and 0.20 V in the trim's first conversion."""
         edge = lambda periods: row.time(periods) + EDGE
-        self.vramp.set(row.time(0), V_START - win_signal * LSB)
+        self.vramp.set(row.time(0), start - win_signal * LSB)
         self.select[row.row].set(edge(0), 1)
         self.ramp_reset.set(edge(0), 1)
         self.ramp_hold.set(edge(0), 0)
         self.ramp_reset.set(edge(row.signal_start), 0)
-        self.vramp.set(row.time(row.run_reset), V_START)
+        self.vramp.set(row.time(row.run_reset), start)
         self.ramp_reset.set(edge(row.run_reset), 1)
         self.ramp_reset.set(edge(row.run_to_level), 0)
         self.ramp_hold.set(edge(row.pixel_reset), 1)
         self.row_reset.set(edge(row.pixel_reset), 1)
         self.row_reset.set(edge(row.pixel_settle), 0)
-        self.vramp.set(row.time(row.level_reset), V_START - win_reset * LSB)
+        self.vramp.set(row.time(row.level_reset), start - win_reset * LSB)
         self.ramp_hold.set(edge(row.level_reset), 0)
         self.ramp_reset.set(edge(row.level_reset), 1)
         self.ramp_reset.set(edge(row.reset_start), 0)

@@ -14,10 +14,29 @@ from nyacol_measure import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEVELS = ["spice/column.spice", "spice/far_columns.spice", "spice/nyacol_analog.spice", "spice/nyacol.spice"]
-CELLS = ["pixel", "column_load", "column_comparator", "row_driver", "ramp_select", "ramp_generator", "ramp_buffer", "bias"]
+CELLS = ["pixel", "column_load", "column_comparator", "row_driver", "ramp_select", "ramp_generator", "ramp_buffer", "bias", "park_level"]
+# ngspice's batch progress lines, read while a long run goes on
+_PROGRESS = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
+PROGRESS_SECONDS = 30
 # A failed measure is left to the script, which reads it as a missing figure.
 _PROBLEM = re.compile(r"^\s*(error\b|fatal\b)(?!.*measure)|timestep too small|simulation\(s\) aborted|"
                       r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
+
+
+def _simulated_time(log):
+    """The last transient time that ngspice's progress lines report in a log, or None."""
+    with open(log, "rb") as handle:
+        handle.seek(0, os.SEEK_END)
+        handle.seek(max(0, handle.tell() - 4096))
+        tail = handle.read().decode(errors="replace")
+    values = _PROGRESS.findall(tail)
+    return float(values[-1]) if values else None
+
+
+def _defines(path, name):
+    """Whether a netlist file defines the named subcircuit."""
+    pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(name)}\s", re.I | re.M)
+    return bool(pattern.search(pathlib.Path(path).read_text(errors="replace")))
 
 
 def _pdk():
@@ -50,7 +69,7 @@ class Bench:
         models = _pdk() / "libs.tech" / "ngspice" / "models"
         lines = [f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerMOShv.lib mos_tt",
                  f".lib {models}/cornerRES.lib res_typ", f".lib {models}/cornerCAP.lib cap_typ",
-                 ".option seed=1 reltol=1e-4 method=gear", ".temp 27", ".param vdd=1.2"]
+                 ".option seed=1 reltol=1e-4 method=gear chgtol=1e-15 bypass=1", ".temp 27", ".param vdd=1.2"]
         osdi = sorted((_pdk() / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in osdi))
         path = self.folder / "header.spice"
@@ -71,6 +90,9 @@ class Bench:
 
     def run(self, part, body, levels=()):
         """Write and run one deck; return its log. Any ngspice complaint is a MeasureError."""
+        # Drop the column's schematic level where the netlist holds the extracted column
+        if _defines(self.netlist, "column"):
+            levels = [level for level in levels if level != "spice/column.spice"]
         lines = [f"* {self.name} {part} at {self.corner}", f'.include "{self.header}"', f'.include "{self.netlist}"']
         lines += [f'.include "{ROOT / level}"' for level in levels]
         deck = self.folder / f"{part}.sp"
@@ -79,8 +101,17 @@ class Bench:
         print(f"{self.name}: running {part}", flush=True)
         began = time.monotonic()
         with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, env=self.environment,
-                                  stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder, env=self.environment,
+                                       stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            while True:
+                try:
+                    process.wait(timeout=PROGRESS_SECONDS)
+                    break
+                except subprocess.TimeoutExpired:
+                    reached = _simulated_time(log)
+                    if reached is not None:
+                        print(f"{self.name}: {part} has reached {reached * 1e6:.1f} us", flush=True)
+        done = process
         text = log.read_text(errors="replace")
         print(f"{self.name}: {part} took {time.monotonic() - began:.0f} s", flush=True)
         if done.returncode != 0:

@@ -8,57 +8,60 @@
 .subckt nyacol_analog VDDA VDDB VDDR VDDO VSS IBIAS VRAMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RAMP_RESET RAMP_HOLD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 ROW_RESET0 ROW_RESET1 ROW_RESET2 ROW_RESET3 ROW_RESET4 ROW_RESET5 ROW_RESET6 ROW_RESET7 ROW_RESET8 ROW_RESET9 ROW_RESET10 ROW_RESET11 ROW_RESET12 ROW_RESET13 ROW_RESET14 ROW_RESET15 PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 OUT
 
 * Bias and ramp
-xbias VDDB VSS IBIAS VBN VBP VREF IBIAS_R bias
+xbias VDDB VSS IBIAS VBN VBP VREF IBIAS_R SENSE bias
 xramp VDDR VSS IBIAS_R VRAMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RAMP_RESET RAMP_HOLD RAMP ramp_generator
 xbuffer VDDR VSS RAMP BUS SENSE VBN ramp_buffer
 
+* Idle row-line level
+xpark VDDB VSS VBN VBP PARK park_level
+
 * Row selects and drivers
-xselect0 VDDR VSS SEL0 BUS SENSE LINE0 ramp_select
+xselect0 VDDR VSS SEL0 BUS SENSE PARK LINE0 ramp_select
 xrow_select0 VDDR VSS SEL0 RS0 row_driver
 xrow_reset0 VDDR VSS ROW_RESET0 RR0 row_driver
-xselect1 VDDR VSS SEL1 BUS SENSE LINE1 ramp_select
+xselect1 VDDR VSS SEL1 BUS SENSE PARK LINE1 ramp_select
 xrow_select1 VDDR VSS SEL1 RS1 row_driver
 xrow_reset1 VDDR VSS ROW_RESET1 RR1 row_driver
-xselect2 VDDR VSS SEL2 BUS SENSE LINE2 ramp_select
+xselect2 VDDR VSS SEL2 BUS SENSE PARK LINE2 ramp_select
 xrow_select2 VDDR VSS SEL2 RS2 row_driver
 xrow_reset2 VDDR VSS ROW_RESET2 RR2 row_driver
-xselect3 VDDR VSS SEL3 BUS SENSE LINE3 ramp_select
+xselect3 VDDR VSS SEL3 BUS SENSE PARK LINE3 ramp_select
 xrow_select3 VDDR VSS SEL3 RS3 row_driver
 xrow_reset3 VDDR VSS ROW_RESET3 RR3 row_driver
-xselect4 VDDR VSS SEL4 BUS SENSE LINE4 ramp_select
+xselect4 VDDR VSS SEL4 BUS SENSE PARK LINE4 ramp_select
 xrow_select4 VDDR VSS SEL4 RS4 row_driver
 xrow_reset4 VDDR VSS ROW_RESET4 RR4 row_driver
-xselect5 VDDR VSS SEL5 BUS SENSE LINE5 ramp_select
+xselect5 VDDR VSS SEL5 BUS SENSE PARK LINE5 ramp_select
 xrow_select5 VDDR VSS SEL5 RS5 row_driver
 xrow_reset5 VDDR VSS ROW_RESET5 RR5 row_driver
-xselect6 VDDR VSS SEL6 BUS SENSE LINE6 ramp_select
+xselect6 VDDR VSS SEL6 BUS SENSE PARK LINE6 ramp_select
 xrow_select6 VDDR VSS SEL6 RS6 row_driver
 xrow_reset6 VDDR VSS ROW_RESET6 RR6 row_driver
-xselect7 VDDR VSS SEL7 BUS SENSE LINE7 ramp_select
+xselect7 VDDR VSS SEL7 BUS SENSE PARK LINE7 ramp_select
 xrow_select7 VDDR VSS SEL7 RS7 row_driver
 xrow_reset7 VDDR VSS ROW_RESET7 RR7 row_driver
-xselect8 VDDR VSS SEL8 BUS SENSE LINE8 ramp_select
+xselect8 VDDR VSS SEL8 BUS SENSE PARK LINE8 ramp_select
 xrow_select8 VDDR VSS SEL8 RS8 row_driver
 xrow_reset8 VDDR VSS ROW_RESET8 RR8 row_driver
-xselect9 VDDR VSS SEL9 BUS SENSE LINE9 ramp_select
+xselect9 VDDR VSS SEL9 BUS SENSE PARK LINE9 ramp_select
 xrow_select9 VDDR VSS SEL9 RS9 row_driver
 xrow_reset9 VDDR VSS ROW_RESET9 RR9 row_driver
-xselect10 VDDR VSS SEL10 BUS SENSE LINE10 ramp_select
+xselect10 VDDR VSS SEL10 BUS SENSE PARK LINE10 ramp_select
 xrow_select10 VDDR VSS SEL10 RS10 row_driver
 xrow_reset10 VDDR VSS ROW_RESET10 RR10 row_driver
-xselect11 VDDR VSS SEL11 BUS SENSE LINE11 ramp_select
+xselect11 VDDR VSS SEL11 BUS SENSE PARK LINE11 ramp_select
 xrow_select11 VDDR VSS SEL11 RS11 row_driver
 xrow_reset11 VDDR VSS ROW_RESET11 RR11 row_driver
-xselect12 VDDR VSS SEL12 BUS SENSE LINE12 ramp_select
+xselect12 VDDR VSS SEL12 BUS SENSE PARK LINE12 ramp_select
 xrow_select12 VDDR VSS SEL12 RS12 row_driver
 xrow_reset12 VDDR VSS ROW_RESET12 RR12 row_driver
-xselect13 VDDR VSS SEL13 BUS SENSE LINE13 ramp_select
+xselect13 VDDR VSS SEL13 BUS SENSE PARK LINE13 ramp_select
 xrow_select13 VDDR VSS SEL13 RS13 row_driver
 xrow_reset13 VDDR VSS ROW_RESET13 RR13 row_driver
-xselect14 VDDR VSS SEL14 BUS SENSE LINE14 ramp_select
+xselect14 VDDR VSS SEL14 BUS SENSE PARK LINE14 ramp_select
 xrow_select14 VDDR VSS SEL14 RS14 row_driver
 xrow_reset14 VDDR VSS ROW_RESET14 RR14 row_driver
-xselect15 VDDR VSS SEL15 BUS SENSE LINE15 ramp_select
+xselect15 VDDR VSS SEL15 BUS SENSE PARK LINE15 ramp_select
 xrow_select15 VDDR VSS SEL15 RS15 row_driver
 xrow_reset15 VDDR VSS ROW_RESET15 RR15 row_driver
 
@@ -70,6 +73,8 @@ xfar VDDO VSS VBP LINE0 LINE1 LINE2 LINE3 LINE4 LINE5 LINE6 LINE7 LINE8 LINE9 LI
 * Ramp bus and sense bus along 16 rows, 160 um of Metal3 each.
 cw_bus BUS VSS 25f
 cw_sense SENSE VSS 20f
+* Park line along 16 rows
+cw_park PARK VSS 25f
 * Row ramp lines, TopMetal1 3 um wide and 1.28 mm long.
 * Row select and reset lines, Metal2 0.2 um wide and 1.28 mm long.
 cw_line0 LINE0 VSS 90f

@@ -11,6 +11,23 @@ import nyacol_measure as measure  # noqa: E402
 T = measure.PERIOD
 
 
+class FractionalCode(unittest.TestCase):
+
+    def test_known_fraction(self):
+        self.assertAlmostEqual(measure.fractional_code(10e-6 + 3.25 * T, 10e-6, 100), 103.25)
+
+    def test_order_kept(self):
+        early = measure.fractional_code(10e-6 + 2.5 * T, 10e-6, 100)
+        late = measure.fractional_code(10e-6 + 7.5 * T, 10e-6, 100)
+        self.assertAlmostEqual(late - early, 5.0)
+
+    def test_miss_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.fractional_code(None, 10e-6, 100)
+        with self.assertRaises(measure.MeasureError):
+            measure.fractional_code(10e-6 - T, 10e-6, 100)
+
+
 class CodeFromTrip(unittest.TestCase):
 
     def test_known_code(self):

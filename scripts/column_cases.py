@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+"""Column cases: window stand-in, reset lag and row banding on the whole circuit
+
+Each case runs the macro at the sequencer's timing, with the logic out of the run, as the FPN benches do.
+
+window   converts one mid-scale pixel four times, with its crossings 2, 4, 8 and 12 codes into the
+         16-code windows, and prints the spread of its CDS code with the fraction of a period kept.
+history  converts one pixel after its photodiode was saturated and then again after it was dark
+         (lag), and another pixel with the far columns of its row dark and then saturated (banding).
+full     converts one mid-scale pixel in a full 512-code row and then in a window row, and prints the
+         difference of the two CDS codes (a make target outside CI, full-row).
+trim     runs the trim's first conversion: a dark pixel reset and converted with VRAMP at 0.20 V, in a
+         128-code window from VRAMP, and prints the code where it trips.
+"""
+
+import math
+import sys
+
+import macro_deck
+import nyacol_measure as measure
+from macro_deck import EXPOSURE, FIRST_EDGE, LIGHT, MARGIN, on_grid
+from row_sequence import Row, Sequence
+from spice_run import LEVELS, Bench
+
+OFFSETS = (2, 4, 8, 12)
+TRIM_CODES = 128
+
+# Saturating light: 450 pA over the exposure takes 10 fF from the reset level to about 0.2 V
+SATURATE = 450e-12
+FAR_SATURATE = 60e-9
+
+
+def fractional(figures, name, row, windows):
+    """Signal and reset codes of one converted row, with their fractions."""
+    codes = []
+    for kind, start in (("signal", row.signal_start), ("reset", row.reset_start)):
+        trip = figures.get(f"trip_{kind}{name}")
+        try:
+            codes.append(measure.fractional_code(trip, row.time(start), windows[kind], row.length))
+        except measure.MeasureError as problem:
+            state = figures.get(f"comparator_{kind}{name}")
+            raise measure.MeasureError(f"{name}: {kind} conversion: {problem}; the comparator output was {state} V "
+                                       f"as the window opened, and its next rise came at {trip} s") from None
+    return codes
+
+
+def window_case(bench):
+    """One pixel converted with its crossings at each offset into the window."""
+    estimate_signal, estimate_reset = macro_deck.estimate(bench)
+    vx_signal, vx_reset, code_signal, code_reset = macro_deck.scout(bench, estimate_signal, estimate_reset, LIGHT["mid"], 5, FIRST_EDGE)
+
+    # Lay out a previous row, then one exposed row for each offset
+    sequence = Sequence()
+    previous = Row(FIRST_EDGE, row=5)
+    sequence.row(previous, measure.window_for(vx_signal, MARGIN), measure.window_for(vx_reset, MARGIN))
+    exposures, rows, names, windows = [], [], [], []
+    end = previous.time(previous.end)
+    for offset in OFFSETS:
+        exposures.append((5, end + 1e-6, LIGHT["mid"]))
+        row = Row(on_grid(end + EXPOSURE + 2e-6), row=5)
+        # Place each window so the crossing falls offset periods after it opens
+        # The scout's codes place it, not its line levels: the line sits a few LSB off the ramp's nominal level.
+        window = {"signal": math.floor(code_signal) - offset, "reset": math.floor(code_reset) - offset}
+        sequence.row(row, window["signal"], window["reset"])
+        rows.append(row)
+        names.append(f"offset{offset}")
+        windows.append(window)
+        end = row.time(row.end)
+    figures = measure.parse_figures(bench.run("windows", macro_deck.deck_body(sequence, rows, exposures, names=names), LEVELS))
+
+    # Compare the conversions
+    cds = []
+    for row, name, window in zip(rows, names, windows):
+        signal, reset = fractional(figures, name, row, window)
+        cds.append(signal - reset)
+        print(f"window: crossings {name[6:]} codes in: signal {signal:.3f} reset {reset:.3f} cds {cds[-1]:.3f}", flush=True)
+    print(f"window_cds_mean = {measure.mean(cds):.6g}")
+    print(f"window_spread_lsb = {max(cds) - min(cds):.6g}")
+    return 0
+
+
+def history_case(bench):
+    """Reset lag after a saturated photodiode, and banding from the far columns of a row."""
+    estimate_signal, estimate_reset = macro_deck.estimate(bench)
+    _, vx_reset, _, _ = macro_deck.scout(bench, estimate_reset, estimate_reset, 0.0, 5, FIRST_EDGE)
+    window = {"signal": measure.window_for(vx_reset, MARGIN), "reset": measure.window_for(vx_reset, MARGIN)}
+
+    # Lay out the rows
+    # Pixel 5 is saturated before its first row and dark before its second. Pixel 9 is dark in both of its rows,
+    # and the far columns of row 9 are saturated before its second.
+    sequence, rows, names = Sequence(), [], []
+    exposures, far_exposures = [], []
+    first = FIRST_EDGE
+    for index in (5, 9):
+        previous = Row(first, row=index)
+        sequence.row(previous, window["signal"], window["reset"])
+        first = previous.time(previous.end + 1)
+    exposures.append((5, first + 1e-6, SATURATE))
+    first = on_grid(first + EXPOSURE + 2e-6)
+    for index, name in ((5, "saturated"), (5, "dark"), (9, "far_dark")):
+        row = Row(first, row=index)
+        sequence.row(row, window["signal"], window["reset"])
+        rows.append(row)
+        names.append(name)
+        first = row.time(row.end + 1)
+    far_exposures.append((9, first + 1e-6, FAR_SATURATE))
+    row = Row(on_grid(first + EXPOSURE + 2e-6), row=9)
+    sequence.row(row, window["signal"], window["reset"])
+    rows.append(row)
+    names.append("far_saturated")
+    body = macro_deck.deck_body(sequence, rows, exposures, far_exposures=far_exposures, names=names)
+    figures = measure.parse_figures(bench.run("history", body, LEVELS))
+
+    # Lag: the reset conversion after a saturated photodiode against the one after a dark one
+    reset_codes, cds_codes = {}, {}
+    for row, name in zip(rows, names):
+        reset_start = row.time(row.reset_start)
+        reset_codes[name] = measure.fractional_code(figures.get(f"trip_reset{name}"), reset_start, window["reset"])
+        if name != "saturated":
+            signal = measure.fractional_code(figures.get(f"trip_signal{name}"), row.time(row.signal_start), window["signal"])
+            cds_codes[name] = signal - reset_codes[name]
+        print(f"history: {name}: reset {reset_codes[name]:.3f}" + (f" cds {cds_codes[name]:.3f}" if name in cds_codes else ""), flush=True)
+    print(f"lag_lsb = {reset_codes['saturated'] - reset_codes['dark']:.6g}")
+
+    # Banding: one pixel with its row's far columns dark, then saturated
+    print(f"banding_reset_lsb = {reset_codes['far_saturated'] - reset_codes['far_dark']:.6g}")
+    print(f"banding_cds_lsb = {cds_codes['far_saturated'] - cds_codes['far_dark']:.6g}")
+    return 0
+
+
+def full_case(bench):
+    """One pixel converted by a full 512-code row, then by a window row, each after the same exposure."""
+    estimate_signal, estimate_reset = macro_deck.estimate(bench)
+    _, _, code_signal, code_reset = macro_deck.scout(bench, estimate_signal, estimate_reset, LIGHT["mid"], 5, FIRST_EDGE)
+    window = {"signal": math.floor(code_signal) - MARGIN, "reset": math.floor(code_reset) - MARGIN}
+
+    # Lay out a previous row, then the full row and the window row, each after its exposure
+    sequence = Sequence()
+    previous = Row(FIRST_EDGE, row=5)
+    sequence.row(previous, window["signal"], window["reset"])
+    end = previous.time(previous.end)
+    exposures, rows = [], []
+    for name in ("full", "window"):
+        exposures.append((5, end + 1e-6, LIGHT["mid"]))
+        row = Row(on_grid(end + EXPOSURE + 2e-6), window=name == "window", row=5)
+        if name == "full":
+            sequence.row(row)
+        else:
+            sequence.row(row, window["signal"], window["reset"])
+        rows.append(row)
+        end = row.time(row.end)
+    body = macro_deck.deck_body(sequence, rows, exposures, names=["full", "window"])
+    figures = measure.parse_figures(bench.run("full", body, LEVELS))
+
+    # Compare the two rows
+    full = fractional(figures, "full", rows[0], {"signal": 0, "reset": 0})
+    windowed = fractional(figures, "window", rows[1], window)
+    print(f"full: full row signal {full[0]:.3f} reset {full[1]:.3f}, window row signal {windowed[0]:.3f} reset {windowed[1]:.3f}")
+    print(f"full_cds = {full[0] - full[1]:.6g}")
+    print(f"window_cds = {windowed[0] - windowed[1]:.6g}")
+    print(f"full_minus_window_lsb = {(full[0] - full[1]) - (windowed[0] - windowed[1]):.6g}")
+    return 0
+
+
+def trim_case(bench):
+    """The trim's first conversion: reset and reset-level conversion with VRAMP at 0.20 V."""
+    start, length = 0.20, TRIM_CODES + measure.SYNC_LATENCY
+    sequence = Sequence()
+    previous = Row(FIRST_EDGE, row=5, length=length)
+    sequence.row(previous, 0, 0, start)
+    row = Row(previous.time(previous.end + 1), row=5, length=length)
+    sequence.row(row, 0, 0, start)
+    figures = measure.parse_figures(bench.run("trim", macro_deck.deck_body(sequence, [row], []), LEVELS))
+    code = measure.fractional_code(figures.get("trip_reset5"), row.time(row.reset_start), 0, length)
+    print(f"trim: the reset-level conversion from {start} V trips {code:.3f} codes in", flush=True)
+    print(f"trim_reset_code = {code:.6g}")
+    return 0
+
+
+def main():
+    cases = {"window": window_case, "history": history_case, "full": full_case, "trim": trim_case}
+    kind = sys.argv[1] if len(sys.argv) > 1 else ""
+    if kind not in cases:
+        raise measure.MeasureError(f"say {' or '.join(cases)}, not '{kind}'")
+    return cases[kind](Bench(kind))
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except measure.MeasureError as problem:
+        print(f"column_cases: cannot measure: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,140 @@
+"""nyacol whole-circuit decks at the sequencer's timing
+
+The macro with its supplies, bias, trim pins, sequencer waveforms and photodiodes, for the benches that keep
+the logic out of the run, and the window scout that places their 16-code windows on the macro itself.
+"""
+
+import nyacol_measure as measure
+from nyacol_measure import LSB, PERIOD, SYNC_LATENCY, V_START
+from row_sequence import Row, Sequence
+from spice_run import LEVELS
+
+LIGHT = {"dark": 0.0, "mid": 240e-12}
+EXPOSURE = 10e-6
+
+# The first clock edge after the supplies, bias and ramp have settled
+# VBP's 20 pF decoupling charges through the 1.2 uA load reference, which takes about 8 us from a cold start.
+FIRST_EDGE = 15.1e-6
+
+# Window start above the scout's crossing, in codes
+MARGIN = 8
+
+# The scout's own window: 64 codes, opening 32 codes above the estimate of the pixel copies
+SCOUT_CODES = 64
+SCOUT_ABOVE = 32
+
+LINE = "v(xmacro.xanalog.line{})"
+VSIG = "v(xmacro.xanalog.xcolumn.vsig)"
+
+
+def on_grid(time):
+    """The first clock edge (100 ns + k periods) at or after time."""
+    periods = -(-(time - 100e-9 - 1e-12) // PERIOD)
+    return 100e-9 + periods * PERIOD
+
+
+def deck_body(sequence, rows, exposures, probes=(), far_exposures=(), names=None):
+    """The deck of the macro over the sequence, with meas lines for each converted row.
+
+    exposures are (pixel, start, current) triples of light on a photodiode for EXPOSURE from start, and
+    far_exposures the same for the far columns' lumped photodiode of a row. probes are (pixel, time) pairs at
+    which V_PD and VSIG are read. names label each row's meas lines (the row's index by default)."""
+    names = names or [str(row.row) for row in rows]
+    body = [".csparam half = {vdd / 2}",
+            "* Supplies, ramped up over 1 us for a start from zero with uic",
+            *(f"v{name} {name} 0 pwl(0 0 1u {{vdd}})" for name in ("vdda", "vddb", "vddr", "vddo", "vddd")),
+            "* Bias current, 1 uA from a high-impedance source", "ibias vddb ibias 1u", "rbias vddb ibias 100meg",
+            "* Trim pins at code 12", "vtrim_high trim_high_source 0 pwl(0 0 1u {vdd})", "vtrim_low trim_low_source 0 0",
+            "rtrim4 trim_low_source trim4 1k", "rtrim3 trim_high_source trim3 1k", "rtrim2 trim_high_source trim2 1k",
+            "rtrim1 trim_low_source trim1 1k", "rtrim0 trim_low_source trim0 1k",
+            "* Sequencer waveforms", *sequence.sources(),
+            "* Photodiodes, lit only during their exposures"]
+    body += [f"cphotodiode{index} pd{index} 0 10f" for index in range(16)]
+    body += _light_sources("ilight", "pd{}", exposures)
+    # Expose the far columns of a row
+    # Their 127 photodiodes are one lumped node of 1.27 pF, so 60 nA over the exposure takes them about
+    # 0.47 V down from the reset level, near 0.2 V, as saturated pixels.
+    body += _light_sources("ifar_light", "xmacro.xanalog.xfar.pd{}", far_exposures)
+    body += ["* Macro",
+             "xmacro vdda vddb vddr vddo vddd 0 ibias vramp trim4 trim3 trim2 trim1 trim0 ramp_reset ramp_hold row_reset",
+             "+ " + " ".join(f"sel{index}" for index in range(16)),
+             "+ " + " ".join(f"pd{index}" for index in range(16)) + " comparator nyacol",
+             *(f".ic v(pd{index})=0.5" for index in range(16)),
+             ".control",
+             f"save v(comparator) {VSIG} v(xmacro.xanalog.vbp) " + " ".join(f"v(pd{index})" for index in range(16))
+             + " " + " ".join(sorted({LINE.format(row.row) for row in rows})),
+             f"tran 10n {rows[-1].time(rows[-1].end + 1):.9g} 0 40n uic"]
+    for row, name in zip(rows, names):
+        index = row.row
+        line = LINE.format(index)
+        signal, reset = row.time(row.signal_start), row.time(row.reset_start)
+        body += [f"meas tran trip_signal{name} when v(comparator)=half rise=1 td={signal:.9g}",
+                 f"meas tran trip_reset{name} when v(comparator)=half rise=1 td={reset:.9g}",
+                 f"meas tran vx_signal{name} find {line} when v(comparator)=half rise=1 td={signal:.9g}",
+                 f"meas tran vx_reset{name} find {line} when v(comparator)=half rise=1 td={reset:.9g}",
+                 f"meas tran comparator_signal{name} find v(comparator) at={signal:.9g}",
+                 f"meas tran comparator_reset{name} find v(comparator) at={reset:.9g}",
+                 f"meas tran pd_signal{name} find v(pd{index}) at={signal:.9g}",
+                 f"meas tran pd_reset{name} find v(pd{index}) at={reset:.9g}",
+                 f"meas tran pd_own_reset{name} find v(pd{index}) at={row.time(row.level_reset):.9g}",
+                 f"meas tran vsig_signal{name} find {VSIG} at={signal:.9g}",
+                 f"meas tran vsig_reset{name} find {VSIG} at={reset:.9g}",
+                 f"meas tran vsig_own_reset{name} find {VSIG} at={row.time(row.level_reset):.9g}",
+                 f"meas tran vbp_high{name} max v(xmacro.xanalog.vbp) from={row.time(0):.9g} to={row.time(row.end):.9g}",
+                 f"meas tran vbp_low{name} min v(xmacro.xanalog.vbp) from={row.time(0):.9g} to={row.time(row.end):.9g}"]
+    for index, when in probes:
+        body += [f"meas tran pd_previous{index} find v(pd{index}) at={when:.9g}",
+                 f"meas tran vsig_previous{index} find {VSIG} at={when:.9g}"]
+    body.append(".endc")
+    return body
+
+
+def _light_sources(prefix, node, exposures):
+    """Current sources for a list of (index, start, current) exposures, one source for each index."""
+    points = {}
+    for index, start, current in exposures:
+        if current:
+            points.setdefault(index, []).extend([(start, 0), (start + 10e-9, current), (start + EXPOSURE, current),
+                                                 (start + EXPOSURE + 10e-9, 0)])
+    lines = []
+    for index, pairs in points.items():
+        pairs.sort()
+        text = " ".join(f"{time:.9g} {current:.4g}" for time, current in [(0.0, 0.0)] + pairs)
+        lines.append(f"{prefix}{index} {node.format(index)} 0 pwl({text})")
+    return lines
+
+
+def scout(bench, estimate_signal, estimate_reset, light, row_index, previous_edge):
+    """Crossing levels of one pixel on the macro itself, each found in a 64-code window.
+
+    The row runs once as the previous frame's row from previous_edge, its photodiode is exposed, and the row is
+    then converted with each window opening 32 codes above the estimate. Returns the row line's levels at the
+    signal and reset trips, then the codes at which they fall, with their fractions."""
+    sequence = Sequence()
+    previous = Row(previous_edge, window=True, row=row_index)
+    sequence.row(previous, measure.window_for(estimate_signal, MARGIN), measure.window_for(estimate_reset, MARGIN))
+    exposure_start = previous.time(previous.end) + 1e-6
+    length = SCOUT_CODES + SYNC_LATENCY
+    row = Row(on_grid(exposure_start + EXPOSURE + 1e-6), row=row_index, length=length)
+    starts = {name: measure.window_for(level, SCOUT_ABOVE) for name, level in (("signal", estimate_signal), ("reset", estimate_reset))}
+    sequence.row(row, starts["signal"], starts["reset"])
+    figures = measure.parse_figures(bench.run("scout_macro", deck_body(sequence, [row], [(row_index, exposure_start, light)]), LEVELS))
+
+    # Accept only trips inside the scout's windows
+    levels, codes = [], []
+    for name, start in (("signal", row.signal_start), ("reset", row.reset_start)):
+        trip = figures.get(f"trip_{name}{row_index}")
+        code = measure.code_from_trip(trip, row.time(start), starts[name], length)
+        if code == measure.MISS or code <= starts[name] + 2:
+            raise measure.MeasureError(f"scout: the {name} crossing is outside the scout's window from code {starts[name]}")
+        levels += measure.require(figures, [f"vx_{name}{row_index}"], "scout")
+        codes.append(measure.fractional_code(trip, row.time(start), starts[name], length))
+        print(f"{bench.name}: scout {name} crossing at code {codes[-1]:.2f}, line at {levels[-1]:.4f} V", flush=True)
+    return levels + codes
+
+
+def estimate(bench):
+    """Crossing levels from the pixel copies of benches/row_scout.sp, to place the scout's own windows."""
+    from spice_run import ROOT
+    figures = measure.parse_figures(bench.run("scout", [".include " + str(ROOT / "benches" / "row_scout.sp")]))
+    return measure.require(figures, ["scout_vx_signal", "scout_vx_reset"], "scout")

@@ -60,6 +60,28 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **A column with missed windows reported no spread.** In the first sign-off run one FPN sample missed all 32 windows, every code read 511, and the bench printed sigma_lsb = 0, which met the limit. The bench now stops with an error whenever a pixel misses a window, because such a column has no spread to report.
 
+## Column state and references
+
+**VREF followed VDD.** The first VREF was a PMOS V_SG below VDD, while VSIG after a pixel reset sits at V_PD, so at ff 1.32 V 70 C the reset conversion never tripped and at ss a window opened with VSIG only 10 to 50 mV above VREF. VREF now comes from a replica of M_AMP held in reset on the ramp bus (16 copies at four times I_LOAD, so it sits n U_T ln 4 below the pixel's reset level) and follows the line, the process and the temperature.
+
+**Precharge of VSIG to VDD overloaded the ramp buffer.** A 0.5/0.5 um PMOS pulled every column line to VDD during each ramp reset. In window mode the 127 dark far columns are already past their crossing at the signal window, so each drew what the switch could give through its M_AMP into the row line. The line sat 53 mV above the ramp during the ramp reset and fell to 0.04 V when the precharge let go, and the comparator tripped at the window start (debug run of the row bench at tt). The precharge to VDD was removed.
+
+**Current-limited precharge kicked VBP.** A second attempt added about twice I_LOAD from a 1/8 um PMOS on VBP behind the switch. The buffer then held the line, but the 128 loads left triode together at each release and kicked VBP by 10 mV, which recovered over about 2 us. A crossing then moved with where the window opened: 8 codes after the window start it read 14 to 16 codes in, against a crossing 6 codes earlier from a 32-code lead (bench-driven runs of the macro at tt with the precharge ending 0 or 5 periods before the window). It was removed.
+
+**A clamp of VSIG stole the reset current.** A third attempt clamped VSIG with a PMOS to VSS whose gate came from a second replica, eight times denser than the pixel. The clamp level came out only 25 mV above the pixel's reset level, so during the reset the clamp took about half of I_LOAD and the photodiode settled 31 mV low. The clamp's bias copy also sat at 40 mV at the ramp's low end, where its current sink could not work. It was removed.
+
+**What holds the column state instead.** With VREF from the replica, VBP made stiff and every row reset by a whole previous row, VSIG reaches its own equilibrium within about 0.2 us of each ramp reset, so it needs no precharge. The remaining dependence on where the window opens came from VBP still recovering from the row select. The VBP reference now runs at 4.8 uA (32 load copies) on 20 pF to VDD. Bench-driven runs of the macro at tt then read the signal at codes 378.42, 378.03, 377.84 and 377.87 and the reset at 89.30, 89.36 and 89.50 for crossings 2, 4, 8 and 12 codes into the window, a CDS spread of 0.36 LSB for 4 to 12 codes. Before, at 1.2 uA, the CDS code spread by 1.65 LSB.
+
+## Simulation
+
+**Reset levels depended on the time step.** In the column_fpn bench at tt, two of 16 identical pixels read their reset 1 and 5 codes late, and the column's mean moved by 2 codes between a 10 ns and a 5 ns step limit. ngspice's charge tolerance (chgtol) defaults to 1e-14 C, which is 1 mV on a 10 fF photodiode, so the charge injected by M_RST was integrated loosely. Every configuration and the plain runs now set chgtol=1e-17. With it, 40 ns and 10 ns steps agree within 0.4 ns of trip time and every pixel reads alike.
+
+**Windows placed from pixel copies missed the run.** Once the column state changed, the copies of benches/row_scout.sp placed the windows 5 to 8 codes away from where the macro crossed. The whole-circuit benches now scout on the macro itself: the copies give an estimate, the macro is run once with 64-code windows opening 32 codes above it, and the 16-code windows are placed from the crossings found there.
+
+**buffer_range took its operating point from the transient fallback.** The buffer's DC operating point converges only by ngspice's transient method, so the DC sweep started from an unsettled state. The bench now sweeps INP as a slow transient (1 mV/us) from a start at zero with uic. input_top_v reads 0.644 V at ss 1.08 V 0 C where the DC sweep gave 0.682 V.
+
+**ramp_loop's operating point fell back at a crossing corner.** At ss 1.32 V 0 C the operating point failed every method and the ac run read an impossible state. The bench now sets node sets from the levels it searches, raises the direct-iteration limit and turns the transient fallback off, so a failed operating point is an error.
+
 ## Open
 
 **Reset at ff.** At ff 1.32 V 70 C the pixel still conducts after its reset with the line 10 codes above the reset level, so the scout's reset copy never trips and the row bench places no window. The reset leaves the photodiode so close to the crossing, with the gate following the line, that a ramp starting near V_START cannot turn M_AMP off. conversion_corners stays open at ff.
