@@ -36,19 +36,19 @@ C {lab_pin.sym} 320 -270 0 1 {name=l3 lab=LINE}
 C {lab_pin.sym} 320 -300 0 1 {name=l4 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -160 0 0 {name=M2
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+as=1.36p
+ad=1.36p
+ps=8.68u
+pd=8.68u
 }
-T {Sense switch. It carries only the buffer's gate current,
-so minimum length and a narrow width keep its leakage low.} 360 -180 0 0 0.2 0.2 {}
+T {Sense switch. It carries the 0.6 uA of the VREF replica, so 4u keeps
+its drop near 1 mV at ss, where 1u put the line 4.4 mV below the ramp.} 360 -180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -190 0 1 {name=l5 lab=LINE}
 C {lab_pin.sym} 280 -160 0 0 {name=l6 lab=SEL}
 C {lab_pin.sym} 320 -130 0 1 {name=l7 lab=SENSE}

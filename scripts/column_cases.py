@@ -13,12 +13,11 @@ trim     runs the trim's first conversion: a dark pixel reset and converted with
          128-code window from VRAMP, and prints the code where it trips.
 """
 
-import math
 import sys
 
 import macro_deck
 import nyacol_measure as measure
-from macro_deck import EXPOSURE, FIRST_EDGE, LIGHT, MARGIN, on_grid
+from macro_deck import EXPOSURE, FIRST_EDGE, LIGHT, on_grid
 from row_sequence import Row, Sequence
 from spice_run import LEVELS, Bench
 
@@ -47,12 +46,12 @@ def fractional(figures, name, row, windows):
 def window_case(bench):
     """One pixel converted with its crossings at each offset into the window."""
     estimate_signal, estimate_reset = macro_deck.estimate(bench)
-    vx_signal, vx_reset, code_signal, code_reset = macro_deck.scout(bench, estimate_signal, estimate_reset, LIGHT["mid"], 5, FIRST_EDGE)
+    _, _, code_signal, code_reset = macro_deck.scout(bench, estimate_signal, estimate_reset, LIGHT["mid"], 5, FIRST_EDGE)
 
     # Lay out a previous row, then one exposed row for each offset
     sequence = Sequence()
     previous = Row(FIRST_EDGE, row=5)
-    sequence.row(previous, measure.window_for(vx_signal, MARGIN), measure.window_for(vx_reset, MARGIN))
+    sequence.row(previous, macro_deck.window_before(code_signal), macro_deck.window_before(code_reset))
     exposures, rows, names, windows = [], [], [], []
     end = previous.time(previous.end)
     for offset in OFFSETS:
@@ -60,7 +59,7 @@ def window_case(bench):
         row = Row(on_grid(end + EXPOSURE + 2e-6), row=5)
         # Place each window so the crossing falls offset periods after it opens
         # The scout's codes place it, not its line levels: the line sits a few LSB off the ramp's nominal level.
-        window = {"signal": math.floor(code_signal) - offset, "reset": math.floor(code_reset) - offset}
+        window = {"signal": macro_deck.window_before(code_signal, offset), "reset": macro_deck.window_before(code_reset, offset)}
         sequence.row(row, window["signal"], window["reset"])
         rows.append(row)
         names.append(f"offset{offset}")
@@ -82,8 +81,8 @@ def window_case(bench):
 def history_case(bench):
     """Reset lag after a saturated photodiode, and banding from the far columns of a row."""
     estimate_signal, estimate_reset = macro_deck.estimate(bench)
-    _, vx_reset, _, _ = macro_deck.scout(bench, estimate_reset, estimate_reset, 0.0, 5, FIRST_EDGE)
-    window = {"signal": measure.window_for(vx_reset, MARGIN), "reset": measure.window_for(vx_reset, MARGIN)}
+    _, _, _, code_reset = macro_deck.scout(bench, estimate_reset, estimate_reset, 0.0, 5, FIRST_EDGE)
+    window = {"signal": macro_deck.window_before(code_reset), "reset": macro_deck.window_before(code_reset)}
 
     # Lay out the rows
     # Pixel 5 is saturated before its first row and dark before its second. Pixel 9 is dark in both of its rows,
@@ -132,7 +131,7 @@ def full_case(bench):
     """One pixel converted by a full 512-code row, then by a window row, each after the same exposure."""
     estimate_signal, estimate_reset = macro_deck.estimate(bench)
     _, _, code_signal, code_reset = macro_deck.scout(bench, estimate_signal, estimate_reset, LIGHT["mid"], 5, FIRST_EDGE)
-    window = {"signal": math.floor(code_signal) - MARGIN, "reset": math.floor(code_reset) - MARGIN}
+    window = {"signal": macro_deck.window_before(code_signal), "reset": macro_deck.window_before(code_reset)}
 
     # Lay out a previous row, then the full row and the window row, each after its exposure
     sequence = Sequence()

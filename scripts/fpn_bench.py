@@ -13,7 +13,7 @@ import sys
 
 import macro_deck
 import nyacol_measure as measure
-from macro_deck import FIRST_EDGE, LIGHT, MARGIN
+from macro_deck import FIRST_EDGE, LIGHT
 from row_sequence import Row, Sequence
 from spice_run import LEVELS, Bench
 
@@ -28,8 +28,8 @@ def main():
     estimate_signal, estimate_reset = macro_deck.estimate(bench)
     if kind == "dark":
         estimate_signal = estimate_reset
-    vx_signal, vx_reset, _, _ = macro_deck.scout(bench, estimate_signal, estimate_reset, LIGHT[kind], 0, FIRST_EDGE)
-    win_signal, win_reset = measure.window_for(vx_signal, MARGIN), measure.window_for(vx_reset, MARGIN)
+    vx_signal, vx_reset, code_signal, code_reset = macro_deck.scout(bench, estimate_signal, estimate_reset, LIGHT[kind], 0, FIRST_EDGE)
+    win_signal, win_reset = macro_deck.window_before(code_signal), macro_deck.window_before(code_reset)
     expected = (vx_reset - vx_signal) / measure.LSB
     print(f"fpn_{kind}: windows {win_signal} (signal) and {win_reset} (reset)", flush=True)
 

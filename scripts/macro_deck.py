@@ -4,6 +4,8 @@ The macro with its supplies, bias, trim pins, sequencer waveforms and photodiode
 the logic out of the run, and the window scout that places their 16-code windows on the macro itself.
 """
 
+import math
+
 import nyacol_measure as measure
 from nyacol_measure import LSB, PERIOD, SYNC_LATENCY, V_START
 from row_sequence import Row, Sequence
@@ -131,6 +133,14 @@ def scout(bench, estimate_signal, estimate_reset, light, row_index, previous_edg
         codes.append(measure.fractional_code(trip, row.time(start), starts[name], length))
         print(f"{bench.name}: scout {name} crossing at code {codes[-1]:.2f}, line at {levels[-1]:.4f} V", flush=True)
     return levels + codes
+
+
+def window_before(code, margin=MARGIN):
+    """The window code that puts a crossing found at code (with its fraction) margin periods into the window.
+
+    Windows are placed from the scout's codes, not from its line levels, because the row line sits a few LSB
+    off the ramp's nominal level (the VREF replica's current passes the sense switch)."""
+    return max(0, min(measure.MISS - measure.WINDOW_CODES, math.floor(code) - margin))
 
 
 def estimate(bench):

@@ -15,7 +15,6 @@ import sys
 
 import macro_deck
 import nyacol_measure as measure
-from macro_deck import MARGIN
 from spice_run import LEVELS, ROOT, Bench
 
 # The logic's two rows start at these clock edges
@@ -35,8 +34,8 @@ def main():
 
     # Scout the crossings on pixel copies, then on row 5 of the macro
     estimate_signal, estimate_reset = macro_deck.estimate(bench)
-    vx_signal, vx_reset, _, _ = macro_deck.scout(bench, estimate_signal, estimate_reset, LIGHT, 5, FIRST_ROW)
-    win_signal, win_reset = measure.window_for(vx_signal, MARGIN), measure.window_for(vx_reset, MARGIN)
+    vx_signal, vx_reset, code_signal, code_reset = macro_deck.scout(bench, estimate_signal, estimate_reset, LIGHT, 5, FIRST_ROW)
+    win_signal, win_reset = macro_deck.window_before(code_signal), macro_deck.window_before(code_reset)
     print(f"row: scout crossings at {vx_signal:.4f} V and {vx_reset:.4f} V")
     print(f"row: windows {win_signal} (signal) and {win_reset} (reset)")
 
