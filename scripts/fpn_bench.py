@@ -50,7 +50,9 @@ def main():
     print(f"fpn_{kind}: every row converts {rows[0].time(0) - FIRST_EDGE:.6g} s after its previous row", flush=True)
 
     # Convert the column
-    body = macro_deck.deck_body(sequence, rows, exposures, probes)
+    # Loosen reltol to 3e-4 for this 820 us run alone, which runs 30% faster. On the column alone it moved each
+    # pixel's CDS code by at most 0.25 LSB, scatter that can only add to the spread.
+    body = [".option reltol=3e-4"] + macro_deck.deck_body(sequence, rows, exposures, probes)
     figures = measure.parse_figures(bench.run("column", body, LEVELS))
 
     # Count each pixel

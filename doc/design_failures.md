@@ -72,9 +72,15 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **What holds the column state instead.** With VREF from the replica, VBP made stiff and every row reset by a whole previous row, VSIG reaches its own equilibrium within about 0.2 us of each ramp reset, so it needs no precharge. The remaining dependence on where the window opens came from VBP still recovering from the row select. The VBP reference now runs at 4.8 uA (32 load copies) on 20 pF to VDD. Bench-driven runs of the macro at tt then read the signal at codes 378.42, 378.03, 377.84 and 377.87 and the reset at 89.30, 89.36 and 89.50 for crossings 2, 4, 8 and 12 codes into the window, a CDS spread of 0.36 LSB for 4 to 12 codes. Before, at 1.2 uA, the CDS code spread by 1.65 LSB.
 
+**Row banding through VREF.** With the replica first on the ramp bus, one pixel's dark CDS moved by 2.64 LSB when the other 127 columns of its row were saturated instead of dark (history bench at tt). The dark columns' 19 uA passes the force switch, so the bus sat 9 mV below the line, and VREF with it. The replica now sits on the sense node, which carries no row current, and the banding of the dark CDS fell to 0.54 LSB. The rest came from the ramp buffer's load step as the 127 columns cross together. Doubling the buffer's bias (its load step went from 0.80 to 0.45 LSB at tt, with 76 to 83 degrees of margin) brought it to 0.32 LSB.
+
+**The line sat below the ramp at ss.** The replica's 0.6 uA through a 1 um sense switch put the row line 4.4 mV (7.5 LSB) below the ramp during the pixel reset at ss 1.08 V 0 C, and the reset window, placed from the line level at the scout's trip, opened 3.7 codes before the crossing, so the reset conversion of the row bench saw no crossing. The sense switch is now 4 um wide (1.4 LSB of error), and every window is placed from the scout's trip code instead of its line level.
+
+**Idle pixels drifted toward the park level.** With idle lines parked at 0.51 V (tt), a dark pixel reselected after 5.25 ms crossed 5.8 LSB (tt), 2.4 LSB (ss) and 10.0 LSB (ff) away from one idle for 20 us, through M_AMP's gate leakage towards its source and drain (idle bench, first cut of park_level). Four follower devices instead of one raise the park level by about 45 mV, nearer the dark photodiode, and the shift fell to 3.8, 1.6 and 2.8 LSB.
+
 ## Simulation
 
-**Reset levels depended on the time step.** In the column_fpn bench at tt, two of 16 identical pixels read their reset 1 and 5 codes late, and the column's mean moved by 2 codes between a 10 ns and a 5 ns step limit. ngspice's charge tolerance (chgtol) defaults to 1e-14 C, which is 1 mV on a 10 fF photodiode, so the charge injected by M_RST was integrated loosely. Every configuration and the plain runs now set chgtol=1e-17. With it, 40 ns and 10 ns steps agree within 0.4 ns of trip time and every pixel reads alike.
+**Reset levels depended on the time step.** In the column_fpn bench at tt, two of 16 identical pixels read their reset 1 and 5 codes late, and the column's mean moved by 2 codes between a 10 ns and a 5 ns step limit. ngspice's charge tolerance (chgtol) defaults to 1e-14 C, which is 1 mV on a 10 fF photodiode, so the charge injected by M_RST was integrated loosely. Every configuration and the plain runs now set chgtol=1e-15, with device bypass on. With it every pixel reads alike, and the column's CDS is within 0.17 LSB of a run with 5 ns steps. chgtol=1e-17 agreed within 0.01 LSB but doubled the whole-circuit run time.
 
 **Windows placed from pixel copies missed the run.** Once the column state changed, the copies of benches/row_scout.sp placed the windows 5 to 8 codes away from where the macro crossed. The whole-circuit benches now scout on the macro itself: the copies give an estimate, the macro is run once with 64-code windows opening 32 codes above it, and the 16-code windows are placed from the crossings found there.
 
