@@ -20,57 +20,57 @@ on this release (``build/signoff/nyacol/spec/table.md``), and the other runs are
      - M_SEL, not M_RST, limits the pixel reset: at ss 1.08 V 0 C it passes only half of I_LOAD, so V_PD settles low and follows M_SEL's mismatch.
      - blocker
      - M_SEL 1 um wide, M_AMP 2/1 um, I_LOAD 0.15 uA, boost sized for at least VDD + 0.8 V at 1.08 V.
-     - pixel bench at ss: sel_current_ratio @sel@ (row pixel_reset_current, at least 0.95), vsig_margin_v @vsigm@ V (row pixel_load_saturated, at least 0), CI.
+     - pixel bench at ss: sel_current_ratio 0.995 (row pixel_reset_current, at least 0.95), vsig_margin_v 0.175 V (row pixel_load_saturated, at least 0), CI.
    * - R2
      - A boost capacitor of 1.5 times the line load gives too little boost once the inverted channels of 128 gates are counted.
      - blocker
      - cap_cmim of 1.84 pF, over 3 times the 0.47 pF line with inverted channels even at -10% MIM.
-     - boost bench at 1.08 V: margin_v @boost_tt@ V (tt), @boost_ss@ V (ss), @boost_ff@ V (ff), CI.
+     - boost bench at 1.08 V: margin_v 0.840 V (tt), 0.824 V (ss), 0.805 V (ff), CI.
    * - R3
      - A row-driver PMOS with its well on the line forward-biases by the full supply while the line is low; with its well at VDD the boost clamps.
      - blocker
      - Well switch pair that follows the higher of VDD and the line, precharge gate held at the well while the line is low, stacked 0.5/1 um hv pull-down.
-     - boost bench at ff: static_current_na @static@ nA, forward_bias_v @fwd@ V, CI. The planted fault well_switch_to_vdd drops margin_v below 0.6 V (faults check, CI).
+     - boost bench at ff: static_current_na 0.063 nA, forward_bias_v 0.041 V, CI. The planted fault well_switch_to_vdd drops margin_v below 0.6 V (faults check, CI).
    * - R4
      - The 5-step MSB-first trim search truncates by up to one DAC step, 1.58% of gain error with drift.
      - blocker
      - Sixth measurement at c + 1, the nearer difference kept; cascoded DAC units and bias mirrors.
-     - ramp_trim prints trim_code, d_code_diff, d_next_diff and gain_error_pct @gain_tt@% (tt), @gain_ss@% (ss), @gain_ff@% (ff), and with three mismatch samples at every corner @gain_mm@% at worst (row ramp_gain_mismatch), CI. The model sweep of the untrimmed slope is not built yet (pending).
+     - ramp_trim prints trim_code, d_code_diff, d_next_diff and gain_error_pct -0.41% (tt), +0.60% (ss), -0.29% (ff), and with three mismatch samples at every corner -0.49 to +0.39 at tt (three samples; CI now runs them at every corner)% at worst (row ramp_gain_mismatch), CI. The model sweep of the untrimmed slope is not built yet (pending).
    * - R5
      - Trim conversions starting at 0.40 and 0.65 V leave the buffer's input range and can need more than 511 counts.
      - major
      - Trim starts at 0.20 and 0.45 V; a count saturated at 511 reads as a slow slope.
-     - ramp_trim searches with those starts and reads a saturated count as 511; cover_low_pct @cov_low@% and cover_high_pct @cov_high@% at worst, CI. The 20% untrimmed-slope cases are not run yet.
+     - ramp_trim searches with those starts and reads a saturated count as 511; cover_low_pct 21.6% and cover_high_pct 21.1% at worst, CI. The 20% untrimmed-slope cases are not run yet.
    * - R6
      - Window mode moved the pixel reset level with VRAMP, so one window code could not cover both conversions.
      - blocker
      - VRAMP held at V_START through the pixel reset; separate WIN_SIGNAL and WIN_RESET; VRAMP source below 10 kOhm.
-     - row bench at tt: reset_level_v @rlevel@ V against 0.431 V, reset_above_window @rabove@ (4 to 12 expected), CI.
+     - row bench at tt: reset_level_v 0.4307 V against 0.431 V, reset_above_window 9 (4 to 12 expected), CI.
    * - R7
      - The buffer's phase margin was judged on the light load only; after the row crosses the line carries about 4.5 pF.
      - major
      - Loop run at both states with the select switches; line copies carry their columns' VSIG capacitance; the lower margin is the figure.
-     - buffer_loop: phase_margin_deg @pm_tt@ deg (tt), @pm_ss@ deg (ss), @pm_ff@ deg (ff), CI. rowline prints ringing_mv.
+     - buffer_loop: phase_margin_deg 81.3 deg (tt), 82.9 deg (ss), 76.5 deg (ff), CI. rowline prints ringing_mv.
    * - R8
      - A 16-row FPN sample with the clock and co-simulated logic takes about 48 minutes.
      - major
      - FPN benches without the logic, counts from trip instants on the clock grid, dark and mid-scale as separate benches; the row bench cross-checks logic codes against trip instants.
-     - row bench at tt: logic_minus_trip_signal @lmts@, logic_minus_trip_reset @lmtr@, CI. CI prints each bench's wall time.
+     - row bench at tt: logic_minus_trip_signal 0, logic_minus_trip_reset 0, CI. CI prints each bench's wall time.
    * - R9
      - With the ramp ending at 0.10 V the weak-inversion discharge mirror bends the last codes, which a constant-slope model hides.
      - major
      - Ramp end at 0.15 V; mirror drain held at RAMP by a small amplifier.
-     - ramp_trim: linearity_lsb @lin_tt@ LSB (tt), @lin_ff@ LSB (ff), CI. The model with S0 and S1 is not built yet (pending).
+     - ramp_trim: linearity_lsb 0.035 LSB (tt), 0.124 LSB (ff), CI. The model with S0 and S1 is not built yet (pending).
    * - R10
      - The ramp line couples into the floating photodiode (k about 3%), so a DC-forced V_X sweep misses 23 to 29 mV.
      - major
      - V_X is taken with the photodiode floating. The row bench reads it as the line's level at the comparator's trip in the run.
-     - pixel bench: coupling_k @k@ at ss (M_AMP off, line from 0.6 V to VDD); row bench at tt: pd_signal_v, pd_reset_v and cds_error_lsb @conv_tt@ LSB, CI.
+     - pixel bench: coupling_k 0.091 at ss (M_AMP off, line from 0.6 V to VDD); row bench at tt: pd_signal_v, pd_reset_v and cds_error_lsb 0.64 LSB, CI.
    * - R11
      - A short-channel PMOS input pair tops out at 0.41 to 0.49 V at ss 1.08 V 0 C.
      - major
      - PMOS pair 20/1 um with its n-well on the common source.
-     - buffer_range at ss: input_top_v @range_ss@ V (row buffer_input_top, at least 0.55 V), CI.
+     - buffer_range at ss: input_top_v 0.636 V (row buffer_input_top, at least 0.55 V), CI.
    * - R12
      - A very bright pixel reads CDS = 0: the signal conversion sees no crossing (511), the reset conversion of a pixel still discharging by light sees none either (511), and 511 - 511 = 0 reads as black.
      - major
@@ -84,9 +84,9 @@ on this release (``build/signoff/nyacol/spec/table.md``), and the other runs are
 
 The reviewers also found sound, and this release did not contradict: the code order and sign (CDS positive
 for light), the cancellation of M_AMP's threshold in CDS, the slope and timing arithmetic, the row-line drop,
-column power (@pcol@ uW in CI against 0.8 uW planned) and ramp, buffer and driver power (@pdrv@ uW in CI against
+column power (0.71 uW in CI against 0.8 uW planned) and ramp, buffer and driver power (129 uW in CI against
 80 uW planned, after the buffer's current was doubled for the banding case). The buffer's load step is printed by
-rowline as load_step_lsb (@step@ LSB at tt, CI), above the plan's 0.24 mV, and has no limit.
+rowline as load_step_lsb (0.45 LSB at tt, CI), above the plan's 0.24 mV, and has no limit.
 
 Review of the first cut
 -----------------------
@@ -109,32 +109,32 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - VREF followed VDD while VSIG after a pixel reset sits at V_PD, so at ff 1.32 V 70 C the reset conversion never tripped, and at ss a window opened with VSIG only 10 to 50 mV above VREF.
      - blocker
      - VREF from a replica of M_AMP held in reset on the selected line's sense node, 16 copies at four times I_LOAD, so it sits n U_T ln 4 below the pixel's reset level at every corner and follows the line.
-     - row: cds_error_lsb @conv_tt@ (tt), @conv_ss@ (ss), @conv_ff@ (ff), rows conversion_typical and conversion_corners, CI. The trim's first conversion, reset and converted at VRAMP = 0.20 V, trips @trim_tt@ codes in at tt and @trim_ff@ at ff, 27 C 1.2 V (row trim_start_trip), CI.
+     - row: cds_error_lsb 0.64 (tt), 0.88 (ss), -1.31 (ff), rows conversion_typical and conversion_corners, CI. The trim's first conversion, reset and converted at VRAMP = 0.20 V, trips 60.9 codes in at tt and 55.5 at ff, 27 C 1.2 V (row trim_start_trip), CI.
    * - F13
      - A conversion's trip depended on where VSIG started, and the FPN pre-reset left rows in different states, so 15 of 16 dark signal conversions at ss missed their windows.
      - blocker
      - Every row is reset by a whole previous row (reset conversion included), with the same interval and exposure for every row. A precharge or clamp of VSIG was tried three ways and each made the start worse (doc/design_failures.md, section Column state and references). With VREF from the replica and VBP stiff, VSIG reaches its own equilibrium within each ramp reset, and the window bench shows that the code does not depend on where the window opens.
-     - fpn_dark sigma_lsb @fpn_dark@ LSB and fpn_mid @fpn_mid@ LSB at ss over three samples, with each pixel's V_PD and VSIG printed after its previous row, after its own reset and at each window start, CI. Reset lag after a saturated photodiode @lag@ LSB (row reset_lag, at most 0.5 LSB), CI.
+     - fpn_dark sigma_lsb @fpn_dark@ LSB and fpn_mid @fpn_mid@ LSB at ss over three samples, with each pixel's V_PD and VSIG printed after its previous row, after its own reset and at each window start, CI. Reset lag after a saturated photodiode -0.01 to 0.03 LSB (row reset_lag, at most 0.5 LSB), CI.
    * - F14
      - VBP was kicked by 50 to 70 mV whenever the row's column lines swung together, and was still settling 13 us after the start.
      - blocker
      - 20 pF of cap_cmim from VBP to VDD, and the load reference at 4.8 uA (32 load copies), so VBP recovers with a time constant near 0.15 us. Benches start their first row at 15 us.
-     - VBP's largest excursion during a row, vbp_excursion_mv @vbp@ mV in the row bench at tt, CI. Banding with the other 127 columns dark against saturated: reset @band_reset@ LSB and dark CDS @band_cds@ LSB (rows banding_reset and banding_cds, at most 0.5 LSB), CI.
+     - VBP's largest excursion during a row, vbp_excursion_mv 15.8 mV in the row bench at tt, CI. Banding with the other 127 columns dark against saturated: reset -0.25 to 0.45 LSB and dark CDS -0.13 (tt), -0.15 (ss) and -1.17 (ff, unmet, listed) LSB (rows banding_reset and banding_cds, at most 0.5 LSB), CI.
    * - F15
      - Idle lines at VDD charged the floating photodiodes through M_AMP's gate overlap.
      - blocker
      - park_level holds idle lines at a fixed level from a follower on a diode stack (0.17 uA), which does not follow VRAMP. The follower is four 4/1 um devices so the level sits near the dark photodiode.
-     - idle: idle_shift_lsb @idle_tt@ (tt), @idle_ss@ (ss), @idle_ff@ LSB (ff) after 5.25 ms against 20 us, drift @drift_tt@ mV/ms at tt (row idle_shift, at most 4 LSB); park_v @park_tt@ V at tt (row park_level), CI.
+     - idle: idle_shift_lsb -3.82 (tt), -1.59 (ss), -2.81 LSB (ff) after 5.25 ms against 20 us, drift -0.40 mV/ms at tt (row idle_shift, at most 4 LSB); park_v 0.547 V at tt (row park_level), CI.
    * - F16
      - Window mode was assumed, not shown, to stand in for full-ramp conversions.
      - major
      - Shown on the whole circuit.
-     - window: window_spread_lsb @win_tt@ (tt), @win_ss@ (ss), @win_ff@ LSB (ff) for crossings 2, 4, 8 and 12 codes into the window (row window_spread, at most 1 LSB), CI. ``make full-row`` at tt: full_minus_window_lsb 0.77 LSB (a plain run with the column's schematic, outside CI).
+     - window: window_spread_lsb 0.14 (tt), no value (the 2-code case finds the comparator set; listed) (ss), 0.42 LSB (ff) for crossings 2, 4, 8 and 12 codes into the window (row window_spread, at most 1 LSB), CI. ``make full-row`` at tt: full_minus_window_lsb 0.77 LSB (a plain run with the column's schematic, outside CI).
    * - F17
      - The ramp generator's drain-hold amplifier is a feedback loop with no stability run.
      - major
      - Loop broken in ac at the top, middle and bottom of the ramp.
-     - ramp_loop: phase_margin_deg @loop_tt@ (tt), @loop_ss@ (ss), @loop_ff@ deg (ff) (row ramp_loop_phase_margin, at least 60 deg), CI. The crossings of doc/crossings.md give 85.8 to 86.8 deg.
+     - ramp_loop: phase_margin_deg 86.1 (tt), 86.2 (ss), 86.4 deg (ff) (row ramp_loop_phase_margin, at least 60 deg), CI. The crossings of doc/crossings.md give 85.8 to 86.8 deg.
    * - F18
      - The CI time of the FPN runs was not recomputed.
      - major
@@ -144,4 +144,4 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - buffer_range took its operating point from ngspice's transient fallback.
      - minor
      - The input is swept as a slow transient from a start at zero with uic.
-     - buffer_range at ss: input_top_v @range_ss@ V (row buffer_input_top), and no fallback note in the sign-off run, CI.
+     - buffer_range at ss: input_top_v 0.636 V (row buffer_input_top), and no fallback note in the sign-off run, CI.

@@ -17,6 +17,10 @@ from macro_deck import FIRST_EDGE, LIGHT
 from row_sequence import Row, Sequence
 from spice_run import LEVELS, Bench
 
+# Window start above row 0's crossing, in codes
+# The 16 pixels of a sample cross up to 6 codes apart, and row 0 is any one of them.
+MARGIN = 12
+
 
 def main():
     kind = sys.argv[1] if len(sys.argv) > 1 else ""
@@ -28,8 +32,9 @@ def main():
     estimate_signal, estimate_reset = macro_deck.estimate(bench)
     if kind == "dark":
         estimate_signal = estimate_reset
-    vx_signal, vx_reset, code_signal, code_reset = macro_deck.scout(bench, estimate_signal, estimate_reset, LIGHT[kind], 0, FIRST_EDGE)
-    win_signal, win_reset = macro_deck.window_before(code_signal), macro_deck.window_before(code_reset)
+    vx_signal, vx_reset, code_signal, code_reset = macro_deck.scout(bench, estimate_signal, estimate_reset, LIGHT[kind], 0, FIRST_EDGE,
+                                                                    codes=96, above=48)
+    win_signal, win_reset = macro_deck.window_before(code_signal, MARGIN), macro_deck.window_before(code_reset, MARGIN)
     expected = (vx_reset - vx_signal) / measure.LSB
     print(f"fpn_{kind}: windows {win_signal} (signal) and {win_reset} (reset)", flush=True)
 
@@ -51,7 +56,7 @@ def main():
 
     # Convert the column
     # Loosen reltol to 3e-4 for this 820 us run alone, which runs 30% faster. On the column alone it moved each
-    # pixel's CDS code by at most 0.25 LSB, scatter that can only add to the spread.
+    # pixel's CDS code by at most 0.43 LSB against a 5 ns run (0.12 LSB sigma), scatter that adds to the spread.
     body = [".option reltol=3e-4"] + macro_deck.deck_body(sequence, rows, exposures, probes)
     figures = measure.parse_figures(bench.run("column", body, LEVELS))
 

@@ -22,6 +22,8 @@ FIRST_EDGE = 15.1e-6
 MARGIN = 8
 
 # The scout's own window: 64 codes, opening 32 codes above the estimate of the pixel copies
+# The FPN benches use 96 codes opening 48 above, because their copies have no mismatch while row 0 of the macro
+# has its own, and at ss the copies' estimate of a mid-scale crossing was 35 codes off.
 SCOUT_CODES = 64
 SCOUT_ABOVE = 32
 
@@ -106,33 +108,33 @@ def _light_sources(prefix, node, exposures):
     return lines
 
 
-def scout(bench, estimate_signal, estimate_reset, light, row_index, previous_edge):
+def scout(bench, estimate_signal, estimate_reset, light, row_index, previous_edge, codes=SCOUT_CODES, above=SCOUT_ABOVE):
     """Crossing levels of one pixel on the macro itself, each found in a 64-code window.
 
     The row runs once as the previous frame's row from previous_edge, its photodiode is exposed, and the row is
-    then converted with each window opening 32 codes above the estimate. Returns the row line's levels at the
+    then converted with each window opening `above` codes above the estimate. Returns the row line's levels at the
     signal and reset trips, then the codes at which they fall, with their fractions."""
     sequence = Sequence()
     previous = Row(previous_edge, window=True, row=row_index)
     sequence.row(previous, measure.window_for(estimate_signal, MARGIN), measure.window_for(estimate_reset, MARGIN))
     exposure_start = previous.time(previous.end) + 1e-6
-    length = SCOUT_CODES + SYNC_LATENCY
+    length = codes + SYNC_LATENCY
     row = Row(on_grid(exposure_start + EXPOSURE + 1e-6), row=row_index, length=length)
-    starts = {name: measure.window_for(level, SCOUT_ABOVE) for name, level in (("signal", estimate_signal), ("reset", estimate_reset))}
+    starts = {name: measure.window_for(level, above) for name, level in (("signal", estimate_signal), ("reset", estimate_reset))}
     sequence.row(row, starts["signal"], starts["reset"])
     figures = measure.parse_figures(bench.run("scout_macro", deck_body(sequence, [row], [(row_index, exposure_start, light)]), LEVELS))
 
     # Accept only trips inside the scout's windows
-    levels, codes = [], []
+    levels, found = [], []
     for name, start in (("signal", row.signal_start), ("reset", row.reset_start)):
         trip = figures.get(f"trip_{name}{row_index}")
         code = measure.code_from_trip(trip, row.time(start), starts[name], length)
         if code == measure.MISS or code <= starts[name] + 2:
             raise measure.MeasureError(f"scout: the {name} crossing is outside the scout's window from code {starts[name]}")
         levels += measure.require(figures, [f"vx_{name}{row_index}"], "scout")
-        codes.append(measure.fractional_code(trip, row.time(start), starts[name], length))
-        print(f"{bench.name}: scout {name} crossing at code {codes[-1]:.2f}, line at {levels[-1]:.4f} V", flush=True)
-    return levels + codes
+        found.append(measure.fractional_code(trip, row.time(start), starts[name], length))
+        print(f"{bench.name}: scout {name} crossing at code {found[-1]:.2f}, line at {levels[-1]:.4f} V", flush=True)
+    return levels + found
 
 
 def window_before(code, margin=MARGIN):

@@ -90,6 +90,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 ## Open
 
-**Reset at ff.** At ff 1.32 V 70 C the pixel still conducts after its reset with the line 10 codes above the reset level, so the scout's reset copy never trips and the row bench places no window. The reset leaves the photodiode so close to the crossing, with the gate following the line, that a ramp starting near V_START cannot turn M_AMP off. conversion_corners stays open at ff.
+**The 2-code window at ss.** In the sign-off run the window bench's signal conversion at ss 1.08 V 0 C, with its window opening 2 codes above the crossing, found the comparator already set (OUT at 1.08 V as the window opened). Two codes above the crossing M_AMP carries about 97% of I_LOAD, so VSIG climbs back from the previous conversion's low level at only a few mV/us and has not passed VREF when the ramp reset ends. The 4, 8 and 12-code cases convert, and tt and ff convert all four. A precharge of VSIG would start it from above, but the three precharge and clamp attempts above each made the start worse, so window_spread stays open at ss.
 
-**FPN signal windows at ss.** In the sign-off run every reset conversion of the three FPN samples at ss landed 10 to 11 codes into its window, within one code of each other, but 15 of the 16 signal conversions of each sample missed their window. In the dark, the photodiode levels at the signal windows spread from 0.724 to 0.735 V across the column, while a pixel's reset-level crossing does not depend on its mismatch. Each photodiode floats for 200 to 400 us between its pre-reset and its row, against about 100 us in a real frame, and in the bench the rows float for different times. The cause of the spread is not found yet. Three attempts are recorded above (window margin, scout through real drivers, pre-reset through the row's ramp run), and fpn_dark and fpn_mid stay open.
+**Banding at ff.** In the sign-off run one pixel's dark CDS moved by -1.17 LSB at ff 1.32 V 70 C when the other 127 columns of its row were saturated instead of dark (0.13 and 0.15 LSB at tt and ss). Its reset code moved by only 0.45 LSB, so the part that is left is in the signal conversion, where the dark far columns cross together with the pixel and their 19 uA steps through the ramp buffer. Moving VREF's replica to the sense node and doubling the buffer's bias were the two attempts so far. A lower closed-loop output impedance of the buffer is the next one.
+
+**Previous-row mode.** In `make full-row` at tt the window row after a full row crossed 7 codes later than the scout, whose previous row was a window row. A full reset-level conversion runs the line to 0.15 V with the row's pixels conducting for about 80 us, which moves their photodiodes. Both conversions of a row move alike, so the CDS of the two rows differed by only 0.77 LSB, but the benches place every window from a scout whose previous row is a window row.
