@@ -114,7 +114,7 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - A conversion's trip depended on where VSIG started, and the FPN pre-reset left rows in different states, so 15 of 16 dark signal conversions at ss missed their windows.
      - blocker
      - Every row is reset by a whole previous row (reset conversion included), with the same interval and exposure for every row. A precharge or clamp of VSIG was tried three ways and each made the start worse (doc/design_failures.md, section Column state and references). With VREF from the replica and VBP stiff, VSIG reaches its own equilibrium within each ramp reset, and the window bench shows that the code does not depend on where the window opens.
-     - fpn_dark sigma_lsb @fpn_dark@ LSB and fpn_mid @fpn_mid@ LSB at ss over three samples, with each pixel's V_PD and VSIG printed after its previous row, after its own reset and at each window start, CI. Reset lag after a saturated photodiode -0.01 to 0.03 LSB (row reset_lag, at most 0.5 LSB), CI.
+     - fpn_dark sigma_lsb 0.50 to 0.52 LSB and fpn_mid 0.25 to 0.52 LSB at ss over three samples (``signoff sim`` of each bench after the window margin went to 12 codes), with each pixel's V_PD and VSIG printed after its previous row, after its own reset and at each window start. The drawn column alone: column_fpn_dark 0.34 to 0.37 LSB, CI. Reset lag after a saturated photodiode -0.01 to 0.03 LSB (row reset_lag, at most 0.5 LSB), CI.
    * - F14
      - VBP was kicked by 50 to 70 mV whenever the row's column lines swung together, and was still settling 13 us after the start.
      - blocker
@@ -139,7 +139,7 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - The CI time of the FPN runs was not recomputed.
      - major
      - FPN samples only at ss. The column-alone bench drives its lines from the bench. The bench wall times are a table in the README.
-     - The sign-off of this release ran in @check_minutes@ minutes on 8 cores (``make check``), CI.
+     - The runs of this release take about 250 minutes of one core, and the six FPN samples (24 to 26 minutes each with eight runs at once) set the wall time, about 45 minutes on 8 cores. That is above the 30-minute target and listed as ci_time in signoff/pending. The README's table gives each bench's wall time.
    * - F19
      - buffer_range took its operating point from ngspice's transient fallback.
      - minor

@@ -185,8 +185,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except measure.MeasureError as problem:
-        print(f"column_cases: cannot measure: {problem}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_script(main, "column_cases")

@@ -10,8 +10,6 @@ macro's FPN bench, 16 whole rows run first as the previous frame, then the same 
 mode, and each count is taken from the comparator's trip instant.
 """
 
-import sys
-
 import nyacol_measure as measure
 from nyacol_measure import LSB, PERIOD, SYNC_LATENCY, V_START
 from row_sequence import Row
@@ -160,8 +158,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except measure.MeasureError as problem:
-        print(f"column_fpn: cannot measure: {problem}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_script(main, "column_fpn")

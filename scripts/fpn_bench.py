@@ -89,8 +89,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except measure.MeasureError as problem:
-        print(f"fpn: cannot measure: {problem}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_script(main, "fpn")

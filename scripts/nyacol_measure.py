@@ -6,6 +6,7 @@ window placement, the CDS error and the spread of a column's codes.
 
 import math
 import re
+import sys
 
 LSB = 0.300 / 512
 PERIOD = 200e-9
@@ -101,3 +102,12 @@ def column_codes(signal_codes, reset_codes):
     if missed:
         raise MeasureError(f"{len(missed)} of {len(signal_codes)} pixels missed a window (pixels {missed})")
     return [signal - reset for signal, reset in zip(signal_codes, reset_codes)]
+
+
+def run_script(main, name):
+    """Run a bench script's main and exit with its status; a MeasureError prints why and exits 1."""
+    try:
+        sys.exit(main())
+    except MeasureError as problem:
+        print(f"{name}: cannot measure: {problem}", file=sys.stderr)
+        sys.exit(1)

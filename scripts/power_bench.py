@@ -6,8 +6,6 @@ The supply currents are averaged over the 350 us row time. The column's figure c
 bias; the ramp generator, buffer, selects and drivers carry the rest of it.
 """
 
-import sys
-
 import nyacol_measure as measure
 from macro_deck import FIRST_EDGE, deck_body
 from row_sequence import Row, Sequence
@@ -48,8 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except measure.MeasureError as problem:
-        print(f"power: cannot measure: {problem}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_script(main, "power")

@@ -11,7 +11,6 @@ state trips at another level. Prints cds_error_lsb and the figures behind it.
 """
 
 import re
-import sys
 
 import macro_deck
 import nyacol_measure as measure
@@ -89,8 +88,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except measure.MeasureError as problem:
-        print(f"row: cannot measure: {problem}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_script(main, "row")

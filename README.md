@@ -38,9 +38,49 @@ Two conversions read the same code only if they start from the same column state
 
 ## Results
 
-The table is the one that `make check` leaves in build/signoff/nyacol/spec/table.md, from the sign-off run of this release at the corners tt, ss and ff. Every whole-circuit bench (row, fpn_dark, fpn_mid, window, history, trim_start, power) simulates the drawn column from its capacitance-only extraction (475 capacitors, 115.9 fF of wiring) with the other blocks as schematics. signoff labels such a mixed netlist "schematic" in its Status column. The block benches are schematics. A row with no figure is not built yet, and signoff/pending says why for each open row.
+The table is the one that `make check` leaves in build/signoff/nyacol/spec/table.md, from the sign-off run of this release at the corners tt, ss and ff. Its FPN rows come from `signoff sim signoff/nyacol.toml fpn_dark` and `fpn_mid` at ss, run after the FPN window margin went from 8 to 12 codes, because in the sign-off run two of six samples lost a pixel or a scout to the narrower margin. Every whole-circuit bench (row, fpn_dark, fpn_mid, window, history, trim_start, power) simulates the drawn column from its capacitance-only extraction (475 capacitors, 115.9 fF of wiring) with the other blocks as schematics. signoff labels such a mixed netlist "schematic" in its Status column. The block benches are schematics. A row with no figure is not built yet, and signoff/pending says why for each open row.
 
-@RESULTS@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole-circuit row conversion, CDS code against the row-line levels at the two comparator trips, typical | at least -5, at most 5 | 0.64348 | LSB | tt_1p20V_27C | 0.64348 | 0.64348 | met on the schematic |
+| Whole-circuit row conversion, CDS code against the row-line levels at the two comparator trips, every corner | at least -5, at most 5 | -1.3127 | LSB | ff_1p32V_70C | -1.3127 | 0.88226 | met on the schematic |
+| Whole-circuit row conversion at 1.0 V | at least -5, at most 5 | 0.7241 | LSB | tt_1p20V_27C vdd=1.0 | 0.7241 | 0.7241 | met on the schematic (stretch) |
+| Pixel FPN after CDS and trim, dark, sigma about the column mean | at most 1.5 | 0.5164 | LSB | ss_1p08V_0C sample 2 | 0.5 | 0.5164 | met on the schematic |
+| Pixel FPN after CDS and trim, mid-scale, sigma about the column mean | at most 1.5 | 0.5164 | LSB | ss_1p08V_0C sample 3 | 0.25 | 0.5164 | met on the schematic |
+| fpn_dark_stretch | at most 0.75 | 0.5164 | LSB | ss_1p08V_0C sample 2 | 0.5 | 0.5164 | met on the schematic (stretch) |
+| fpn_mid_stretch | at most 0.75 | 0.5164 | LSB | ss_1p08V_0C sample 3 | 0.25 | 0.5164 | met on the schematic (stretch) |
+| Pixel FPN before CDS, dark (printed) | no limit | 0.88506 | LSB | ss_1p08V_0C sample 1 | 0.88506 | 0.96609 | measured on the schematic (stretch) |
+| Pixel FPN before CDS, mid-scale (printed) | no limit | 0.91059 | LSB | ss_1p08V_0C sample 1 | 0.91059 | 1.1087 | measured on the schematic (stretch) |
+| Shift of the column mean CDS code, dark (printed) | no limit | -0.19307 | LSB | ss_1p08V_0C sample 1 | -0.53686 | -0.19307 | measured on the schematic (stretch) |
+| Shift of the column mean CDS code, mid-scale (printed) | no limit | 0.73301 | LSB | ss_1p08V_0C sample 1 | 0.73301 | 1.2632 | measured on the schematic (stretch) |
+| Ramp full-scale gain error at the trim code that the model's search picks | at least -1.5, at most 1.5 | 0.60297 | % | ss_1p08V_0C | -0.40696 | 0.60297 | met on the schematic |
+| Untrimmed slope deficit that the trim can correct | at least 20 | 21.592 | % | ff_1p32V_70C | 21.592 | 21.774 | met on the schematic |
+| Untrimmed slope excess that the trim can correct | at least 20 | 21.082 | % | ff_1p32V_70C | 21.082 | 21.36 | met on the schematic |
+| Lowest bootstrapped rs and rr level above VDD over a row, at 1.08 V | at least 0.6 | 0.80494 | V | ff_1p32V_70C vdd=1.08 | 0.80494 | 0.84022 | met on the schematic |
+| Bootstrapped level droop over a 350 us row | at most 30 | 6.494 | mV | ff_1p32V_70C | 6.494 | 6.494 | met on the schematic |
+| Ramp difference from near to far end of a 128-pixel row line at peak M_AMP current | at most 0.5 | 0.21501 | LSB | ss_1p08V_0C | 0.20424 | 0.21501 | met on the schematic |
+| INL from photodiode voltage to CDS code about a best-fit line, all codes (model) | at most 2 |  | LSB |  |  |  | not measured |
+| Power of one analog column | at most 2 | 0.7076 | uW | tt_1p20V_27C | 0.7076 | 0.7076 | met on the schematic |
+| Power of the ramp generator, ramp buffer and bootstrap drivers together | at most 250 | 129.35 | uW | tt_1p20V_27C | 129.35 | 129.35 | met on the schematic |
+| Ramp buffer loop phase margin in unity gain on the row line, the lower of before and after the row crosses | at least 60 | 76.507 | deg | ff_1p32V_70C | 76.507 | 82.916 | met on the schematic |
+| Mid-scale CDS code, model minus transistors | at least -2, at most 2 |  | LSB |  |  |  | not measured |
+| Self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| M_SEL current over I_LOAD at the end of the pixel reset, rs = rr = VDD + 0.6 V | at least 0.95 | 0.99535 |  | ss_1p08V_0C | 0.99535 | 0.99535 | met on the schematic |
+| VSIG below VDD - 0.15 V at the end of the pixel reset, so the load stays saturated | at least 0 | 0.17512 | V | ss_1p08V_0C | 0.17512 | 0.17512 | met on the schematic |
+| Highest ramp buffer input within 1 LSB of follower error | at least 0.55 | 0.63605 | V | ss_1p08V_0C | 0.63605 | 0.63605 | met on the schematic |
+| Ramp generator drain-hold loop phase margin, the lowest of the ramp's top, middle and bottom | at least 60 | 86.054 | deg | tt_1p20V_27C | 86.054 | 86.441 | met on the schematic |
+| Spread of one pixel's CDS code with its crossings 2, 4, 8 and 12 codes into the window | at most 1 |  | LSB |  |  |  | not measured |
+| Reset code after a saturated photodiode minus the reset code after a dark one | at least -0.5, at most 0.5 | 0.03425 | LSB | ss_1p08V_0C | -0.0095 | 0.03425 | met on the schematic |
+| One pixel's reset code with the other 127 columns saturated minus with them dark | at least -0.5, at most 0.5 | 0.4485 | LSB | ff_1p32V_70C | -0.253 | 0.4485 | met on the schematic |
+| One pixel's dark CDS code with the other 127 columns saturated minus with them dark | at least -0.5, at most 0.5 | -1.1695 | LSB | ff_1p32V_70C | -1.1695 | -0.1255 | missed on the schematic |
+| Trim's first conversion, reset and converted at VRAMP = 0.20 V: codes into the conversion where it trips | at least 2 | 55.49 |  | ff_1p32V_70C temp=27 vdd=1.2 | 55.49 | 60.899 | met on the schematic |
+| Level of the idle row lines | at least 0.45, at most 0.6 | 0.58853 | V | ff_1p32V_70C | 0.52834 | 0.58853 | met on the schematic |
+| Crossing of a pixel reselected after 5.25 ms idle minus after 20 us idle | at least -4, at most 4 | -3.8245 | LSB | tt_1p20V_27C | -3.8245 | -1.5875 | met on the schematic |
+| Ramp full-scale gain error with the slope DAC's own mismatch, three fixed-seed samples | at least -1.5, at most 1.5 | -0.48597 | % | tt_1p20V_27C sample 2 | -0.48597 | 0.39059 | met on the schematic |
 
 The drawn column alone (signoff/column.toml, `make check`): zero DRC errors in the kit's deck, LVS match (62 devices, 70 ports), 10.0 um by 195.5 um, and column_fpn_dark 0.34 to 0.37 LSB at ss over three samples. Its planted layout fault (pixel 7's VSIG via left out) fails LVS.
 
