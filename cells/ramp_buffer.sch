@@ -34,8 +34,9 @@ C {lab_pin.sym} 320 -330 0 1 {name=l_M_BIAS_top lab=PBIAS}
 C {lab_pin.sym} 280 -300 0 0 {name=l_M_BIAS_gate lab=VBN}
 C {lab_pin.sym} 320 -270 0 1 {name=l_M_BIAS_bottom lab=VSS}
 C {lab_pin.sym} 320 -300 0 1 {name=l_M_BIAS_bulk lab=VSS}
-T {Bias sink. Four copies of the 1u/2u VBN diode,
-1.2 uA (about 1.6 uA with its drain near 0.8 V).} 390 -340 0 0 0.2 0.2 {}
+T {Bias sink. Eight copies of the 1u/2u VBN diode,
+2.4 uA (about 3.2 uA with its drain near 0.8 V). Twice the first
+cut's, so the load step of a crossing row halves (row banding).} 390 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=M_DIODE
 l=1u
 w=4u
@@ -72,7 +73,7 @@ C {lab_pin.sym} 820 -830 0 1 {name=l_M_TAIL_top lab=VDD}
 C {lab_pin.sym} 780 -800 0 0 {name=l_M_TAIL_gate lab=PBIAS}
 C {lab_pin.sym} 820 -770 0 1 {name=l_M_TAIL_bottom lab=TAIL}
 C {lab_pin.sym} 820 -800 0 1 {name=l_M_TAIL_bulk lab=VDD}
-T {Tail, twice the diode (about 3.3 uA).
+T {Tail, twice the diode (about 6.6 uA).
 Its 0.12 V saturation voltage sets the top
 of the input range.} 890 -840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -600 0 0 {name=M_INN
@@ -111,9 +112,9 @@ C {lab_pin.sym} 980 -600 0 0 {name=l_M_INP_gate lab=INP}
 C {lab_pin.sym} 1020 -570 0 1 {name=l_M_INP_bottom lab=FIRST}
 C {lab_pin.sym} 1020 -600 0 1 {name=l_M_INP_bulk lab=TAIL}
 T {Non-inverting input. W/L = 40 per side in weak inversion:
-V_SG about 0.34 V (tt) and 0.40 V (ss), gm about 45 uS.
+V_SG about 0.35 V (tt) and 0.41 V (ss), gm about 90 uS.
 The n-well on TAIL removes the body effect, so the input
-range reaches 0.68 V at ss 1.08 V 0 C. L = 1u for matching.} 1090 -640 0 0 0.2 0.2 {}
+range reaches 0.64 V at ss 1.08 V 0 C. L = 1u for matching.} 1090 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=M_MIRROR
 l=8u
 w=4u
@@ -170,7 +171,7 @@ C {lab_pin.sym} 1720 -330 0 1 {name=l_M_OUT_top lab=OUT}
 C {lab_pin.sym} 1680 -300 0 0 {name=l_M_OUT_gate lab=FIRST}
 C {lab_pin.sym} 1720 -270 0 1 {name=l_M_OUT_bottom lab=VSS}
 C {lab_pin.sym} 1720 -300 0 1 {name=l_M_OUT_bulk lab=VSS}
-T {Output sink, 46 uA idle and 66 uA with the row on (tt).
+T {Output sink, about 90 uA idle and 110 uA with the row on (tt).
 W/L = 20 keeps it in weak to moderate inversion, so it
 stays saturated with the line at 0.15 V, and gm near 0.8 mS puts the
 output pole well above 2 MHz on 5 pF of line.} 1790 -340 0 0 0.2 0.2 {}
@@ -191,10 +192,10 @@ C {lab_pin.sym} 1720 -830 0 1 {name=l_M_PULLUP_top lab=VDD}
 C {lab_pin.sym} 1680 -800 0 0 {name=l_M_PULLUP_gate lab=PBIAS}
 C {lab_pin.sym} 1720 -770 0 1 {name=l_M_PULLUP_bottom lab=OUT}
 C {lab_pin.sym} 1720 -800 0 1 {name=l_M_PULLUP_bulk lab=VDD}
-T {Pull-up, 27.5 times the diode (about 45 uA).
+T {Pull-up, 27.5 times the diode (about 90 uA).
 This quiescent current sets gm of M_OUT, and so the
 error step when the row's 19 uA comes on
-(0.8 LSB at tt in the rowline bench),
+(0.45 LSB at tt in the rowline bench),
 and the rising slew on 5 pF.} 1790 -840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 -520 0 0 {name=R_ZERO
 w=0.5e-6
@@ -221,6 +222,6 @@ spiceprefix=X
 C {lab_pin.sym} 1400 -410 0 0 {name=l_C_MILLER_top lab=ZERO}
 C {lab_pin.sym} 1400 -350 0 0 {name=l_C_MILLER_bottom lab=OUT}
 T {Miller capacitor, 45u x 45u, about 3.0 pF. With gm
-of the pair near 45 uS it sets the unity-gain frequency
-near 2 MHz, so the 0.3 V reset step settles to 0.5 LSB
+of the pair near 90 uS it sets the unity-gain frequency
+near 4 MHz, so the 0.3 V reset step settles to 0.5 LSB
 in under 1 us and the slew rate is about 1 V/us.} 1460 -440 0 0 0.2 0.2 {}

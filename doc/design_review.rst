@@ -5,7 +5,7 @@ The plan of nyacol was reviewed before any circuit was designed, by reading the 
 and working concrete cases through it at the worst corners. A second reading of the plan added two cases
 (R12 and R13). This table keeps each failing case, its severity, the fix that went into the design, and the
 bench that covers it with its figure. Figures name their run: ``CI`` is the sign-off run of ``make check``
-on this release (``build/signoff/nyacol/spec/table.md``), and the other runs are named in the row.
+in this release's CI run (and, for rows whose benches did not change, the local run before it) (``build/signoff/nyacol/spec/table.md``), and the other runs are named in the row.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ on this release (``build/signoff/nyacol/spec/table.md``), and the other runs are
      - The 5-step MSB-first trim search truncates by up to one DAC step, 1.58% of gain error with drift.
      - blocker
      - Sixth measurement at c + 1, the nearer difference kept; cascoded DAC units and bias mirrors.
-     - ramp_trim prints trim_code, d_code_diff, d_next_diff and gain_error_pct -0.41% (tt), +0.60% (ss), -0.29% (ff), and with three mismatch samples at every corner -0.49 to +0.39 at tt (three samples; CI now runs them at every corner)% at worst (row ramp_gain_mismatch), CI. The model sweep of the untrimmed slope is not built yet (pending).
+     - ramp_trim prints trim_code, d_code_diff, d_next_diff and gain_error_pct -0.41% (tt), +0.60% (ss), -0.29% (ff), and with three mismatch samples at each corner -0.49 to +0.39% at tt, up to +1.39% at ss and down to -1.59% at ff (row ramp_gain_mismatch, open at ss and ff, listed), CI. The model sweep of the untrimmed slope is not built yet (pending).
    * - R5
      - Trim conversions starting at 0.40 and 0.65 V leave the buffer's input range and can need more than 511 counts.
      - major
@@ -114,7 +114,7 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - A conversion's trip depended on where VSIG started, and the FPN pre-reset left rows in different states, so 15 of 16 dark signal conversions at ss missed their windows.
      - blocker
      - Every row is reset by a whole previous row (reset conversion included), with the same interval and exposure for every row. A precharge or clamp of VSIG was tried three ways and each made the start worse (doc/design_failures.md, section Column state and references). With VREF from the replica and VBP stiff, VSIG reaches its own equilibrium within each ramp reset, and the window bench shows that the code does not depend on where the window opens.
-     - fpn_dark sigma_lsb 0.50 to 0.52 LSB and fpn_mid 0.25 to 0.52 LSB at ss over three samples (``signoff sim`` of each bench after the window margin went to 12 codes), with each pixel's V_PD and VSIG printed after its previous row, after its own reset and at each window start. The drawn column alone: column_fpn_dark 0.34 to 0.37 LSB, CI. Reset lag after a saturated photodiode -0.01 to 0.03 LSB (row reset_lag, at most 0.5 LSB), CI.
+     - fpn_dark sigma_lsb 0.50 to 0.52 LSB and fpn_mid 0.25 to 0.52 LSB at ss over three samples (CI), with each pixel's V_PD and VSIG printed after its previous row, after its own reset and at each window start. The drawn column alone: column_fpn_dark 0.34 to 0.37 LSB, CI. Reset lag after a saturated photodiode -0.01 to 0.03 LSB (row reset_lag, at most 0.5 LSB), CI.
    * - F14
      - VBP was kicked by 50 to 70 mV whenever the row's column lines swung together, and was still settling 13 us after the start.
      - blocker
@@ -139,7 +139,7 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - The CI time of the FPN runs was not recomputed.
      - major
      - FPN samples only at ss. The column-alone bench drives its lines from the bench. The bench wall times are a table in the README.
-     - The runs of this release take about 250 minutes of one core, and the six FPN samples (24 to 26 minutes each with eight runs at once) set the wall time, about 45 minutes on 8 cores. That is above the 30-minute target and listed as ci_time in signoff/pending. The README's table gives each bench's wall time.
+     - CI on a fresh clone took 27.7 minutes on 8 cores. The runs take 200 minutes of one core, and the six FPN samples (19 to 20 minutes each) set the wall time. The README's table gives each bench's wall time.
    * - F19
      - buffer_range took its operating point from ngspice's transient fallback.
      - minor

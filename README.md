@@ -38,7 +38,7 @@ Two conversions read the same code only if they start from the same column state
 
 ## Results
 
-The table is the one that `make check` leaves in build/signoff/nyacol/spec/table.md, from the sign-off run of this release at the corners tt, ss and ff. Its FPN rows come from `signoff sim signoff/nyacol.toml fpn_dark` and `fpn_mid` at ss, run after the FPN window margin went from 8 to 12 codes, because in the sign-off run two of six samples lost a pixel or a scout to the narrower margin. Every whole-circuit bench (row, fpn_dark, fpn_mid, window, history, trim_start, power) simulates the drawn column from its capacitance-only extraction (475 capacitors, 115.9 fF of wiring) with the other blocks as schematics. signoff labels such a mixed netlist "schematic" in its Status column. The block benches are schematics. A row with no figure is not built yet, and signoff/pending says why for each open row.
+The table is the one that `make check` leaves in build/signoff/nyacol/spec/table.md, from the CI run of this release (`bash .ci/run` on a fresh clone with an empty HOME) at the corners tt, ss and ff. Every whole-circuit bench (row, fpn_dark, fpn_mid, window, history, trim_start, power) simulates the drawn column from its capacitance-only extraction (475 capacitors, 115.9 fF of wiring) with the other blocks as schematics. signoff labels such a mixed netlist "schematic" in its Status column. The block benches are schematics. A row with no figure is not built yet, and signoff/pending says why for each open row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -80,11 +80,11 @@ The table is the one that `make check` leaves in build/signoff/nyacol/spec/table
 | Trim's first conversion, reset and converted at VRAMP = 0.20 V: codes into the conversion where it trips | at least 2 | 55.49 |  | ff_1p32V_70C temp=27 vdd=1.2 | 55.49 | 60.899 | met on the schematic |
 | Level of the idle row lines | at least 0.45, at most 0.6 | 0.58853 | V | ff_1p32V_70C | 0.52834 | 0.58853 | met on the schematic |
 | Crossing of a pixel reselected after 5.25 ms idle minus after 20 us idle | at least -4, at most 4 | -3.8245 | LSB | tt_1p20V_27C | -3.8245 | -1.5875 | met on the schematic |
-| Ramp full-scale gain error with the slope DAC's own mismatch, three fixed-seed samples | at least -1.5, at most 1.5 | -0.48597 | % | tt_1p20V_27C sample 2 | -0.48597 | 0.39059 | met on the schematic |
+| Ramp full-scale gain error with the slope DAC's own mismatch, three fixed-seed samples | at least -1.5, at most 1.5 | -1.5896 | % | ff_1p32V_70C sample 2 | -1.5896 | 1.3948 | missed on the schematic |
 
 The drawn column alone (signoff/column.toml, `make check`): zero DRC errors in the kit's deck, LVS match (62 devices, 70 ports), 10.0 um by 195.5 um, and column_fpn_dark 0.34 to 0.37 LSB at ss over three samples. Its planted layout fault (pixel 7's VSIG via left out) fails LVS.
 
-Two own rows are open at one corner each, with their figures in signoff/pending. window_spread has no value at ss, where the window that opens 2 codes above the signal crossing finds the comparator already set (0.14 LSB at tt and 0.42 LSB at ff). banding_cds reads -1.17 LSB at ff against 0.5 LSB (-0.13 and -0.15 LSB at tt and ss). The model, the trim procedure on the model, the logic bench and the flow are not built yet, and are listed there too.
+Three own rows are open at one corner each, with their figures in signoff/pending. window_spread has no value at ss, where the window that opens 2 codes above the signal crossing finds the comparator already set (0.14 LSB at tt and 0.42 LSB at ff). banding_cds reads -1.17 LSB at ff against 0.5 LSB (-0.13 and -0.15 LSB at tt and ss). ramp_gain_mismatch, the gain error with the slope DAC's own mismatch over three samples, reaches -1.59 % at ff and +1.39 % at ss against 1.5 %. The model, the trim procedure on the model, the logic bench and the flow are not built yet, and are listed there too.
 
 ## Blocks
 
@@ -184,15 +184,15 @@ From the sign-off run of this release on 8 cores, with up to 8 runs at once:
 
 | Bench | Runs | Wall time of one run |
 |---|---|---|
-| fpn_dark, fpn_mid | 3 samples each at ss | 24 to 26 min |
-| row | tt, ss, ff and tt at 1.0 V | 8 to 9 min |
-| window, history | tt, ss, ff | 8 to 9 min |
-| trim_start | tt and ff at 27 C, 1.2 V | 3 min |
-| power | tt | 2.6 min |
+| fpn_dark, fpn_mid | 3 samples each at ss | 19 to 20 min |
+| row | tt, ss, ff and tt at 1.0 V | 7 to 7.5 min |
+| window, history | tt, ss, ff | 6.5 to 7.5 min |
+| trim_start | tt and ff at 27 C, 1.2 V | 2.5 min |
+| power | tt | 2.3 min |
 | column_fpn (signoff/column.toml) | 3 samples at ss | 0.5 min |
-| ramp_trim | tt, ss, ff and 3 samples at each | 10 to 14 s |
-| idle, park, boost, boost_droop, ramp_loop, buffer_range, buffer_loop, rowline, pixel | their corners | 0 to 18 s |
+| ramp_trim | tt, ss, ff and 3 samples at each | 7 to 11 s |
+| idle, park, boost, boost_droop, ramp_loop, buffer_range, buffer_loop, rowline, pixel | their corners | 0 to 15 s |
 
-The six FPN samples set CI's wall time. Together the runs take about 250 minutes of one core, so the sign-off takes about 45 minutes on 8 cores, above the 30 minutes that CI aims at (signoff/pending, ci_time).
+The runs take 200 minutes of one core in all, and the six FPN samples set the wall time. The whole of CI took 27.7 minutes on 8 cores.
 
 doc/design_review.rst holds the reviews and where each finding is tested, doc/design_failures.md the failures met while designing, and doc/crossings.md the crossing-corner runs.

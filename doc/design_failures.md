@@ -95,3 +95,5 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Banding at ff.** In the sign-off run one pixel's dark CDS moved by -1.17 LSB at ff 1.32 V 70 C when the other 127 columns of its row were saturated instead of dark (0.13 and 0.15 LSB at tt and ss). Its reset code moved by only 0.45 LSB, so the part that is left is in the signal conversion, where the dark far columns cross together with the pixel and their 19 uA steps through the ramp buffer. Moving VREF's replica to the sense node and doubling the buffer's bias were the two attempts so far. A lower closed-loop output impedance of the buffer is the next one.
 
 **Previous-row mode.** In `make full-row` at tt the window row after a full row crossed 7 codes later than the scout, whose previous row was a window row. A full reset-level conversion runs the line to 0.15 V with the row's pixels conducting for about 80 us, which moves their photodiodes. Both conversions of a row move alike, so the CDS of the two rows differed by only 0.77 LSB, but the benches place every window from a scout whose previous row is a window row.
+
+**Gain with the DAC's mismatch.** In the CI run the ramp's gain error after the trim search, with three mismatch samples at each corner, reached -1.59 % at ff 1.32 V 70 C (samples 2 and 3) and +1.39 % at ss, against 1.5 % (-0.49 to +0.39 % at tt). The search at 27 C and 1.2 V absorbs each sample's mismatch, so what is left is how that mismatch moves with temperature and supply. No fix has been tried yet, and ramp_gain_mismatch stays open.
