@@ -139,7 +139,7 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - The CI time of the FPN runs was not recomputed.
      - major
      - FPN samples only at ss. The column-alone bench drives its lines from the bench. The bench wall times are a table in the README.
-     - CI on a fresh clone took 27.7 minutes on 8 cores. The runs take 200 minutes of one core, and the six FPN samples (19 to 20 minutes each) set the wall time. The README's table gives each bench's wall time.
+     - CI on a fresh clone took 31.0 minutes on 8 cores in the final run and 27.7 minutes in the run before it, so the 30-minute target is met only at times (listed as ci_time). The runs take 200 to 220 minutes of one core, and the six FPN samples (19 to 20 minutes each) set the wall time. The README's table gives each bench's wall time.
    * - F19
      - buffer_range took its operating point from ngspice's transient fallback.
      - minor

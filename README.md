@@ -193,6 +193,6 @@ From the sign-off run of this release on 8 cores, with up to 8 runs at once:
 | ramp_trim | tt, ss, ff and 3 samples at each | 7 to 11 s |
 | idle, park, boost, boost_droop, ramp_loop, buffer_range, buffer_loop, rowline, pixel | their corners | 0 to 15 s |
 
-The runs take 200 minutes of one core in all, and the six FPN samples set the wall time. The whole of CI took 27.7 minutes on 8 cores.
+The runs take 200 to 220 minutes of one core in all, and the six FPN samples set the wall time. The whole of CI took 31.0 minutes on 8 cores in the final run (27.7 minutes in the run before it), at the edge of the 30 minutes that CI aims at (signoff/pending, ci_time).
 
 doc/design_review.rst holds the reviews and where each finding is tested, doc/design_failures.md the failures met while designing, and doc/crossings.md the crossing-corner runs.
