@@ -120,7 +120,8 @@ xmacro vdda vddb vddr vddo vddd 0 ibias vramp trim4 trim3 trim2 trim1 trim0 ramp
 
 .control
 save v(xmacro.xanalog.vbp) v(xmacro.xanalog.vref) v(xmacro.xanalog.xcolumn.vsig) v(pd5) v(comparator) v(xmacro.xanalog.line5) v(xmacro.xanalog.rs5) v(xmacro.xanalog.rr5) v(xmacro.xanalog.ramp) i(vdda) i(vddr)
-tran 10n 68u 0 20n uic
+* Limit the step to half a clock period, since the clock's edges set the step anyway
+tran 10n 68u 0 100n uic
 
 * Second row: photodiode with the line at V_START before the pixel reset, and after it
 meas tran pd_at_start find v(pd5) at=49.6u

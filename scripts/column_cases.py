@@ -3,8 +3,9 @@
 
 Each case runs the macro at the sequencer's timing, with the logic out of the run, as the FPN benches do.
 
-window   converts one mid-scale pixel four times, with its crossings 2, 4, 8 and 12 codes into the
-         16-code windows, and prints the spread of its CDS code with the fraction of a period kept.
+window   converts one mid-scale pixel four times, each after a previous row like the scout's, with its
+         crossings 2, 4, 8 and 12 codes into the 16-code windows, and prints the spread of its CDS code with
+         the fraction of a period kept.
 history  converts one pixel after its photodiode was saturated and then again after it was dark
          (lag), and another pixel with the far columns of its row dark and then saturated (banding).
 full     converts one mid-scale pixel in a full 512-code row and then in a window row, and prints the
@@ -48,13 +49,17 @@ def window_case(bench):
     estimate_signal, estimate_reset = macro_deck.estimate(bench)
     _, _, code_signal, code_reset = macro_deck.scout(bench, estimate_signal, estimate_reset, LIGHT["mid"], 5, FIRST_EDGE)
 
-    # Lay out a previous row, then one exposed row for each offset
+    # Lay out each offset's own previous row, then the exposed row
+    # Give every previous row the scout's windows, so that each case starts from the scout's own history and
+    # the crossing that the scout found falls where the case puts it.
     sequence = Sequence()
-    previous = Row(FIRST_EDGE, row=5)
-    sequence.row(previous, macro_deck.window_before(code_signal), macro_deck.window_before(code_reset))
+    previous_windows = (measure.window_for(estimate_signal, macro_deck.MARGIN), measure.window_for(estimate_reset, macro_deck.MARGIN))
     exposures, rows, names, windows = [], [], [], []
-    end = previous.time(previous.end)
+    first = FIRST_EDGE
     for offset in OFFSETS:
+        previous = Row(first, row=5)
+        sequence.row(previous, *previous_windows)
+        end = previous.time(previous.end)
         exposures.append((5, end + 1e-6, LIGHT["mid"]))
         row = Row(on_grid(end + EXPOSURE + 2e-6), row=5)
         # Place each window so the crossing falls offset periods after it opens
@@ -64,7 +69,7 @@ def window_case(bench):
         rows.append(row)
         names.append(f"offset{offset}")
         windows.append(window)
-        end = row.time(row.end)
+        first = row.time(row.end + 1)
     figures = measure.parse_figures(bench.run("windows", macro_deck.deck_body(sequence, rows, exposures, names=names), LEVELS))
 
     # Compare the conversions

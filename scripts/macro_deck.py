@@ -67,7 +67,9 @@ def deck_body(sequence, rows, exposures, probes=(), far_exposures=(), names=None
              ".control",
              f"save v(comparator) {VSIG} v(xmacro.xanalog.vbp) " + " ".join(f"v(pd{index})" for index in range(16))
              + " " + " ".join(sorted({LINE.format(row.row) for row in rows})),
-             f"tran 10n {rows[-1].time(rows[-1].end + 1):.9g} 0 40n uic"]
+             # Limit the step to half a clock period. Against 40 ns it moved the trips of a scout row by at most
+             # 1.2 ns (0.006 LSB) and ran 15% faster, since the edges and the trips set the step, not the limit.
+             f"tran 10n {rows[-1].time(rows[-1].end + 1):.9g} 0 100n uic"]
     for row, name in zip(rows, names):
         index = row.row
         line = LINE.format(index)

@@ -155,13 +155,13 @@ While working on one bench, run `signoff sim signoff/nyacol.toml BENCH --corner 
 
 ## Verification
 
-signoff/nyacol.toml includes the locked limits (signoff/nyacol.limits.toml, never edited here), lists the leaf cells and the drawn column, and adds a bench for every row. signoff/column.toml includes signoff/column.limits.toml and holds the drawn column alone. The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives). Every run sets chgtol=1e-15, because the default lets the charge that M_RST injects into a 10 fF photodiode move with the time step.
+signoff/nyacol.toml includes the locked limits (signoff/nyacol.limits.toml, never edited here), lists the leaf cells and the drawn column, and adds a bench for every row. signoff/column.toml includes signoff/column.limits.toml and holds the drawn column alone. The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives). Every run sets chgtol=1e-15, because the default lets the charge that M_RST injects into a 10 fF photodiode move with the time step, and solves with KLU, which gave the same trips as ngspice's default solver in 12% less time.
 
 | Bench | Circuit | Figures |
 |---|---|---|
 | row | whole circuit, logic co-simulated in Icarus, window mode, mid-scale pixel (scripts/row_bench.py) | cds_error_lsb, logic codes against trip-instant codes, reset level, VSIG and VREF at each window start, VBP's excursion |
 | fpn_dark, fpn_mid | whole circuit driven at the sequencer's timing, 16 whole previous rows then 16 converted rows (scripts/fpn_bench.py) | sigma_lsb, sigma_raw_lsb, mean_shift_lsb, each pixel's V_PD and VSIG |
-| window | one pixel with its crossings 2, 4, 8 and 12 codes into its windows (scripts/column_cases.py) | window_spread_lsb |
+| window | one pixel with its crossings 2, 4, 8 and 12 codes into its windows, each row after a previous row like the scout's (scripts/column_cases.py) | window_spread_lsb |
 | history | reset after a saturated photodiode, and a pixel with its row's far columns dark and then saturated | lag_lsb, banding_reset_lsb, banding_cds_lsb |
 | trim_start | the trim's first conversion, reset and converted at VRAMP = 0.20 V | trim_reset_code |
 | idle | two pixels reselected after 5.25 ms and after 20 us on parked lines | idle_shift_lsb, drift_mv_per_ms |

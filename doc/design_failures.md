@@ -88,6 +88,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **ramp_loop's operating point fell back at a crossing corner.** At ss 1.32 V 0 C the operating point failed every method and the ac run read an impossible state. The bench now sets node sets from the levels it searches, raises the direct-iteration limit and turns the transient fallback off, so a failed operating point is an error.
 
+**A digital clock broke the co-simulation.** Driving the logic's clock from a digital oscillator instead of an analog pulse took the row run from 295 to 178 s at tt, because the pulse's edges set four breakpoints a period. But ngspice then rejected analog steps that reached back past events that Icarus had already taken, and the shim reported a time reversal five times in the run (plain runs in a scratch folder). The row bench keeps the analog clock, with a 100 ns step limit.
+
 ## Open
 
 **The 2-code window at ss.** In the sign-off run the window bench's signal conversion at ss 1.08 V 0 C, with its window opening 2 codes above the crossing, found the comparator already set (OUT at 1.08 V as the window opened). Two codes above the crossing M_AMP carries about 97% of I_LOAD, so VSIG climbs back from the previous conversion's low level at only a few mV/us and has not passed VREF when the ramp reset ends. The 4, 8 and 12-code cases convert, and tt and ff convert all four. A precharge of VSIG would start it from above, but the three precharge and clamp attempts above each made the start worse, so window_spread stays open at ss.
