@@ -7,10 +7,11 @@ E {}
 T {Ramp buffer} 40 -1120 0 0 0.5 0.5 {}
 T {Two-stage Miller op-amp in unity gain. It copies the ramp from INP onto the row ramp line through the force switch,
 and FB senses the line through the sense switch, so the force switch's drop is inside the loop.
-A PMOS pair with its n-well on TAIL takes inputs from below 0.1 V to above 0.6 V. The NMOS output stage sinks
-the 19 uA that the row's 128 M_AMP push into the line. Every current is a copy of VBN (1u/2u diode at 0.3 uA).
-It draws 51 uA at tt and 46 uA at ss. The buffer_loop bench gives a phase margin of 79 deg at tt and 81 deg at ss,
-the lower of the line with 0.5 pF (pixels off) and about 5 pF (pixels on).} 40 -1060 0 0 0.25 0.25 {}
+A PMOS pair with its n-well on TAIL feeds a cascoded NMOS mirror. The buffer_range bench keeps the follower error within
+1 LSB from 0.16 V (tt) and 0.21 V (ff) up to 0.68 V (ss), so the ramp's last 0.06 V at ff is outside it.
+The NMOS output stage sinks the 19 uA that the row's 128 M_AMP push into the line. Every current is a copy of VBN
+(1u/2u diode at 0.3 uA). It draws 149 uA at tt and 132 uA at ss. The buffer_loop bench gives a phase margin of 84 deg
+at tt, 86 deg at ss and 80 deg at ff, the lower of the line with 0.5 pF (pixels off) and about 5 pF (pixels on).} 40 -1060 0 0 0.25 0.25 {}
 C {iopin.sym} 60 -900 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 60 -870 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 60 -840 0 0 {name=p3 lab=INP}
@@ -114,72 +115,74 @@ C {lab_pin.sym} 1020 -600 0 1 {name=l_M_INP_bulk lab=TAIL}
 T {Non-inverting input. W/L = 40 per side in weak inversion:
 V_SG about 0.35 V (tt) and 0.41 V (ss), gm about 90 uS.
 The n-well on TAIL removes the body effect, so the input
-range reaches 0.64 V at ss 1.08 V 0 C. L = 1u for matching.} 1090 -640 0 0 0.2 0.2 {}
+range reaches 0.68 V at ss 1.08 V 0 C. L = 1u for matching.} 1090 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=M_MIRROR
-l=8u
-w=4u
+l=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
+as=2.72p
+ad=2.72p
+ps=16.68u
+pd=16.68u
 }
-C {lab_pin.sym} 720 -330 0 1 {name=l_M_MIRROR_top lab=MIRROR}
+C {lab_pin.sym} 720 -330 0 1 {name=l_M_MIRROR_top lab=MIRROR_LOW}
 C {lab_pin.sym} 680 -300 0 0 {name=l_M_MIRROR_gate lab=MIRROR}
 C {lab_pin.sym} 720 -270 0 1 {name=l_M_MIRROR_bottom lab=VSS}
 C {lab_pin.sym} 720 -300 0 1 {name=l_M_MIRROR_bulk lab=VSS}
-T {Load diode.} 560 -380 0 0 0.2 0.2 {}
+T {Load diode, under its cascode. 8u/4u sits in weak inversion,
+so its low V_GS leaves room for the cascode below FIRST.} 560 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=M_LOAD
-l=8u
-w=4u
+l=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
+as=2.72p
+ad=2.72p
+ps=16.68u
+pd=16.68u
 }
-C {lab_pin.sym} 1020 -330 0 1 {name=l_M_LOAD_top lab=FIRST}
+C {lab_pin.sym} 1020 -330 0 1 {name=l_M_LOAD_top lab=FIRST_LOW}
 C {lab_pin.sym} 980 -300 0 0 {name=l_M_LOAD_gate lab=MIRROR}
 C {lab_pin.sym} 1020 -270 0 1 {name=l_M_LOAD_bottom lab=VSS}
 C {lab_pin.sym} 1020 -300 0 1 {name=l_M_LOAD_bulk lab=VSS}
-T {First-stage load. L = 8u for output resistance at
-only 0.3 V drain voltage. W/L = 0.5 puts V_GS at the
-level M_OUT needs, so the stage balances with
-little systematic offset.} 1090 -340 0 0 0.2 0.2 {}
+T {First-stage load, as the diode. Alone, an NMOS here had
+0.7 to 1.7 uS of output conductance at 3.4 uA for any length
+from 4u to 16u, three to eight times the input device's, and
+held the first stage to about 37 dB. It now sits under M_CAS_LOAD with 0.17 V (ff)
+to 0.23 V (ss) of drain voltage.} 1090 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -300 0 0 {name=M_OUT
-l=2u
-w=40u
+l=3u
+w=60u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=13.6p
-ad=13.6p
-ps=80.68u
-pd=80.68u
+as=20.4p
+ad=20.4p
+ps=120.68u
+pd=120.68u
 }
 C {lab_pin.sym} 1720 -330 0 1 {name=l_M_OUT_top lab=OUT}
 C {lab_pin.sym} 1680 -300 0 0 {name=l_M_OUT_gate lab=FIRST}
 C {lab_pin.sym} 1720 -270 0 1 {name=l_M_OUT_bottom lab=VSS}
 C {lab_pin.sym} 1720 -300 0 1 {name=l_M_OUT_bulk lab=VSS}
-T {Output sink, about 90 uA idle and 110 uA with the row on (tt).
-W/L = 20 keeps it in weak to moderate inversion, so it
-stays saturated with the line at 0.15 V, and gm near 0.8 mS puts the
-output pole well above 2 MHz on 5 pF of line.} 1790 -340 0 0 0.2 0.2 {}
+T {Output sink, about 137 uA idle (tt). W/L = 20 keeps it in weak
+to moderate inversion, gm about 1.3 mS. L = 3u (2u in the last cut)
+lifts its V_GS, and so FIRST, by about 30 mV, which the load
+cascode needs at ff.} 1790 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -800 0 0 {name=M_PULLUP
 l=1u
 w=4u
 ng=1
-m=55
+m=83
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -192,11 +195,11 @@ C {lab_pin.sym} 1720 -830 0 1 {name=l_M_PULLUP_top lab=VDD}
 C {lab_pin.sym} 1680 -800 0 0 {name=l_M_PULLUP_gate lab=PBIAS}
 C {lab_pin.sym} 1720 -770 0 1 {name=l_M_PULLUP_bottom lab=OUT}
 C {lab_pin.sym} 1720 -800 0 1 {name=l_M_PULLUP_bulk lab=VDD}
-T {Pull-up, 27.5 times the diode (about 90 uA).
-This quiescent current sets gm of M_OUT, and so the
-error step when the row's 19 uA comes on
-(0.45 LSB at tt in the rowline bench),
-and the rising slew on 5 pF.} 1790 -840 0 0 0.2 0.2 {}
+T {Pull-up, 41.5 times the diode (about 137 uA at tt), 1.5 times
+the last cut's. With the loop gain it sets how far the line moves
+when the row's 19 uA flows: 0.08 mV at ff where the last cut moved
+0.28 mV (history bench, plain runs). It also sets the rising slew
+on 5 pF. The buffer draws 149 uA at tt, 132 uA at ss.} 1790 -840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 -520 0 0 {name=R_ZERO
 w=0.5e-6
 l=10e-6
@@ -209,7 +212,7 @@ m=1
 C {lab_pin.sym} 1400 -550 0 0 {name=l_R_ZERO_top lab=FIRST}
 C {lab_pin.sym} 1400 -490 0 0 {name=l_R_ZERO_bottom lab=ZERO}
 T {Nulling resistor, rppd 0.5u x 10u, about 5.3 kOhm
-(about 4/gm of M_OUT). It moves the Miller zero into
+(about 7/gm of M_OUT). It moves the Miller zero into
 the left half plane near the output pole with the
 full line. Its body is tied to VSS.} 1460 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -380 0 0 {name=C_MILLER
@@ -225,3 +228,98 @@ T {Miller capacitor, 45u x 45u, about 3.0 pF. With gm
 of the pair near 90 uS it sets the unity-gain frequency
 near 4 MHz, so the 0.3 V reset step settles to 0.5 LSB
 in under 1 us and the slew rate is about 1 V/us.} 1460 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -450 0 0 {name=M_CAS_MIRROR
+l=1u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p
+ad=2.72p
+ps=16.68u
+pd=16.68u
+}
+C {lab_pin.sym} 720 -480 0 1 {name=l_M_CAS_MIRROR_top lab=MIRROR}
+C {lab_pin.sym} 680 -450 0 0 {name=l_M_CAS_MIRROR_gate lab=VCAS}
+C {lab_pin.sym} 720 -420 0 1 {name=l_M_CAS_MIRROR_bottom lab=MIRROR_LOW}
+C {lab_pin.sym} 720 -450 0 1 {name=l_M_CAS_MIRROR_bulk lab=VSS}
+T {Diode-side cascode, as M_CAS_LOAD, so both lower
+devices see drain voltages within 12 mV.} 560 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -450 0 0 {name=M_CAS_LOAD
+l=1u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p
+ad=2.72p
+ps=16.68u
+pd=16.68u
+}
+C {lab_pin.sym} 1020 -480 0 1 {name=l_M_CAS_LOAD_top lab=FIRST}
+C {lab_pin.sym} 980 -450 0 0 {name=l_M_CAS_LOAD_gate lab=VCAS}
+C {lab_pin.sym} 1020 -420 0 1 {name=l_M_CAS_LOAD_bottom lab=FIRST_LOW}
+C {lab_pin.sym} 1020 -450 0 1 {name=l_M_CAS_LOAD_bulk lab=VSS}
+T {Load cascode, 8u/1u in weak
+inversion. It lifts the first
+stage's output resistance at ff
+from about 0.9 to 2.7 MOhm (the
+input device's 4.3 MOhm now sets
+it) and the loop gain by 8 dB.
+FIRST keeps 0.13 V (ff) to
+0.14 V (ss) across it.} 1090 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -800 0 0 {name=M_CAS_SOURCE
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p
+ad=1.36p
+ps=8.68u
+pd=8.68u
+}
+C {lab_pin.sym} 2620 -830 0 1 {name=l_M_CAS_SOURCE_top lab=VDD}
+C {lab_pin.sym} 2580 -800 0 0 {name=l_M_CAS_SOURCE_gate lab=PBIAS}
+C {lab_pin.sym} 2620 -770 0 1 {name=l_M_CAS_SOURCE_bottom lab=VCAS}
+C {lab_pin.sym} 2620 -800 0 1 {name=l_M_CAS_SOURCE_bulk lab=VDD}
+T {Cascode bias current, one diode unit, about 1.6 uA.} 2690 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2620 -600 0 0 {name=R_CAS
+w=0.5e-6
+l=35e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2620 -630 0 0 {name=l_R_CAS_top lab=VCAS}
+C {lab_pin.sym} 2620 -570 0 0 {name=l_R_CAS_bottom lab=CAS_DIODE}
+T {rhigh 0.5u x 35u, 77 kOhm (ff) to 150 kOhm (ss). It puts VCAS
+0.13 V (ff) to 0.23 V (ss) above the diode's V_GS, which sets
+the lower load devices' drain voltage.} 2690 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -300 0 0 {name=M_CAS_DIODE
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p
+ad=1.36p
+ps=8.68u
+pd=8.68u
+}
+C {lab_pin.sym} 2620 -330 0 1 {name=l_M_CAS_DIODE_top lab=CAS_DIODE}
+C {lab_pin.sym} 2580 -300 0 0 {name=l_M_CAS_DIODE_gate lab=CAS_DIODE}
+C {lab_pin.sym} 2620 -270 0 1 {name=l_M_CAS_DIODE_bottom lab=VSS}
+C {lab_pin.sym} 2620 -300 0 1 {name=l_M_CAS_DIODE_bulk lab=VSS}
+T {Cascode bias diode, 4u/4u at half the load's current: the
+load devices' current density, so its V_GS tracks theirs.} 2690 -340 0 0 0.2 0.2 {}

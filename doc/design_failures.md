@@ -44,6 +44,16 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Loop break too small.** A 1 kH break inductor let the sense switch load the loop at 1 Hz, and the bench read 41 dB of gain. The break is 1 MH.
 
+**A lone NMOS load held the loop gain.** In this kit an NMOS at 3.4 uA and 0.28 V of drain voltage showed 0.7 to 1.7 uS of output conductance for any length from 4u to 16u (plain DC sweeps at tt), three to eight times the PMOS input device's, so the first stage gave only about 37 dB and the line sat 0.28 mV higher against the ramp while a dark row's 19.7 uA flowed (history deck at ff, plain run). The load is now an 8u/4u mirror under 8u/1u cascodes, biased by a diode and a 35 um rhigh, and the output stage carries 1.5 times the current (M_OUT 60u/3u, pull-up 83 units). The line then sits about 0.08 mV higher instead (plain run). The follower error now moves with the input level by -0.6 to -1.2 mV/V where it moved by +0.1 to +0.6 mV/V (buffer_range deck swept with the pixels off, plain runs), and the ramp's last 0.06 V at ff lies outside the 1 LSB follower range (0.04 V before).
+
+| Figure (signoff sim runs) | Corner | Last cut | Cascoded load |
+|---|---|---|---|
+| load_step_lsb (rowline) | tt, ss, ff | 0.45, 0.53, 0.42 | 0.31, 0.35, 0.30 |
+| phase_margin_deg (buffer_loop) | tt, ss, ff | 81.3, 82.9, 76.5 | 84.4, 86.0, 79.6 |
+| loop gain, pixels off, dB (buffer_loop) | tt, ss, ff | 65.5, 66.2, 63.4 | 73.9, 75.2, 71.0 |
+| input_top_v (buffer_range) | ss | 0.636 | 0.683 |
+| drivers_uw (power) | tt | 129.35 | 187.62 |
+
 ## Whole circuit
 
 **The co-simulation stalled at the first row.** ngspice's d_cosim with Icarus stops advancing once an output port wider than 32 bits changes (a 33-bit counter stalls, a 32-bit one runs). The logic had 34 outputs, 16 of them a one-hot row reset. The row reset is now one strobe, decoded with each row's select by kit AND gates in the macro, and the logic's output vector is 19 bits.
@@ -92,7 +102,16 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **The 2-code window at ss.** In the sign-off run the window bench's signal conversion at ss 1.08 V 0 C, with its window opening 2 codes above the crossing, found the comparator already set (OUT at 1.08 V as the window opened). Two codes above the crossing M_AMP carries about 97% of I_LOAD, so VSIG climbs back from the previous conversion's low level at only a few mV/us and has not passed VREF when the ramp reset ends. The 4, 8 and 12-code cases convert, and tt and ff convert all four. A precharge of VSIG would start it from above, but the three precharge and clamp attempts above each made the start worse, so window_spread stays open at ss.
 
-**Banding at ff.** In the sign-off run one pixel's dark CDS moved by -1.17 LSB at ff 1.32 V 70 C when the other 127 columns of its row were saturated instead of dark (0.13 and 0.15 LSB at tt and ss). Its reset code moved by only 0.45 LSB, so the part that is left is in the signal conversion, where the dark far columns cross together with the pixel and their 19 uA steps through the ramp buffer. Moving VREF's replica to the sense node and doubling the buffer's bias were the two attempts so far. A lower closed-loop output impedance of the buffer is the next one.
+**Banding at ff.** One pixel's dark CDS moves by -0.84 LSB at ff 1.32 V 70 C when the other 127 columns of its row are saturated instead of dark, against 0.5 LSB (+0.16 and +0.15 LSB at tt and ss, signoff sim runs of the history bench with the cascoded buffer). Before the cascoded load it read -1.17, -0.13 and -0.15 LSB. Plain runs of the bench's own deck at ff, with the line, bus, ramp capacitor, VBP, VREF, sense node, rr and far-column current saved, show four parts of similar size. The copy with the cascoded buffer reads the same -0.84 LSB as the sign-off tool's run.
+
+| Part | Where it comes from | At ff |
+|---|---|---|
+| Buffer | In window mode the far columns already carry their 19.7 uA when the signal window opens, so nothing steps at the crossing. The line sits higher against the ramp while they flow. | 0.28 mV with the last buffer, 0.08 mV now |
+| Pixel reset level | The bootstrapped rr level depends on the far photodiodes when the row is reset (2.4255 V after dark, 2.4214 V after saturated far columns), and its fall leaves the pixel's reset level 0.1 mV apart. The reset conversion sees it in this row and the signal conversion through the previous row's reset. | +0.46 LSB of reset code |
+| Select transient | With no row selected the buffer's loop is open, its output rails near 0 V and VREF goes to VDD, so each select pulls the parked line down to 30 mV (far columns saturated) or 130 mV (dark) for 0.3 to 0.6 us. | partly offsets the others |
+| Photodiode coupling | The floating photodiode follows the line with k of about 0.65 near the crossing, so a photodiode offset moves the trip about three times as far on the line. | amplifies the reset part |
+
+VBP moved by 1 mV at the window start and 0.1 mV at the trip, but with VBP held by an ideal source the figure stayed at -1.17 LSB (last buffer). The ramp capacitor node was the same in both rows to within 1 uV at the window start. With the far columns' rr on a driver of its own, the reset code moved by -0.14 LSB instead of +0.35 LSB (plain run with four times the output current), so the reset part belongs to the row driver. Four times the output current gave -0.42 LSB in a plain run, but would take the drivers' power to about 460 uW against 250 uW. A resistor from OUT to FB that keeps the loop closed between rows removed the select dip but moved the figure to -1.21 LSB (cascoded buffer, plain run), because the dip had offset part of the rest, so it was left out. The bench also differs from a sensor in two ways. The far columns' photodiodes have no initial condition and start at 0 V, so the first row-9 reset, which the far_dark signal starts from, resets them as if saturated. And the far_dark row follows the previous row after one period, while the far_saturated row follows 12 us with no row selected. Giving the far_dark row the same idle gap moved the figure from -1.17 to -1.34 LSB with the last buffer and from -0.84 to -1.06 LSB with the cascoded one, and starting the far photodiodes at 0.5 V moved it to -0.96 LSB (cascoded buffer, plain runs). The three attempts so far are VREF's replica on the sense node, the doubled buffer bias and the cascoded load. What is left needs an rr level that does not depend on the row's light.
 
 **Previous-row mode.** In `make full-row` at tt the window row after a full row crossed 7 codes later than the scout, whose previous row was a window row. A full reset-level conversion runs the line to 0.15 V with the row's pixels conducting for about 80 us, which moves their photodiodes. Both conversions of a row move alike, so the CDS of the two rows differed by only 0.77 LSB, but the benches place every window from a scout whose previous row is a window row.
 
