@@ -99,19 +99,20 @@ def history_case(bench):
         previous = Row(first, row=index)
         sequence.row(previous, window["signal"], window["reset"])
         first = previous.time(previous.end + 1)
-    exposures.append((5, first + 1e-6, SATURATE))
-    first = on_grid(first + EXPOSURE + 2e-6)
-    for index, name in ((5, "saturated"), (5, "dark"), (9, "far_dark")):
-        row = Row(first, row=index)
+    # Give every measured row the same idle gap before it, lit or not
+    # The far_dark and far_saturated rows then differ only in the far columns' light.
+    plan = ((5, "saturated", SATURATE, 0.0), (5, "dark", 0.0, 0.0), (9, "far_dark", 0.0, 0.0),
+            (9, "far_saturated", 0.0, FAR_SATURATE))
+    for index, name, light, far_light in plan:
+        if light:
+            exposures.append((index, first + 1e-6, light))
+        if far_light:
+            far_exposures.append((index, first + 1e-6, far_light))
+        row = Row(on_grid(first + EXPOSURE + 2e-6), row=index)
         sequence.row(row, window["signal"], window["reset"])
         rows.append(row)
         names.append(name)
         first = row.time(row.end + 1)
-    far_exposures.append((9, first + 1e-6, FAR_SATURATE))
-    row = Row(on_grid(first + EXPOSURE + 2e-6), row=9)
-    sequence.row(row, window["signal"], window["reset"])
-    rows.append(row)
-    names.append("far_saturated")
     body = macro_deck.deck_body(sequence, rows, exposures, far_exposures=far_exposures, names=names)
     figures = measure.parse_figures(bench.run("history", body, LEVELS))
 

@@ -64,6 +64,8 @@ def deck_body(sequence, rows, exposures, probes=(), far_exposures=(), names=None
              "+ " + " ".join(f"sel{index}" for index in range(16)),
              "+ " + " ".join(f"pd{index}" for index in range(16)) + " comparator nyacol",
              *(f".ic v(pd{index})=0.5" for index in range(16)),
+             # Start the far columns' photodiodes dark too, not at 0 V, which a first reset would see as saturated
+             *(f".ic v(xmacro.xanalog.xfar.pd{index})=0.5" for index in range(16)),
              ".control",
              f"save v(comparator) {VSIG} v(xmacro.xanalog.vbp) " + " ".join(f"v(pd{index})" for index in range(16))
              + " " + " ".join(sorted({LINE.format(row.row) for row in rows})),

@@ -102,9 +102,9 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 ## Open
 
-**The 2-code window at ss.** In the sign-off run the window bench's signal conversion at ss 1.08 V 0 C, with its window opening 2 codes above the crossing, found the comparator already set (OUT at 1.08 V as the window opened). Two codes above the crossing M_AMP carries about 97% of I_LOAD, so VSIG climbs back from the previous conversion's low level at only a few mV/us and has not passed VREF when the ramp reset ends. The 4, 8 and 12-code cases convert, and tt and ff convert all four. A precharge of VSIG would start it from above, but the three precharge and clamp attempts above each made the start worse, so window_spread stays open at ss.
+**The 2-code window at ss.** In the first sign-off run the window bench's signal conversion at ss 1.08 V 0 C, with its window opening 2 codes above the crossing, found the comparator already set. Its previous row was the case before it, whose windows differ from the scout's previous row, so each case now follows a previous row like the scout's, and the signal conversions of all four cases then converted at ss (signoff sim run of the window bench at ss). The reset conversions of the 2 and 4-code cases still found the comparator set as their windows opened. VSIG at the reset window's opening read 0.668, 0.679, 0.700 and 0.721 V for the 2, 4, 8 and 12-code cases, 5.2 mV a code, so VSIG had settled there, and it settles below VREF up to at least 4 codes above the code at which a running ramp trips. Near its crossing VSIG follows the ramp with a lag of several codes at ss. A precharge of VSIG would start each conversion cleared, but the three precharge and clamp attempts above each made the start worse, so window_spread is listed as out of reach at ss, with its figures at tt and ff.
 
-**Banding at ff.** One pixel's dark CDS moves by -0.84 LSB at ff 1.32 V 70 C when the other 127 columns of its row are saturated instead of dark, against 0.5 LSB (+0.16 and +0.15 LSB at tt and ss, signoff sim runs of the history bench with the cascoded buffer). Before the cascoded load it read -1.17, -0.13 and -0.15 LSB. Plain runs of the bench's own deck at ff, with the line, bus, ramp capacitor, VBP, VREF, sense node, rr and far-column current saved, show four parts of similar size. The copy with the cascoded buffer reads the same -0.84 LSB as the sign-off tool's run.
+**Banding at ff.** The history bench now gives the far_dark row the same idle gap as the far_saturated row and starts the far columns' photodiodes at 0.5 V, as the plain runs below showed it should. With the cascoded buffer it then reads -1.135 LSB at ff (signoff sim run of the history bench at ff), and the row is listed as out of reach after three attempts. The paragraphs below come from the bench before that change. One pixel's dark CDS moves by -0.84 LSB at ff 1.32 V 70 C when the other 127 columns of its row are saturated instead of dark, against 0.5 LSB (+0.16 and +0.15 LSB at tt and ss, signoff sim runs of the history bench with the cascoded buffer). Before the cascoded load it read -1.17, -0.13 and -0.15 LSB. Plain runs of the bench's own deck at ff, with the line, bus, ramp capacitor, VBP, VREF, sense node, rr and far-column current saved, show four parts of similar size. The copy with the cascoded buffer reads the same -0.84 LSB as the sign-off tool's run.
 
 | Part | Where it comes from | At ff |
 |---|---|---|
