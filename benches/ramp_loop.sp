@@ -44,8 +44,8 @@ ramp generator drain-hold loop gain
 * passives. The deck replaces them with each operating point's own levels as
 * it goes.
 .param start_dac={level-0.001}
-.param start_ngate=0.17
-.param start_load=0.21
+.param start_ngate=0.24
+.param start_load=0.25
 .param start_tail={level+0.36}
 .param start_pgate={vdd-0.42}
 .param start_bias={vdd-0.62}
@@ -100,15 +100,15 @@ XMI1P trim1_bar TRIM1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.3
 XMI1N trim1_bar TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMI0P trim0_bar TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMI0N trim0_bar TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMD dac_out ngate ref_source VSS sg13_lv_nmos w=4u l=4u ng=1 m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMD dac_out ngate ref_source VSS sg13_lv_nmos w=2u l=32u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDS ref_source VDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMO RAMP ngate out_source VSS sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMO RAMP ngate out_source VSS sg13_lv_nmos w=2u l=32u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRUN out_source run VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMT tail pgate VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMA1 load amp_input tail VDD sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMA2 ngate RAMP tail VDD sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMA3 load load VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMA4 ngate load VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA3 load load VSS VSS sg13_lv_nmos w=0.5u l=16u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMA4 ngate load VSS VSS sg13_lv_nmos w=0.5u l=16u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCC dac_out ngate cap_cmim w=25.8e-6 l=25.8e-6 m=1
 XMN1P nor_mid RESET VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN2P run HOLD nor_mid VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,8 +1,11 @@
 Ramp trim bench
 * Trim search at 1.2 V and 27 C, then slope, trim cover, linearity and reset
 * settling of the ramp generator at the deck's own supply and temperature.
+* The bias cell sinks IBIAS_R as in the macro, so its ramp branch drifts with
+* supply, temperature and mismatch together with the ramp generator.
 
 .include ../build/cells/ramp_generator.spice
+.include ../build/cells/bias.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -16,12 +19,49 @@ Ramp trim bench
 .param mode=0
 .csparam deck_vdd = {vdd}
 
-* Supply
+* Supplies
+* The bias and the loads of its other outputs have their own sources, as VDDB
+* and the column supplies in the macro, so that power_uw stays the ramp
+* generator's own, IBIAS_R included.
 vsupply vdd 0 {vdd}
+vbias_supply vdd_bias 0 {vdd}
+vload_supply vdd_load 0 {vdd}
 
-* Draw the bias reference from IBIAS_R
-ibias ibias_r 0 0.25u
-rbias ibias_r 0 100meg
+* Feed IBIAS with 1 uA from a source with 100 MOhm in parallel
+ibias vdd_bias ibias 1u
+rbias vdd_bias ibias 100meg
+
+* Bias, sinking IBIAS_R for the ramp generator
+xbias vdd_bias 0 ibias vbn vbp vref ibias_r sense bias
+
+* Load VBN with its gates in the macro
+* 128 comparator tails and output sinks, the ramp buffer's bias and the park
+* level's three sinks, drains on the load supply.
+xvbn_tails comparator_tail vbn 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=128 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xvbn_outputs vdd_load vbn 0 0 sg13_lv_nmos w=1u l=8u ng=1 m=128 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xvbn_others vdd_load vbn 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=11 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cw_vbn vbn 0 150f
+
+* Load VBP with the 128 column loads and the park level's source
+* Each load is a copy of the bias's load diode. Their drains sit at a column
+* level of 0.6 V behind 1 kOhm.
+xvbp_loads column_level vbp vdd_load vdd_load sg13_lv_pmos w=0.5u l=8u ng=1 m=129 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+vcolumn_level column_level_source 0 0.6
+rcolumn_level column_level_source column_level 1k
+cw_vbp vbp 0 150f
+
+* Load VREF with the 128 comparator reference inputs on their tails
+xvref_inputs vdd_load vref comparator_tail 0 sg13_lv_nmos w=2u l=1u ng=1 m=128 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+cw_vref vref 0 150f
+
+* Hold SENSE at the selected row line through the sense switch
+* The row line sits at V_START behind the ramp buffer's 100 Ohm, and carries
+* the 0.6 uA of the VREF replica.
+vline line_source 0 0.45
+rline line_source line 100
+cw_line line 0 90f
+xsense_switch line vdd_load sense 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+cw_sense sense 0 20f
 
 * Drive the ramp start level through the pad impedance
 vvramp vramp_source 0 pwl(0 {0.45-0.3*mode} 3u {0.45-0.3*mode} 3.001u 0.45)

@@ -11,7 +11,9 @@ and not VDD. The sense node carries no row current, so the force switch's drop, 
 stays out of VREF.
 Every mirror uses the same 1u/2u NMOS unit (m copies), and each output has a cascode, because these long devices
 still show about 30% more current at 0.6 V than at the 0.2 V of the diode.
-VBN has its own diode behind a PMOS turnaround, so the pad's noise and capacitance stay off the VBN line.} 40 -700 0 0 0.25 0.25 {}
+VBN has its own diode behind a PMOS turnaround, so the pad's noise and capacitance stay off the VBN line.
+The ramp branch holds the drain of M_RAMP at BOTTOM with a small amplifier on its cascode gate. M_IN's own drain sits only
+4 to 7 U_T above ground, so a drain a few mV away changes the copy by up to 0.8% between 27 and 70 C, and IBIAS_R moves with VDD.} 40 -700 0 0 0.25 0.25 {}
 C {iopin.sym} 60 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 60 -570 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 60 -540 0 0 {name=p3 lab=IBIAS}
@@ -143,10 +145,11 @@ ps=2.68u
 pd=2.68u
 }
 C {lab_pin.sym} 1670 -280 0 1 {name=l33 lab=IBIAS_R}
-C {lab_pin.sym} 1630 -250 0 0 {name=l34 lab=IBIAS}
+C {lab_pin.sym} 1630 -250 0 0 {name=l34 lab=RAMP_GATE}
 C {lab_pin.sym} 1670 -220 0 1 {name=l35 lab=RAMP_BOTTOM}
 C {lab_pin.sym} 1670 -250 0 1 {name=l36 lab=VSS}
-T {Cascode.} 1720 -270 0 0 0.2 0.2 {}
+T {Cascode, its gate driven by the hold amplifier.
+Its size sets no current, only the gate level.} 1720 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -100 0 0 {name=M_RAMP
 l=2u
 w=1u
@@ -164,7 +167,9 @@ C {lab_pin.sym} 1670 -130 0 1 {name=l37 lab=RAMP_BOTTOM}
 C {lab_pin.sym} 1630 -100 0 0 {name=l38 lab=BOTTOM}
 C {lab_pin.sym} 1670 -70 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1670 -100 0 1 {name=l40 lab=VSS}
-T {Five units: 0.25 uA sunk from IBIAS_R for the ramp DAC.} 1720 -120 0 0 0.2 0.2 {}
+T {Five units: 0.25 uA sunk from IBIAS_R for the ramp DAC.
+Kept as five input units: a longer or stacked unit does not
+mirror M_IN, and at 50 nA a unit that ratio drifts by several %.} 1720 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -550 0 0 {name=M_TURN_DIODE
 l=2u
 w=1u
@@ -289,3 +294,106 @@ C {lab_pin.sym} 1300 -730 0 1 {name=l88 lab=VDD}
 C {lab_pin.sym} 1300 -670 0 1 {name=l89 lab=VBP}
 T {VBP decoupling, 4 x 57.7u x 57.7u = 20 pF to VDD. The 128 loads put about 1.8 pF
 of moving drain on VBP, so a row's swing kicks it by a few mV instead of 50.} 1370 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -550 0 0 {name=M_HOLD_TAIL
+l=8u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
+}
+C {lab_pin.sym} 2120 -580 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} 2080 -550 0 0 {name=l91 lab=VBP}
+C {lab_pin.sym} 2120 -520 0 1 {name=l92 lab=HOLD_TAIL}
+C {lab_pin.sym} 2120 -550 0 1 {name=l93 lab=VDD}
+T {Tail of the hold amplifier: one column-load copy on VBP, 0.15 uA.} 2170 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -400 0 0 {name=M_HOLD_SENSE
+l=8u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p
+ad=2.72p
+ps=16.68u
+pd=16.68u
+}
+C {lab_pin.sym} 2120 -430 0 1 {name=l94 lab=HOLD_TAIL}
+C {lab_pin.sym} 2080 -400 0 0 {name=l95 lab=RAMP_BOTTOM}
+C {lab_pin.sym} 2120 -370 0 1 {name=l96 lab=RAMP_GATE}
+C {lab_pin.sym} 2120 -400 0 1 {name=l97 lab=VDD}
+T {Hold amplifier input on RAMP_BOTTOM, output RAMP_GATE. PMOS pair for inputs
+at 0.11 to 0.26 V. 8u/8u keeps its offset near 0.3 mV a side.} 2170 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -400 0 0 {name=M_HOLD_REF
+l=8u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p
+ad=2.72p
+ps=16.68u
+pd=16.68u
+}
+C {lab_pin.sym} 2720 -430 0 1 {name=l98 lab=HOLD_TAIL}
+C {lab_pin.sym} 2680 -400 0 0 {name=l99 lab=BOTTOM}
+C {lab_pin.sym} 2720 -370 0 1 {name=l100 lab=HOLD_MIRROR}
+C {lab_pin.sym} 2720 -400 0 1 {name=l101 lab=VDD}
+T {Input on BOTTOM, the drain and gate of M_IN.} 2770 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -250 0 0 {name=M_HOLD_DIODE
+l=32u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
+}
+C {lab_pin.sym} 2720 -280 0 1 {name=l102 lab=HOLD_MIRROR}
+C {lab_pin.sym} 2680 -250 0 0 {name=l103 lab=HOLD_MIRROR}
+C {lab_pin.sym} 2720 -220 0 1 {name=l104 lab=VSS}
+C {lab_pin.sym} 2720 -250 0 1 {name=l105 lab=VSS}
+T {Mirror load 0.5u/32u: long and narrow, so its gate sits near RAMP_GATE and
+the two sides see similar drains. Low gm/Id also shrinks the offset it adds.} 2770 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -250 0 0 {name=M_HOLD_OUT
+l=32u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
+}
+C {lab_pin.sym} 2120 -280 0 1 {name=l106 lab=RAMP_GATE}
+C {lab_pin.sym} 2080 -250 0 0 {name=l107 lab=HOLD_MIRROR}
+C {lab_pin.sym} 2120 -220 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} 2120 -250 0 1 {name=l109 lab=VSS}
+T {Mirror output.} 2170 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 -100 0 0 {name=C_HOLD
+model=cap_cmim
+w=25.8e-6
+l=25.8e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2100 -130 0 1 {name=l110 lab=RAMP_GATE}
+C {lab_pin.sym} 2100 -70 0 1 {name=l111 lab=VSS}
+T {Compensation, 25.8u x 25.8u = 1 pF: the loop crosses near 0.23 MHz
+with 75 deg, below the mirror's pole, and still starts within 3 us.} 2170 -120 0 0 0.2 0.2 {}

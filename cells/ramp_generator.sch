@@ -8,7 +8,7 @@ T {Ramp generator} 0 -900 0 0 0.6 0.6 {}
 T {A trimmed current discharges C_R = 20 pF. The slope DAC (56 fixed + 1, 2, 4, 8, 16 trim units of the bias current / 19)
 feeds the 16:1 mirror MD/MO, so the ramp current is I_DAC/16 = 58.6 nA near code 12 and 2.93 mV/us on 20 pF.
 Amplifier MA1 to MA4 drives ngate so that dac_out, the drain of MD, follows RAMP, the drain of MO. Both mirror sides then see the same
-drain voltage: a single lv NMOS in weak inversion changes its current by 7 to 25% from 0.15 to 0.45 V of drain, which would bend the ramp.
+drain voltage: MD and MO change their current by about 8% from 0.15 to 0.45 V of drain, which would bend the ramp.
 RESET closes MRST (RAMP to VRAMP). RESET or HOLD opens MRUN in the source of MO, which stops the discharge and holds RAMP.} 0 -830 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -560 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 -520 0 0 {name=p2 lab=VSS}
@@ -620,24 +620,25 @@ C {lab_pin.sym} 3200 600 0 0 {name=l124 lab=TRIM0}
 C {lab_pin.sym} 3240 630 0 1 {name=l125 lab=VSS}
 C {lab_pin.sym} 3240 600 0 1 {name=l126 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -600 0 0 {name=MD
-l=4u
-w=4u
+l=32u
+w=2u
 ng=1
 m=16
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
 }
 C {lab_pin.sym} 3920 -630 0 1 {name=l127 lab=dac_out}
 C {lab_pin.sym} 3880 -600 0 0 {name=l128 lab=ngate}
 C {lab_pin.sym} 3920 -570 0 1 {name=l129 lab=ref_source}
 C {lab_pin.sym} 3920 -600 0 1 {name=l130 lab=VSS}
-T {Mirror reference, 16 x 4u/4u in weak inversion.
-Large area for matching.} 4100 -640 0 0 0.25 0.25 {}
+T {Mirror reference, 16 x 2u/32u. The long channel lowers gm/Id to 1.9 %/mV from 3.0 at 4u/4u,
+so an offset between MD and MO drifts less from 27 to 70 C. W/L = 1/16 still
+saturates at 0.15 V at ff 70 C, and its 1024 um2 keeps the gate under 10 pF for start-up.} 4100 -640 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -450 0 0 {name=MDS
 l=0.45u
 w=2u
@@ -658,24 +659,25 @@ C {lab_pin.sym} 3920 -450 0 1 {name=l134 lab=VSS}
 T {Always-on copy of MRUN, 16 units, so both mirror
 sides see the same source drop.} 4100 -490 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -250 0 0 {name=MO
-l=4u
-w=4u
+l=32u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
 }
 C {lab_pin.sym} 3920 -280 0 1 {name=l135 lab=RAMP}
 C {lab_pin.sym} 3880 -250 0 0 {name=l136 lab=ngate}
 C {lab_pin.sym} 3920 -220 0 1 {name=l137 lab=out_source}
 C {lab_pin.sym} 3920 -250 0 1 {name=l138 lab=VSS}
-T {Mirror output 4u/4u, drain on RAMP: 1/16 of the DAC
-current discharges C_R.} 4100 -290 0 0 0.25 0.25 {}
+T {Mirror output 2u/32u, drain on RAMP: 1/16 of the DAC
+current discharges C_R. 64 um2 gives 0.5 mV offset sigma,
+about 0.1% of slope between 27 and 70 C.} 4100 -290 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -100 0 0 {name=MRUN
 l=0.45u
 w=2u
@@ -750,35 +752,36 @@ C {lab_pin.sym} 5580 -450 0 0 {name=l152 lab=RAMP}
 C {lab_pin.sym} 5620 -420 0 1 {name=l153 lab=ngate}
 C {lab_pin.sym} 5620 -450 0 1 {name=l154 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -250 0 0 {name=MA3
-l=4u
-w=1u
+l=16u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
 }
 C {lab_pin.sym} 4920 -280 0 1 {name=l155 lab=load}
 C {lab_pin.sym} 4880 -250 0 0 {name=l156 lab=load}
 C {lab_pin.sym} 4920 -220 0 1 {name=l157 lab=VSS}
 C {lab_pin.sym} 4920 -250 0 1 {name=l158 lab=VSS}
-T {Mirror load 1u/4u.} 5100 -290 0 0 0.25 0.25 {}
+T {Mirror load 0.5u/16u: its gate sits near ngate, so MA3 and MA4
+see similar drains and the static offset stays under 0.5 mV.} 5100 -290 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -250 0 0 {name=MA4
-l=4u
-w=1u
+l=16u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
 }
 C {lab_pin.sym} 5620 -280 0 1 {name=l159 lab=ngate}
 C {lab_pin.sym} 5580 -250 0 0 {name=l160 lab=load}
