@@ -100,9 +100,9 @@ XMI1P trim1_bar TRIM1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.3
 XMI1N trim1_bar TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMI0P trim0_bar TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMI0N trim0_bar TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMD dac_out ngate ref_source VSS sg13_lv_nmos w=2u l=32u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD dac_out ngate ref_source VSS sg13_lv_nmos w=1u l=16u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDS ref_source VDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMO RAMP ngate out_source VSS sg13_lv_nmos w=2u l=32u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMO RAMP ngate out_source VSS sg13_lv_nmos w=1u l=16u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRUN out_source run VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMT tail pgate VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMA1 load amp_input tail VDD sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

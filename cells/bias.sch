@@ -295,7 +295,7 @@ C {lab_pin.sym} 1300 -670 0 1 {name=l89 lab=VBP}
 T {VBP decoupling, 4 x 57.7u x 57.7u = 20 pF to VDD. The 128 loads put about 1.8 pF
 of moving drain on VBP, so a row's swing kicks it by a few mV instead of 50.} 1370 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -550 0 0 {name=M_HOLD_TAIL
-l=8u
+l=2u
 w=0.5u
 ng=1
 m=1
@@ -308,10 +308,11 @@ ps=1.68u
 pd=1.68u
 }
 C {lab_pin.sym} 2120 -580 0 1 {name=l90 lab=VDD}
-C {lab_pin.sym} 2080 -550 0 0 {name=l91 lab=VBP}
+C {lab_pin.sym} 2080 -550 0 0 {name=l91 lab=TURN}
 C {lab_pin.sym} 2120 -520 0 1 {name=l92 lab=HOLD_TAIL}
 C {lab_pin.sym} 2120 -550 0 1 {name=l93 lab=VDD}
-T {Tail of the hold amplifier: one column-load copy on VBP, 0.15 uA.} 2170 -570 0 0 0.2 0.2 {}
+T {Tail of the hold amplifier, 0.5u/2u on TURN: about 0.16 uA. Not on VBP, whose
+row kicks of 15 mV would step the tail and so IBIAS_R in mid-ramp.} 2170 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -400 0 0 {name=M_HOLD_SENSE
 l=8u
 w=8u

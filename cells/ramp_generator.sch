@@ -620,25 +620,26 @@ C {lab_pin.sym} 3200 600 0 0 {name=l124 lab=TRIM0}
 C {lab_pin.sym} 3240 630 0 1 {name=l125 lab=VSS}
 C {lab_pin.sym} 3240 600 0 1 {name=l126 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -600 0 0 {name=MD
-l=32u
-w=2u
+l=16u
+w=1u
 ng=1
 m=16
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p
-ad=0.68p
-ps=4.68u
-pd=4.68u
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 }
 C {lab_pin.sym} 3920 -630 0 1 {name=l127 lab=dac_out}
 C {lab_pin.sym} 3880 -600 0 0 {name=l128 lab=ngate}
 C {lab_pin.sym} 3920 -570 0 1 {name=l129 lab=ref_source}
 C {lab_pin.sym} 3920 -600 0 1 {name=l130 lab=VSS}
-T {Mirror reference, 16 x 2u/32u. The long channel lowers gm/Id to 1.9 %/mV from 3.0 at 4u/4u,
-so an offset between MD and MO drifts less from 27 to 70 C. W/L = 1/16 still
-saturates at 0.15 V at ff 70 C, and its 1024 um2 keeps the gate under 10 pF for start-up.} 4100 -640 0 0 0.25 0.25 {}
+T {Mirror reference, 16 x 1u/16u. The long channel lowers gm/Id to 1.9 %/mV from 3.0 at 4u/4u,
+so an offset between MD and MO drifts less from 27 to 70 C. W/L = 1/16 still saturates
+at 0.15 V at ff 70 C. The area stays at 256 um2: at 4 times the area MO's start charge
+and the slower ngate left the ramp 0.45 LSB late 3 us into a window.} 4100 -640 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -450 0 0 {name=MDS
 l=0.45u
 w=2u
@@ -659,25 +660,25 @@ C {lab_pin.sym} 3920 -450 0 1 {name=l134 lab=VSS}
 T {Always-on copy of MRUN, 16 units, so both mirror
 sides see the same source drop.} 4100 -490 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -250 0 0 {name=MO
-l=32u
-w=2u
+l=16u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p
-ad=0.68p
-ps=4.68u
-pd=4.68u
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 }
 C {lab_pin.sym} 3920 -280 0 1 {name=l135 lab=RAMP}
 C {lab_pin.sym} 3880 -250 0 0 {name=l136 lab=ngate}
 C {lab_pin.sym} 3920 -220 0 1 {name=l137 lab=out_source}
 C {lab_pin.sym} 3920 -250 0 1 {name=l138 lab=VSS}
-T {Mirror output 2u/32u, drain on RAMP: 1/16 of the DAC
-current discharges C_R. 64 um2 gives 0.5 mV offset sigma,
-about 0.1% of slope between 27 and 70 C.} 4100 -290 0 0 0.25 0.25 {}
+T {Mirror output 1u/16u, drain on RAMP: 1/16 of the DAC
+current discharges C_R. 16 um2 gives 1 mV offset sigma,
+about 0.2% of slope between 27 and 70 C (0.4% at 4u/4u).} 4100 -290 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -100 0 0 {name=MRUN
 l=0.45u
 w=2u

@@ -166,7 +166,7 @@ signoff/nyacol.toml includes the locked limits (signoff/nyacol.limits.toml, neve
 | trim_start | the trim's first conversion, reset and converted at VRAMP = 0.20 V | trim_reset_code |
 | idle | two pixels reselected after 5.25 ms and after 20 us on parked lines | idle_shift_lsb, drift_mv_per_ms |
 | park | park_level holding 15 idle lines, one line deselected | park_v, park_current_ua, settle_us |
-| ramp_trim | ramp generator, trim search at 27 C and 1.2 V, then the corner (also three mismatch samples) | gain_error_pct, cover_low_pct, cover_high_pct, linearity_lsb |
+| ramp_trim | ramp generator with IBIAS_R sunk by the bias cell, trim search at 27 C and 1.2 V, then the corner (also three mismatch samples) | gain_error_pct, cover_low_pct, cover_high_pct, linearity_lsb |
 | ramp_loop | the ramp generator's drain-hold loop broken in ac at three ramp levels | phase_margin_deg |
 | boost, boost_droop | row driver on a 128-pixel line | margin_v, droop_mv, static_current_na, forward_bias_v |
 | rowline | buffer on the 16-segment line with pixel-and-load copies | drop_lsb, load_step_lsb |
