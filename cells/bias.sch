@@ -311,8 +311,8 @@ C {lab_pin.sym} 2120 -580 0 1 {name=l90 lab=VDD}
 C {lab_pin.sym} 2080 -550 0 0 {name=l91 lab=TURN}
 C {lab_pin.sym} 2120 -520 0 1 {name=l92 lab=HOLD_TAIL}
 C {lab_pin.sym} 2120 -550 0 1 {name=l93 lab=VDD}
-T {Tail of the hold amplifier, 0.5u/2u on TURN: about 0.16 uA. Not on VBP, whose
-row kicks of 15 mV would step the tail and so IBIAS_R in mid-ramp.} 2170 -570 0 0 0.2 0.2 {}
+T {Tail of the hold amplifier, 0.5u/2u on TURN: about 0.16 uA. Not on VBP: a 13 mV
+row kick there moved IBIAS_R by 2.9% at its peak, against 0.6% with the tail on TURN.} 2170 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -400 0 0 {name=M_HOLD_SENSE
 l=8u
 w=8u
