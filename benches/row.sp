@@ -6,6 +6,9 @@
 * Row 5 is converted twice in window mode. The first row resets the pixel in the dark, light falls on it
 * between the rows, and the second row is the one measured.
 
+* Solve with KLU, as the bench-driven whole-circuit decks do
+.option klu
+
 .param period = 200n
 .csparam half = {vdd / 2}
 .param lsb = {0.3 / 512}

@@ -44,7 +44,9 @@ def deck_body(sequence, rows, exposures, probes=(), far_exposures=(), names=None
     far_exposures the same for the far columns' lumped photodiode of a row. probes are (pixel, time) pairs at
     which V_PD and VSIG are read. names label each row's meas lines (the row's index by default)."""
     names = names or [str(row.row) for row in rows]
-    body = [".csparam half = {vdd / 2}",
+    # Solve with KLU, which gives the same trips in 12% less time on the whole circuit. The block benches keep
+    # ngspice's default solver, because with KLU the ramp trim bench's operating point failed in one sample.
+    body = [".option klu", ".csparam half = {vdd / 2}",
             "* Supplies, ramped up over 1 us for a start from zero with uic",
             *(f"v{name} {name} 0 pwl(0 0 1u {{vdd}})" for name in ("vdda", "vddb", "vddr", "vddo", "vddd")),
             "* Bias current, 1 uA from a high-impedance source", "ibias vddb ibias 1u", "rbias vddb ibias 100meg",

@@ -69,7 +69,7 @@ class Bench:
         models = _pdk() / "libs.tech" / "ngspice" / "models"
         lines = [f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerMOShv.lib mos_tt",
                  f".lib {models}/cornerRES.lib res_typ", f".lib {models}/cornerCAP.lib cap_typ",
-                 ".option seed=1 reltol=1e-4 method=gear chgtol=1e-15 bypass=1 klu", ".temp 27", ".param vdd=1.2"]
+                 ".option seed=1 reltol=1e-4 method=gear chgtol=1e-15 bypass=1", ".temp 27", ".param vdd=1.2"]
         osdi = sorted((_pdk() / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in osdi))
         path = self.folder / "header.spice"

@@ -36,6 +36,14 @@ Two conversions read the same code only if they start from the same column state
 | idle row lines | park_level, a follower on a diode stack at 0.53 to 0.59 V, 0.17 uA, independent of VRAMP |
 | VSIG | no precharge. It reaches its own equilibrium within each ramp reset (three attempts at a precharge or clamp are in doc/design_failures.md) |
 
+## Ramp chain
+
+| Block | How it is set |
+|---|---|
+| ramp_generator | the 16:1 discharge mirror is 1u/16u, with a lower gm/Id and more area than 4u/4u, so the trim absorbs its mismatch at 27 C and 1.2 V and little of it drifts to the other corners |
+| bias, ramp branch | IBIAS_R's copy of the input diode has its drain held at the diode's own by a small PMOS amplifier on its cascode gate, whose tail hangs on the turnaround and not on VBP |
+| ramp_buffer | a two-stage Miller op-amp with its NMOS mirror load cascoded and its output stage at 1.5 times the earlier current, so the line sits 0.08 mV higher against the ramp while a dark row's 19.7 uA flows (plain run of the history deck at ff) |
+
 ## Results
 
 The table is the one that `make check` leaves in build/signoff/nyacol/spec/table.md, from the CI run of this release (`bash .ci/run` on a fresh clone with an empty HOME) at the corners tt, ss and ff. Every whole-circuit bench (row, fpn_dark, fpn_mid, window, history, trim_start, power) simulates the drawn column from its capacitance-only extraction (475 capacitors, 115.9 fF of wiring) with the other blocks as schematics. signoff labels such a mixed netlist "schematic" in its Status column. The block benches are schematics. A row with no figure is not built yet, and signoff/pending says why for each open row.
@@ -155,7 +163,7 @@ While working on one bench, run `signoff sim signoff/nyacol.toml BENCH --corner 
 
 ## Verification
 
-signoff/nyacol.toml includes the locked limits (signoff/nyacol.limits.toml, never edited here), lists the leaf cells and the drawn column, and adds a bench for every row. signoff/column.toml includes signoff/column.limits.toml and holds the drawn column alone. The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives). Every run sets chgtol=1e-15, because the default lets the charge that M_RST injects into a 10 fF photodiode move with the time step, and solves with KLU, which gave the same trips as ngspice's default solver in 12% less time.
+signoff/nyacol.toml includes the locked limits (signoff/nyacol.limits.toml, never edited here), lists the leaf cells and the drawn column, and adds a bench for every row. signoff/column.toml includes signoff/column.limits.toml and holds the drawn column alone. The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives). Every run sets chgtol=1e-15, because the default lets the charge that M_RST injects into a 10 fF photodiode move with the time step, and the whole-circuit runs solve with KLU, which gave the same trips as ngspice's default solver in 12% less time. The block benches keep the default solver, because with KLU the ramp trim bench's operating point failed in one mismatch sample.
 
 | Bench | Circuit | Figures |
 |---|---|---|
