@@ -70,7 +70,7 @@ in this release's CI run (and, for rows whose benches did not change, the local 
      - A short-channel PMOS input pair tops out at 0.41 to 0.49 V at ss 1.08 V 0 C.
      - major
      - PMOS pair 20/1 um with its n-well on the common source.
-     - buffer_range at ss: input_top_v 0.636 V (row buffer_input_top, at least 0.55 V), CI.
+     - buffer_range at ss: input_top_v 0.683 V (row buffer_input_top, at least 0.55 V), CI.
    * - R12
      - A very bright pixel reads CDS = 0: the signal conversion sees no crossing (511), the reset conversion of a pixel still discharging by light sees none either (511), and 511 - 511 = 0 reads as black.
      - major
@@ -84,9 +84,9 @@ in this release's CI run (and, for rows whose benches did not change, the local 
 
 The reviewers also found sound, and this release did not contradict: the code order and sign (CDS positive
 for light), the cancellation of M_AMP's threshold in CDS, the slope and timing arithmetic, the row-line drop,
-column power (0.71 uW in CI against 0.8 uW planned) and ramp, buffer and driver power (129 uW in CI against
-80 uW planned, after the buffer's current was doubled for the banding case). The buffer's load step is printed by
-rowline as load_step_lsb (0.45 LSB at tt, CI), above the plan's 0.24 mV, and has no limit.
+column power (0.71 uW in CI against 0.8 uW planned) and ramp, buffer and driver power (188 uW in CI against
+80 uW planned, after the buffer's current was raised and its load cascoded for the banding case). The buffer's load step is printed by
+rowline as load_step_lsb (0.31 LSB at tt, CI), above the plan's 0.24 mV, and has no limit.
 
 Review of the first cut
 -----------------------
@@ -109,17 +109,17 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - VREF followed VDD while VSIG after a pixel reset sits at V_PD, so at ff 1.32 V 70 C the reset conversion never tripped, and at ss a window opened with VSIG only 10 to 50 mV above VREF.
      - blocker
      - VREF from a replica of M_AMP held in reset on the selected line's sense node, 16 copies at four times I_LOAD, so it sits n U_T ln 4 below the pixel's reset level at every corner and follows the line.
-     - row: cds_error_lsb 0.64 (tt), 0.88 (ss), -1.31 (ff), rows conversion_typical and conversion_corners, CI. The trim's first conversion, reset and converted at VRAMP = 0.20 V, trips 60.9 codes in at tt and 55.5 at ff, 27 C 1.2 V (row trim_start_trip), CI.
+     - row: cds_error_lsb 2.06 (tt), 0.55 (ss), -0.12 (ff), 1.23 at 1.0 V, rows conversion_typical and conversion_corners, CI. The trim's first conversion, reset and converted at VRAMP = 0.20 V, trips 61.8 codes in at tt and 56.7 at ff, 27 C 1.2 V (row trim_start_trip), CI.
    * - F13
      - A conversion's trip depended on where VSIG started, and the FPN pre-reset left rows in different states, so 15 of 16 dark signal conversions at ss missed their windows.
      - blocker
      - Every row is reset by a whole previous row (reset conversion included), with the same interval and exposure for every row. A precharge or clamp of VSIG was tried three ways and each made the start worse (doc/design_failures.md, section Column state and references). With VREF from the replica and VBP stiff, VSIG reaches its own equilibrium within each ramp reset, and the window bench shows that the code does not depend on where the window opens.
-     - fpn_dark sigma_lsb 0.50 to 0.52 LSB and fpn_mid 0.25 to 0.52 LSB at ss over three samples (CI), with each pixel's V_PD and VSIG printed after its previous row, after its own reset and at each window start. The drawn column alone: column_fpn_dark 0.34 to 0.37 LSB, CI. Reset lag after a saturated photodiode -0.01 to 0.03 LSB (row reset_lag, at most 0.5 LSB), CI.
+     - fpn_dark sigma_lsb 0.25 to 0.50 LSB and fpn_mid 0.40 to 0.45 LSB at ss over three samples (CI), with each pixel's V_PD and VSIG printed after its previous row, after its own reset and at each window start. The drawn column alone: column_fpn_dark 0.34 to 0.37 LSB, CI. Reset lag after a saturated photodiode 0.00 to 0.01 LSB (row reset_lag, at most 0.5 LSB), CI.
    * - F14
      - VBP was kicked by 50 to 70 mV whenever the row's column lines swung together, and was still settling 13 us after the start.
      - blocker
      - 20 pF of cap_cmim from VBP to VDD, and the load reference at 4.8 uA (32 load copies), so VBP recovers with a time constant near 0.15 us. Benches start their first row at 15 us.
-     - VBP's largest excursion during a row, vbp_excursion_mv 15.8 mV in the row bench at tt, CI. Banding with the other 127 columns dark against saturated: reset -0.25 to 0.45 LSB and dark CDS -0.13 (tt), -0.15 (ss) and -1.17 (ff, unmet, listed) LSB (rows banding_reset and banding_cds, at most 0.5 LSB), CI.
+     - VBP's largest excursion during a row, vbp_excursion_mv 15.8 mV in the row bench at tt, CI. Banding with the other 127 columns dark against saturated, every measured row after the same idle gap: reset -0.17 to 0.49 LSB and dark CDS 0.00 (tt), -0.13 (ss) and -1.18 (ff, out of reach after three attempts, listed) LSB (rows banding_reset and banding_cds, at most 0.5 LSB), CI. The ramp buffer's load is now cascoded, so its share at ff fell from 0.28 to 0.08 mV (plain run); the rest comes from the row driver's rr level.
    * - F15
      - Idle lines at VDD charged the floating photodiodes through M_AMP's gate overlap.
      - blocker
@@ -129,19 +129,19 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - Window mode was assumed, not shown, to stand in for full-ramp conversions.
      - major
      - Shown on the whole circuit.
-     - window: window_spread_lsb 0.14 (tt), no value (the 2-code case finds the comparator set; listed) (ss), 0.42 LSB (ff) for crossings 2, 4, 8 and 12 codes into the window (row window_spread, at most 1 LSB), CI. ``make full-row`` at tt: full_minus_window_lsb 0.77 LSB (a plain run with the column's schematic, outside CI).
+     - window, each case after a previous row like the scout's: window_spread_lsb 0.96 (tt), no value (the 2-code case finds the comparator set; out of reach after three precharge attempts, listed) (ss), 0.71 LSB (ff) for crossings 2, 4, 8 and 12 codes into the window (row window_spread, at most 1 LSB), CI. ``make full-row`` at tt: full_minus_window_lsb 0.77 LSB (a plain run with the column's schematic, outside CI).
    * - F17
      - The ramp generator's drain-hold amplifier is a feedback loop with no stability run.
      - major
      - Loop broken in ac at the top, middle and bottom of the ramp.
-     - ramp_loop: phase_margin_deg 86.1 (tt), 86.2 (ss), 86.4 deg (ff) (row ramp_loop_phase_margin, at least 60 deg), CI. The crossings of doc/crossings.md give 85.8 to 86.8 deg.
+     - ramp_loop: phase_margin_deg 78.7 (tt), 79.4 (ss), 77.8 deg (ff) with the 1u/16u discharge mirror (row ramp_loop_phase_margin, at least 60 deg), CI. The crossings of doc/crossings.md give 85.8 to 86.8 deg.
    * - F18
      - The CI time of the FPN runs was not recomputed.
      - major
      - FPN samples only at ss. The column-alone bench drives its lines from the bench. The bench wall times are a table in the README.
-     - CI on a fresh clone took 31.0 minutes on 8 cores in the final run and 27.7 minutes in the run before it, so the 30-minute target is met only at times (listed as ci_time). The runs take 200 to 220 minutes of one core, and the six FPN samples (19 to 20 minutes each) set the wall time. The README's table gives each bench's wall time.
+     - The bench-driven whole-circuit decks and the row bench limit the step to 100 ns instead of 40 and 20 ns, and the whole-circuit runs solve with KLU. CI on a fresh clone with an empty HOME took 24.3 minutes on 8 cores (31.0 minutes in the release before). The runs take 180 minutes of one core, and the six FPN samples take 15.7 to 17.3 minutes each. The README's table gives each bench's wall time.
    * - F19
      - buffer_range took its operating point from ngspice's transient fallback.
      - minor
      - The input is swept as a slow transient from a start at zero with uic.
-     - buffer_range at ss: input_top_v 0.636 V (row buffer_input_top), and no fallback note in the sign-off run, CI.
+     - buffer_range at ss: input_top_v 0.683 V (row buffer_input_top), and no fallback note in the sign-off run, CI.

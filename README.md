@@ -50,27 +50,27 @@ The table is the one that `make check` leaves in build/signoff/nyacol/spec/table
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole-circuit row conversion, CDS code against the row-line levels at the two comparator trips, typical | at least -5, at most 5 | 0.64348 | LSB | tt_1p20V_27C | 0.64348 | 0.64348 | met on the schematic |
-| Whole-circuit row conversion, CDS code against the row-line levels at the two comparator trips, every corner | at least -5, at most 5 | -1.3127 | LSB | ff_1p32V_70C | -1.3127 | 0.88226 | met on the schematic |
-| Whole-circuit row conversion at 1.0 V | at least -5, at most 5 | 0.7241 | LSB | tt_1p20V_27C vdd=1.0 | 0.7241 | 0.7241 | met on the schematic (stretch) |
-| Pixel FPN after CDS and trim, dark, sigma about the column mean | at most 1.5 | 0.5164 | LSB | ss_1p08V_0C sample 2 | 0.5 | 0.5164 | met on the schematic |
-| Pixel FPN after CDS and trim, mid-scale, sigma about the column mean | at most 1.5 | 0.5164 | LSB | ss_1p08V_0C sample 3 | 0.25 | 0.5164 | met on the schematic |
-| fpn_dark_stretch | at most 0.75 | 0.5164 | LSB | ss_1p08V_0C sample 2 | 0.5 | 0.5164 | met on the schematic (stretch) |
-| fpn_mid_stretch | at most 0.75 | 0.5164 | LSB | ss_1p08V_0C sample 3 | 0.25 | 0.5164 | met on the schematic (stretch) |
-| Pixel FPN before CDS, dark (printed) | no limit | 0.88506 | LSB | ss_1p08V_0C sample 1 | 0.88506 | 0.96609 | measured on the schematic (stretch) |
-| Pixel FPN before CDS, mid-scale (printed) | no limit | 0.91059 | LSB | ss_1p08V_0C sample 1 | 0.91059 | 1.1087 | measured on the schematic (stretch) |
-| Shift of the column mean CDS code, dark (printed) | no limit | -0.19307 | LSB | ss_1p08V_0C sample 1 | -0.53686 | -0.19307 | measured on the schematic (stretch) |
-| Shift of the column mean CDS code, mid-scale (printed) | no limit | 0.73301 | LSB | ss_1p08V_0C sample 1 | 0.73301 | 1.2632 | measured on the schematic (stretch) |
-| Ramp full-scale gain error at the trim code that the model's search picks | at least -1.5, at most 1.5 | 0.60297 | % | ss_1p08V_0C | -0.40696 | 0.60297 | met on the schematic |
-| Untrimmed slope deficit that the trim can correct | at least 20 | 21.592 | % | ff_1p32V_70C | 21.592 | 21.774 | met on the schematic |
-| Untrimmed slope excess that the trim can correct | at least 20 | 21.082 | % | ff_1p32V_70C | 21.082 | 21.36 | met on the schematic |
+| Whole-circuit row conversion, CDS code against the row-line levels at the two comparator trips, typical | at least -5, at most 5 | 2.0615 | LSB | tt_1p20V_27C | 2.0615 | 2.0615 | met on the schematic |
+| Whole-circuit row conversion, CDS code against the row-line levels at the two comparator trips, every corner | at least -5, at most 5 | 2.0615 | LSB | tt_1p20V_27C | -0.11714 | 2.0615 | met on the schematic |
+| Whole-circuit row conversion at 1.0 V | at least -5, at most 5 | 1.2323 | LSB | tt_1p20V_27C vdd=1.0 | 1.2323 | 1.2323 | met on the schematic (stretch) |
+| Pixel FPN after CDS and trim, dark, sigma about the column mean | at most 1.5 | 0.5 | LSB | ss_1p08V_0C sample 1 | 0.25 | 0.5 | met on the schematic |
+| Pixel FPN after CDS and trim, mid-scale, sigma about the column mean | at most 1.5 | 0.44721 | LSB | ss_1p08V_0C sample 3 | 0.40311 | 0.44721 | met on the schematic |
+| fpn_dark_stretch | at most 0.75 | 0.5 | LSB | ss_1p08V_0C sample 1 | 0.25 | 0.5 | met on the schematic (stretch) |
+| fpn_mid_stretch | at most 0.75 | 0.44721 | LSB | ss_1p08V_0C sample 3 | 0.40311 | 0.44721 | met on the schematic (stretch) |
+| Pixel FPN before CDS, dark (printed) | no limit | 0.92871 | LSB | ss_1p08V_0C sample 1 | 0.85391 | 1.0145 | measured on the schematic (stretch) |
+| Pixel FPN before CDS, mid-scale (printed) | no limit | 0.88506 | LSB | ss_1p08V_0C sample 1 | 0.72744 | 0.92871 | measured on the schematic (stretch) |
+| Shift of the column mean CDS code, dark (printed) | no limit | 0.099624 | LSB | ss_1p08V_0C sample 1 | 0.099624 | 0.39932 | measured on the schematic (stretch) |
+| Shift of the column mean CDS code, mid-scale (printed) | no limit | 1.9126 | LSB | ss_1p08V_0C sample 1 | 1.4567 | 1.9126 | measured on the schematic (stretch) |
+| Ramp full-scale gain error at the trim code that the model's search picks | at least -1.5, at most 1.5 | -1.025 | % | ff_1p32V_70C | -1.025 | 0.15214 | met on the schematic |
+| Untrimmed slope deficit that the trim can correct | at least 20 | 21.703 | % | ff_1p32V_70C | 21.703 | 21.814 | met on the schematic |
+| Untrimmed slope excess that the trim can correct | at least 20 | 21.243 | % | ff_1p32V_70C | 21.243 | 21.401 | met on the schematic |
 | Lowest bootstrapped rs and rr level above VDD over a row, at 1.08 V | at least 0.6 | 0.80494 | V | ff_1p32V_70C vdd=1.08 | 0.80494 | 0.84022 | met on the schematic |
 | Bootstrapped level droop over a 350 us row | at most 30 | 6.494 | mV | ff_1p32V_70C | 6.494 | 6.494 | met on the schematic |
-| Ramp difference from near to far end of a 128-pixel row line at peak M_AMP current | at most 0.5 | 0.21501 | LSB | ss_1p08V_0C | 0.20424 | 0.21501 | met on the schematic |
+| Ramp difference from near to far end of a 128-pixel row line at peak M_AMP current | at most 0.5 | 0.21507 | LSB | ss_1p08V_0C | 0.20425 | 0.21507 | met on the schematic |
 | INL from photodiode voltage to CDS code about a best-fit line, all codes (model) | at most 2 |  | LSB |  |  |  | not measured |
-| Power of one analog column | at most 2 | 0.7076 | uW | tt_1p20V_27C | 0.7076 | 0.7076 | met on the schematic |
-| Power of the ramp generator, ramp buffer and bootstrap drivers together | at most 250 | 129.35 | uW | tt_1p20V_27C | 129.35 | 129.35 | met on the schematic |
-| Ramp buffer loop phase margin in unity gain on the row line, the lower of before and after the row crosses | at least 60 | 76.507 | deg | ff_1p32V_70C | 76.507 | 82.916 | met on the schematic |
+| Power of one analog column | at most 2 | 0.71013 | uW | tt_1p20V_27C | 0.71013 | 0.71013 | met on the schematic |
+| Power of the ramp generator, ramp buffer and bootstrap drivers together | at most 250 | 187.81 | uW | tt_1p20V_27C | 187.81 | 187.81 | met on the schematic |
+| Ramp buffer loop phase margin in unity gain on the row line, the lower of before and after the row crosses | at least 60 | 79.575 | deg | ff_1p32V_70C | 79.575 | 85.972 | met on the schematic |
 | Mid-scale CDS code, model minus transistors | at least -2, at most 2 |  | LSB |  |  |  | not measured |
 | Self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -79,20 +79,20 @@ The table is the one that `make check` leaves in build/signoff/nyacol/spec/table
 | Routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 | M_SEL current over I_LOAD at the end of the pixel reset, rs = rr = VDD + 0.6 V | at least 0.95 | 0.99535 |  | ss_1p08V_0C | 0.99535 | 0.99535 | met on the schematic |
 | VSIG below VDD - 0.15 V at the end of the pixel reset, so the load stays saturated | at least 0 | 0.17512 | V | ss_1p08V_0C | 0.17512 | 0.17512 | met on the schematic |
-| Highest ramp buffer input within 1 LSB of follower error | at least 0.55 | 0.63605 | V | ss_1p08V_0C | 0.63605 | 0.63605 | met on the schematic |
-| Ramp generator drain-hold loop phase margin, the lowest of the ramp's top, middle and bottom | at least 60 | 86.054 | deg | tt_1p20V_27C | 86.054 | 86.441 | met on the schematic |
+| Highest ramp buffer input within 1 LSB of follower error | at least 0.55 | 0.68321 | V | ss_1p08V_0C | 0.68321 | 0.68321 | met on the schematic |
+| Ramp generator drain-hold loop phase margin, the lowest of the ramp's top, middle and bottom | at least 60 | 77.833 | deg | ff_1p32V_70C | 77.833 | 79.39 | met on the schematic |
 | Spread of one pixel's CDS code with its crossings 2, 4, 8 and 12 codes into the window | at most 1 |  | LSB |  |  |  | not measured |
-| Reset code after a saturated photodiode minus the reset code after a dark one | at least -0.5, at most 0.5 | 0.03425 | LSB | ss_1p08V_0C | -0.0095 | 0.03425 | met on the schematic |
-| One pixel's reset code with the other 127 columns saturated minus with them dark | at least -0.5, at most 0.5 | 0.4485 | LSB | ff_1p32V_70C | -0.253 | 0.4485 | met on the schematic |
-| One pixel's dark CDS code with the other 127 columns saturated minus with them dark | at least -0.5, at most 0.5 | -1.1695 | LSB | ff_1p32V_70C | -1.1695 | -0.1255 | missed on the schematic |
-| Trim's first conversion, reset and converted at VRAMP = 0.20 V: codes into the conversion where it trips | at least 2 | 55.49 |  | ff_1p32V_70C temp=27 vdd=1.2 | 55.49 | 60.899 | met on the schematic |
+| Reset code after a saturated photodiode minus the reset code after a dark one | at least -0.5, at most 0.5 | 0.0085 | LSB | ff_1p32V_70C | 7.1054e-14 | 0.0085 | met on the schematic |
+| One pixel's reset code with the other 127 columns saturated minus with them dark | at least -0.5, at most 0.5 | 0.49 | LSB | ff_1p32V_70C | -0.172 | 0.49 | met on the schematic |
+| One pixel's dark CDS code with the other 127 columns saturated minus with them dark | at least -0.5, at most 0.5 | -1.183 | LSB | ff_1p32V_70C | -1.183 | 0.0015 | missed on the schematic |
+| Trim's first conversion, reset and converted at VRAMP = 0.20 V: codes into the conversion where it trips | at least 2 | 56.663 |  | ff_1p32V_70C temp=27 vdd=1.2 | 56.663 | 61.822 | met on the schematic |
 | Level of the idle row lines | at least 0.45, at most 0.6 | 0.58853 | V | ff_1p32V_70C | 0.52834 | 0.58853 | met on the schematic |
-| Crossing of a pixel reselected after 5.25 ms idle minus after 20 us idle | at least -4, at most 4 | -3.8245 | LSB | tt_1p20V_27C | -3.8245 | -1.5875 | met on the schematic |
-| Ramp full-scale gain error with the slope DAC's own mismatch, three fixed-seed samples | at least -1.5, at most 1.5 | -1.5896 | % | ff_1p32V_70C sample 2 | -1.5896 | 1.3948 | missed on the schematic |
+| Crossing of a pixel reselected after 5.25 ms idle minus after 20 us idle | at least -4, at most 4 | -3.8209 | LSB | tt_1p20V_27C | -3.8209 | -1.5889 | met on the schematic |
+| Ramp full-scale gain error with the slope DAC's own mismatch, three fixed-seed samples | at least -1.5, at most 1.5 | -0.67314 | % | ff_1p32V_70C sample 1 | -0.67314 | 0.5285 | met on the schematic |
 
 The drawn column alone (signoff/column.toml, `make check`): zero DRC errors in the kit's deck, LVS match (62 devices, 70 ports), 10.0 um by 195.5 um, and column_fpn_dark 0.34 to 0.37 LSB at ss over three samples. Its planted layout fault (pixel 7's VSIG via left out) fails LVS.
 
-Three own rows are open at one corner each, with their figures in signoff/pending. window_spread has no value at ss, where the window that opens 2 codes above the signal crossing finds the comparator already set (0.14 LSB at tt and 0.42 LSB at ff). banding_cds reads -1.17 LSB at ff against 0.5 LSB (-0.13 and -0.15 LSB at tt and ss). ramp_gain_mismatch, the gain error with the slope DAC's own mismatch over three samples, reaches -1.59 % at ff and +1.39 % at ss against 1.5 %. The model, the trim procedure on the model, the logic bench and the flow are not built yet, and are listed there too.
+Two own rows are open at one corner each and are listed as out of reach after three recorded attempts, with their figures in signoff/pending and their attempts in the rows' out_of_reach lists. window_spread is 0.96 LSB at tt and 0.71 LSB at ff, and has no value at ss, where the window that opens 2 codes above the scout's signal trip finds the comparator already set. banding_cds is 0.00 LSB at tt and -0.13 LSB at ss, and -1.18 LSB at ff, where the row driver's boosted rr level depends on the row's light. The ramp's gain error with the DAC's mismatch is met at every corner, -0.67 to +0.53 %.
 
 ## Blocks
 
@@ -192,15 +192,15 @@ From the sign-off run of this release on 8 cores, with up to 8 runs at once:
 
 | Bench | Runs | Wall time of one run |
 |---|---|---|
-| fpn_dark, fpn_mid | 3 samples each at ss | 19 to 20 min |
-| row | tt, ss, ff and tt at 1.0 V | 7 to 7.5 min |
-| window, history | tt, ss, ff | 6.5 to 7.5 min |
-| trim_start | tt and ff at 27 C, 1.2 V | 2.5 min |
-| power | tt | 2.3 min |
+| fpn_dark, fpn_mid | 3 samples each at ss | 15.7 to 17.3 min |
+| row | tt, ss, ff and tt at 1.0 V | 7.1 to 7.2 min |
+| window, history | tt, ss, ff | 6.4 to 7.6 min |
+| trim_start | tt and ff at 27 C, 1.2 V | 1.8 min |
+| power | tt | 2.4 min |
 | column_fpn (signoff/column.toml) | 3 samples at ss | 0.5 min |
-| ramp_trim | tt, ss, ff and 3 samples at each | 7 to 11 s |
-| idle, park, boost, boost_droop, ramp_loop, buffer_range, buffer_loop, rowline, pixel | their corners | 0 to 15 s |
+| ramp_trim | tt, ss, ff and 3 samples at each | 12 to 22 s |
+| idle, park, boost, boost_droop, ramp_loop, buffer_range, buffer_loop, rowline, pixel | their corners | 0 to 16 s |
 
-The runs take 200 to 220 minutes of one core in all, and the six FPN samples set the wall time. The whole of CI took 31.0 minutes on 8 cores in the final run (27.7 minutes in the run before it), at the edge of the 30 minutes that CI aims at (signoff/pending, ci_time).
+The runs take 180 minutes of one core in all (10,819 s of simulation), and the whole of CI took 24.3 minutes on 8 cores on a fresh clone with an empty HOME. signoff starts the runs in the order of the specification's rows, so the four row runs start with the first FPN samples and the last two fpn_mid samples start about 7 minutes later.
 
 doc/design_review.rst holds the reviews and where each finding is tested, doc/design_failures.md the failures met while designing, and doc/crossings.md the crossing-corner runs.

@@ -36,6 +36,12 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Gate tunnelling into the ramp.** A thin-oxide run switch in the mirror output's drain passed about 1.1 nA into RAMP at ff 70 C (gain -3.4%). A thick-oxide switch there dropped 77 mV at ss. The run switch now sits in the mirror output's source, with a matching copy on the reference side, and both are thick oxide. The same change cured a 3.4 LSB droop of the held ramp.
 
+**Gain drift with the DAC's mismatch.** With three mismatch samples at each corner, the gain error after the trim search reached -1.59 % at ff 1.32 V 70 C and +1.39 % at ss, against 1.5 % (first CI run of the row). The bench fed IBIAS_R from an ideal 0.25 uA with 100 MOhm to ground, which carries 2.6 % of the reference at 0.65 V, so the DAC current rose 3.9 %/V with the supply where the macro's cascoded sink does not. The 4u/4u discharge mirror ran in weak inversion, where an offset between its halves moves the slope by 3.0 %/mV at 27 C and that sensitivity drifts by -0.39 %/mV at ff 70 C (plain runs of the cell with a gate offset). The bench now sinks IBIAS_R through the bias cell as the macro does, the mirror is 1u/16u, the hold amplifier's load is 0.5u/16u, and the bias cell's ramp branch holds its copy's drain at the input diode's with a small amplifier. The gain error then read -0.67 to +0.53 % over the three samples at every corner (signoff sim runs of ramp_trim).
+
+**The hold tail on VBP banded the row.** The bias ramp branch's amplifier first took its tail current from VBP. A row's swing kicks VBP by about 13 mV, which moved IBIAS_R by 2.9 % in mid-ramp, and the dark CDS banding at ss went from -0.15 to -1.8 LSB (history bench at ss). The tail now hangs on the turnaround, and the kick moves IBIAS_R by 0.6 %.
+
+**KLU lost the ramp trim bench's operating point.** With KLU set for every run, the ramp trim bench's operating point failed at code 12 in one mismatch sample at tt, so one search step read as a saturated count. The default solver converges there, so only the whole-circuit runs use KLU.
+
 ## Ramp buffer
 
 **Low first-stage gain.** The NMOS mirror load at L = 1u had poor output resistance at 0.3 V of drain. L = 8u raised the loop gain to about 66 dB.
@@ -102,9 +108,9 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 ## Open
 
-**The 2-code window at ss.** In the first sign-off run the window bench's signal conversion at ss 1.08 V 0 C, with its window opening 2 codes above the crossing, found the comparator already set. Its previous row was the case before it, whose windows differ from the scout's previous row, so each case now follows a previous row like the scout's, and the signal conversions of all four cases then converted at ss (signoff sim run of the window bench at ss). The reset conversions of the 2 and 4-code cases still found the comparator set as their windows opened. VSIG at the reset window's opening read 0.668, 0.679, 0.700 and 0.721 V for the 2, 4, 8 and 12-code cases, 5.2 mV a code, so VSIG had settled there, and it settles below VREF up to at least 4 codes above the code at which a running ramp trips. Near its crossing VSIG follows the ramp with a lag of several codes at ss. A precharge of VSIG would start each conversion cleared, but the three precharge and clamp attempts above each made the start worse, so window_spread is listed as out of reach at ss, with its figures at tt and ff.
+**The 2-code window at ss.** In the first sign-off run the window bench's signal conversion at ss 1.08 V 0 C, with its window opening 2 codes above the crossing, found the comparator already set. Its previous row was the case before it, whose windows differ from the scout's previous row, so each case now follows a previous row like the scout's. With the bias and buffer of that moment all four signal conversions then converted at ss (signoff sim run of the window bench at ss), but the reset conversions of the 2 and 4-code cases found the comparator set as their windows opened. With the final ramp mirror and buffer the 2-code signal conversion at ss finds it set again (CI run). VSIG at the reset window's opening read 0.668, 0.679, 0.700 and 0.721 V for the 2, 4, 8 and 12-code cases, 5.2 mV a code, so VSIG had settled there, and it settles below VREF up to at least 4 codes above the code at which a running ramp trips. Near its crossing VSIG follows the ramp with a lag of several codes at ss. A precharge of VSIG would start each conversion cleared, but the three precharge and clamp attempts above each made the start worse, so window_spread is listed as out of reach at ss, with its figures at tt and ff.
 
-**Banding at ff.** The history bench now gives the far_dark row the same idle gap as the far_saturated row and starts the far columns' photodiodes at 0.5 V, as the plain runs below showed it should. With the cascoded buffer it then reads -1.135 LSB at ff (signoff sim run of the history bench at ff), and the row is listed as out of reach after three attempts. The paragraphs below come from the bench before that change. One pixel's dark CDS moves by -0.84 LSB at ff 1.32 V 70 C when the other 127 columns of its row are saturated instead of dark, against 0.5 LSB (+0.16 and +0.15 LSB at tt and ss, signoff sim runs of the history bench with the cascoded buffer). Before the cascoded load it read -1.17, -0.13 and -0.15 LSB. Plain runs of the bench's own deck at ff, with the line, bus, ramp capacitor, VBP, VREF, sense node, rr and far-column current saved, show four parts of similar size. The copy with the cascoded buffer reads the same -0.84 LSB as the sign-off tool's run.
+**Banding at ff.** The history bench now gives the far_dark row the same idle gap as the far_saturated row and starts the far columns' photodiodes at 0.5 V, as the plain runs below showed it should. With the cascoded buffer it then reads -1.135 LSB at ff (signoff sim run of the history bench at ff) and -1.18 LSB with the final ramp mirror (CI run), and the row is listed as out of reach after three attempts. The paragraphs below come from the bench before that change. One pixel's dark CDS moves by -0.84 LSB at ff 1.32 V 70 C when the other 127 columns of its row are saturated instead of dark, against 0.5 LSB (+0.16 and +0.15 LSB at tt and ss, signoff sim runs of the history bench with the cascoded buffer). Before the cascoded load it read -1.17, -0.13 and -0.15 LSB. Plain runs of the bench's own deck at ff, with the line, bus, ramp capacitor, VBP, VREF, sense node, rr and far-column current saved, show four parts of similar size. The copy with the cascoded buffer reads the same -0.84 LSB as the sign-off tool's run.
 
 | Part | Where it comes from | At ff |
 |---|---|---|
@@ -115,6 +121,6 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 VBP moved by 1 mV at the window start and 0.1 mV at the trip, but with VBP held by an ideal source the figure stayed at -1.17 LSB (last buffer). The ramp capacitor node was the same in both rows to within 1 uV at the window start. With the far columns' rr on a driver of its own, the reset code moved by -0.14 LSB instead of +0.35 LSB (plain run with four times the output current), so the reset part belongs to the row driver. Four times the output current gave -0.42 LSB in a plain run, but would take the drivers' power to about 460 uW against 250 uW. A resistor from OUT to FB that keeps the loop closed between rows removed the select dip but moved the figure to -1.21 LSB (cascoded buffer, plain run), because the dip had offset part of the rest, so it was left out. The bench also differs from a sensor in two ways. The far columns' photodiodes have no initial condition and start at 0 V, so the first row-9 reset, which the far_dark signal starts from, resets them as if saturated. And the far_dark row follows the previous row after one period, while the far_saturated row follows 12 us with no row selected. Giving the far_dark row the same idle gap moved the figure from -1.17 to -1.34 LSB with the last buffer and from -0.84 to -1.06 LSB with the cascoded one, and starting the far photodiodes at 0.5 V moved it to -0.96 LSB (cascoded buffer, plain runs). The three attempts so far are VREF's replica on the sense node, the doubled buffer bias and the cascoded load. What is left needs an rr level that does not depend on the row's light.
 
-**Previous-row mode.** In `make full-row` at tt the window row after a full row crossed 7 codes later than the scout, whose previous row was a window row. A full reset-level conversion runs the line to 0.15 V with the row's pixels conducting for about 80 us, which moves their photodiodes. Both conversions of a row move alike, so the CDS of the two rows differed by only 0.77 LSB, but the benches place every window from a scout whose previous row is a window row.
+**Window spread at tt near its limit.** With the 1u/16u discharge mirror, the cascoded buffer and each window case after its own previous row, window_spread at tt rose from 0.14 to 0.96 LSB, against 1 LSB (CI run), nearly all of it in the case that opens 2 codes above the crossing, whose reset code reads 0.8 to 1.1 codes earlier than the other three. A run with the 4u/4u mirror kept and the new bias read 0.13 LSB at tt, with the ramp's gain error after trim reaching -1.20 % at ff instead of -0.67 % (signoff sim runs of the window and ramp_trim benches). The discharge mirror's size so trades the ramp's gain drift against the window's spread, and this release keeps the 1u/16u mirror.
 
-**Gain with the DAC's mismatch.** In the CI run the ramp's gain error after the trim search, with three mismatch samples at each corner, reached -1.59 % at ff 1.32 V 70 C (samples 2 and 3) and +1.39 % at ss, against 1.5 % (-0.49 to +0.39 % at tt). The search at 27 C and 1.2 V absorbs each sample's mismatch, so what is left is how that mismatch moves with temperature and supply. No fix has been tried yet, and ramp_gain_mismatch stays open.
+**Previous-row mode.** In `make full-row` at tt the window row after a full row crossed 7 codes later than the scout, whose previous row was a window row. A full reset-level conversion runs the line to 0.15 V with the row's pixels conducting for about 80 us, which moves their photodiodes. Both conversions of a row move alike, so the CDS of the two rows differed by only 0.77 LSB, but the benches place every window from a scout whose previous row is a window row.
