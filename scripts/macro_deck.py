@@ -114,12 +114,14 @@ def _light_sources(prefix, node, exposures):
     return lines
 
 
-def scout(bench, estimate_signal, estimate_reset, light, row_index, previous_edge, codes=SCOUT_CODES, above=SCOUT_ABOVE):
-    """Crossing levels of one pixel on the macro itself, each found in a 64-code window.
+def scout_run(bench, estimate_signal, estimate_reset, light, row_index, previous_edge, codes=SCOUT_CODES, above=SCOUT_ABOVE,
+              probes=()):
+    """One row of the macro converted with windows of `codes` codes opening `above` codes above the estimates.
 
     The row runs once as the previous frame's row from previous_edge, its photodiode is exposed, and the row is
-    then converted with each window opening `above` codes above the estimate. Returns the row line's levels at the
-    signal and reset trips, then the codes at which they fall, with their fractions."""
+    then converted. probes are (phase, periods) pairs, a phase boundary of the row (an attribute of Row) and an
+    offset from it, at which the row's V_PD is read. Returns the row, its window codes by conversion, and the
+    deck's figures."""
     sequence = Sequence()
     previous = Row(previous_edge, window=True, row=row_index)
     sequence.row(previous, measure.window_for(estimate_signal, MARGIN), measure.window_for(estimate_reset, MARGIN))
@@ -128,17 +130,26 @@ def scout(bench, estimate_signal, estimate_reset, light, row_index, previous_edg
     row = Row(on_grid(exposure_start + EXPOSURE + 1e-6), row=row_index, length=length)
     starts = {name: measure.window_for(level, above) for name, level in (("signal", estimate_signal), ("reset", estimate_reset))}
     sequence.row(row, starts["signal"], starts["reset"])
-    figures = measure.parse_figures(bench.run("scout_macro", deck_body(sequence, [row], [(row_index, exposure_start, light)]), LEVELS))
+    body = deck_body(sequence, [row], [(row_index, exposure_start, light)], [(row_index, row.time(getattr(row, phase) + periods)) for phase, periods in probes])
+    return row, starts, measure.parse_figures(bench.run("scout_macro", body, LEVELS))
+
+
+def scout(bench, estimate_signal, estimate_reset, light, row_index, previous_edge, codes=SCOUT_CODES, above=SCOUT_ABOVE):
+    """Crossing levels of one pixel on the macro itself, each found in a 64-code window.
+
+    Returns the row line's levels at the signal and reset trips, then the codes at which they fall, with their
+    fractions."""
+    row, starts, figures = scout_run(bench, estimate_signal, estimate_reset, light, row_index, previous_edge, codes, above)
 
     # Accept only trips inside the scout's windows
     levels, found = [], []
     for name, start in (("signal", row.signal_start), ("reset", row.reset_start)):
         trip = figures.get(f"trip_{name}{row_index}")
-        code = measure.code_from_trip(trip, row.time(start), starts[name], length)
+        code = measure.code_from_trip(trip, row.time(start), starts[name], row.length)
         if code == measure.MISS or code <= starts[name] + 2:
             raise measure.MeasureError(f"scout: the {name} crossing is outside the scout's window from code {starts[name]}")
         levels += measure.require(figures, [f"vx_{name}{row_index}"], "scout")
-        found.append(measure.fractional_code(trip, row.time(start), starts[name], length))
+        found.append(measure.fractional_code(trip, row.time(start), starts[name], row.length))
         print(f"{bench.name}: scout {name} crossing at code {found[-1]:.2f}, line at {levels[-1]:.4f} V", flush=True)
     return levels + found
 

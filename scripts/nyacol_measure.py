@@ -111,3 +111,37 @@ def run_script(main, name):
     except MeasureError as problem:
         print(f"{name}: cannot measure: {problem}", file=sys.stderr)
         sys.exit(1)
+
+
+def transition_inl(points):
+    """INL and DNL of a transfer from (input level, code) points, at its code transitions, in LSB.
+
+    The input falls as the code rises (a photodiode level against its CDS code). Each transition level is the
+    midpoint between the last point below a code and the first point at or above it. A straight line is fitted to
+    the transition levels against their codes, and the INL is the largest distance of a transition from it, in
+    codes. Returns (inl, dnl, volts_per_code, first_code, last_code)."""
+    points = sorted(points, key=lambda point: -point[0])
+    if len(points) < 4 or not all(math.isfinite(level) for level, _ in points):
+        raise MeasureError(f"a transfer needs four finite points or more, got {len(points)}")
+    codes = [code for _, code in points]
+    if any(later < earlier for earlier, later in zip(codes, codes[1:])):
+        raise MeasureError("the codes do not rise as the input falls")
+    transitions = {}
+    for (level_before, code_before), (level_after, code_after) in zip(points, points[1:]):
+        for code in range(code_before + 1, code_after + 1):
+            transitions[code] = 0.5 * (level_before + level_after)
+    if len(transitions) < 3:
+        raise MeasureError(f"a transfer needs three code transitions or more, got {len(transitions)}")
+    keys = sorted(transitions)
+    count = len(keys)
+    mean_code = sum(keys) / count
+    mean_level = sum(transitions[key] for key in keys) / count
+    slope = (sum((key - mean_code) * (transitions[key] - mean_level) for key in keys)
+             / sum((key - mean_code) ** 2 for key in keys))
+    if slope == 0:
+        raise MeasureError("the transfer is flat")
+    errors = [(transitions[key] - mean_level - slope * (key - mean_code)) / slope for key in keys]
+    inl = max(errors, key=abs)
+    steps = [(transitions[later] - transitions[earlier]) / slope - (later - earlier) for earlier, later in zip(keys, keys[1:])]
+    dnl = max(steps, key=abs)
+    return inl, dnl, slope, keys[0], keys[-1]

@@ -118,3 +118,48 @@ class Parsing(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def transfer(transitions, step=1e-6):
+    """Points just either side of each transition level, codes rising as the level falls."""
+    points = []
+    for code, level in sorted(transitions.items()):
+        points += [(level + step, code - 1), (level - step, code)]
+    return points
+
+
+class TransitionInl(unittest.TestCase):
+    # 0.586 mV a code, falling from 0.76 V
+    STEP = -0.3 / 512
+
+    def straight(self, codes=200):
+        return {code: 0.76 + self.STEP * code for code in range(1, codes + 1)}
+
+    def test_straight_transfer(self):
+        inl, dnl, slope, first, last = measure.transition_inl(transfer(self.straight()))
+        self.assertAlmostEqual(inl, 0.0, places=6)
+        self.assertAlmostEqual(dnl, 0.0, places=6)
+        self.assertAlmostEqual(slope, self.STEP, places=9)
+        self.assertEqual((first, last), (1, 200))
+
+    def test_fine_sweep_of_a_quantiser(self):
+        points = [(0.76 - index * 0.3 / 512 / 8, index // 8) for index in range(8 * 100)]
+        inl, _, slope, _, _ = measure.transition_inl(points)
+        self.assertLess(abs(inl), 0.07)
+        self.assertAlmostEqual(slope / self.STEP, 1.0, places=3)
+
+    def test_worst_kept_in_both_orders(self):
+        for early, late, worst in ((0.6, -0.9, -0.9), (-0.6, 0.9, 0.9), (0.9, -0.6, 0.9)):
+            transitions = self.straight()
+            transitions[50] += early * self.STEP
+            transitions[150] += late * self.STEP
+            inl, _, _, _, _ = measure.transition_inl(transfer(transitions))
+            self.assertAlmostEqual(inl, worst, delta=0.02)
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.transition_inl([(0.7, 0), (0.6, 2), (0.5, 1), (0.4, 3)])
+        with self.assertRaises(measure.MeasureError):
+            measure.transition_inl([(0.7, 0), (0.6, 1)])
+        with self.assertRaises(measure.MeasureError):
+            measure.transition_inl([(float("nan"), 0), (0.6, 1), (0.5, 2), (0.4, 3)])

@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""Model benches: the model's INL, and the model against the transistors
+
+Both first run the block simulations that give the model its parameters at the bench's corner
+(scripts/model_parameters.py). 'inl' then converts a photodiode level stepped over every code in the model and
+prints inl_lsb about a best-fit line through the code transitions. 'match' converts one mid-scale row with the
+whole circuit (the pixel exposed as in the row bench, 64-code windows placed by pixel copies), reads the pixel's
+photodiode with the line at V_START after its signal conversion, converts that level in the model, and prints
+midscale_error_lsb, the model's CDS code minus the transistors'.
+"""
+
+import csv
+import sys
+
+import macro_deck
+import model_parameters
+import model_run
+import nyacol_measure as measure
+from macro_deck import FIRST_EDGE, LIGHT
+from spice_run import Bench
+
+SWEEP = model_run.MODEL + ["benches/model_sweep_tb.sv"]
+
+
+def points_from(output):
+    """The sweep's rows as (photodiode, signal, reset, cds, valid) tuples."""
+    rows = []
+    for line in output.splitlines():
+        if line.startswith("point "):
+            fields = line.split()
+            if len(fields) != 6:
+                raise measure.MeasureError(f"cannot read the sweep line '{line}'")
+            rows.append((float(fields[1]), *(int(field) for field in fields[2:])))
+    if not rows:
+        raise measure.MeasureError("the sweep printed no points")
+    if any(not row[4] for row in rows):
+        raise measure.MeasureError("a model row gave no VALID")
+    return rows
+
+
+def inl(bench, parameters):
+    binary = model_run.compile_bench(SWEEP, bench.folder, "model_sweep_tb")
+    rows = points_from(model_run.run_bench(binary, model_run.plusargs(parameters)))
+    with open(bench.folder / "transfer.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["photodiode_v", "signal", "reset", "cds"])
+        writer.writerows(row[:4] for row in rows)
+
+    # Fit the transitions of every code that the signal conversion reaches
+    converted = [(level, cds) for level, signal, reset, cds, _ in rows if signal != measure.MISS]
+    inl_lsb, dnl_lsb, volts_per_code, first, last = measure.transition_inl(converted)
+    print(f"model_inl: {len(rows)} rows, codes {first} to {last}", flush=True)
+    print(f"inl_lsb = {abs(inl_lsb):.4f}")
+    print(f"inl_signed_lsb = {inl_lsb:.4f}")
+    print(f"dnl_lsb = {dnl_lsb:.4f}")
+    print(f"gain_mv_per_code = {-volts_per_code * 1e3:.5f}")
+    print(f"last_code = {last}")
+    return 0
+
+
+def match(bench, parameters):
+    # Convert the row bench's mid-scale pixel with the whole circuit
+    # Its photodiode is read at the end of the ramp reset after the signal conversion, with the pixel selected
+    # and the line at V_START, the reference of every photodiode level in the model.
+    estimate_signal, estimate_reset = macro_deck.estimate(bench)
+    row_index = 5
+    row, starts, figures = macro_deck.scout_run(bench, estimate_signal, estimate_reset, LIGHT["mid"], row_index,
+                                                FIRST_EDGE, probes=[("run_to_level", -0.25)])
+    codes, fractions = {}, {}
+    for name, start in (("signal", row.signal_start), ("reset", row.reset_start)):
+        trip = figures.get(f"trip_{name}{row_index}")
+        codes[name] = measure.code_from_trip(trip, row.time(start), starts[name], row.length)
+        if codes[name] == measure.MISS:
+            raise measure.MeasureError(f"the transistors' {name} conversion saw no crossing in its window")
+        fractions[name] = measure.fractional_code(trip, row.time(start), starts[name], row.length)
+    photodiode, = measure.require(figures, [f"pd_previous{row_index}"], "model_match")
+    transistor_cds = codes["signal"] - codes["reset"]
+    print(f"model_match: transistors signal {codes['signal']} reset {codes['reset']} cds {transistor_cds}, "
+          f"photodiode {photodiode:.5f} V at V_START", flush=True)
+
+    # Convert the same level in the model, each window opening 8 codes above the transistors' crossing
+    # Both windows move by about the same number of codes from the transistors' own, so a ramp gain error moves
+    # both conversions alike and leaves the CDS code.
+    windows = {name: macro_deck.window_before(fractions[name]) for name in fractions}
+    binary = model_run.compile_bench(SWEEP, bench.folder, "model_sweep_tb")
+    arguments = [f"+photodiode={photodiode:.9f}", f"+win_signal={windows['signal']}", f"+win_reset={windows['reset']}"]
+    rows = points_from(model_run.run_bench(binary, model_run.plusargs(parameters), arguments))
+    _, model_signal, model_reset, model_cds, _ = rows[-1]
+    if measure.MISS in (model_signal, model_reset):
+        raise measure.MeasureError(f"the model missed a window (signal {model_signal}, reset {model_reset})")
+    print(f"model_match: model signal {model_signal} reset {model_reset} cds {model_cds}", flush=True)
+
+    print(f"photodiode_v = {photodiode:.6f}")
+    print(f"transistor_cds = {transistor_cds}")
+    print(f"transistor_cds_fraction = {fractions['signal'] - fractions['reset']:.4f}")
+    print(f"model_cds = {model_cds}")
+    print(f"midscale_error_lsb = {model_cds - transistor_cds}")
+    return 0
+
+
+def main():
+    kind = sys.argv[1] if len(sys.argv) > 1 else ""
+    if kind not in ("inl", "match"):
+        raise measure.MeasureError(f"say inl or match, not '{kind}'")
+    bench = Bench(f"model_{kind}")
+    parameters = model_parameters.measure(bench)
+    return inl(bench, parameters) if kind == "inl" else match(bench, parameters)
+
+
+if __name__ == "__main__":
+    measure.run_script(main, "model")
