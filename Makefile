@@ -59,6 +59,14 @@ crossings: netlists build/cells/park_level.spice
 test:
 	python3 tests/run_tests.py
 
+# Draw the datasheet plots at typical, outside CI
+# PLOT_PYTHON is a Python with matplotlib, which the default python3 here lacks.
+PLOT_PYTHON ?= /usr/bin/python3
+.PHONY: plots
+plots: netlists
+	$(PLOT_PYTHON) scripts/plot_ramp.py
+	$(PLOT_PYTHON) scripts/plot_row_line.py
+
 # Run the tests, then every sign-off configuration
 check: netlists logic layout test
 	@for config in $(CONFIGS); do \
