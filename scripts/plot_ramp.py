@@ -1,11 +1,10 @@
 """Ramp plot for the datasheet
 
-Generates doc/ramp.png. Runs the ramp generator of benches/ramp_trim.sp at trim code 12, with the bias cell
+Generates doc/ramp.png. Runs the ramp generator of benches/ramp_generator_load.sp at trim code 12, with the bias cell
 sinking IBIAS_R, over one full ramp from 0.45 V to 0.15 V at typical, and plots the ramp against time and its
 deviation from the best straight line in LSB.
 """
 
-import re
 import sys
 
 import matplotlib
@@ -16,34 +15,18 @@ import numpy
 from nyacol_measure import LSB, MeasureError
 from spice_run import ROOT, Bench
 
-DECK = ROOT / "benches" / "ramp_trim.sp"
 OUTPUT = ROOT / "doc" / "ramp.png"
-# Lines of the bench deck that the runner's header and netlist replace
-_DROPPED = re.compile(r"^\s*\.(include|lib|end)\b|^\s*\.param\s+vdd\s*=", re.I)
-
-
-def circuit():
-    """The circuit lines of the ramp trim deck, without its title, models, cells and control block."""
-    lines = DECK.read_text().splitlines()[1:]
-    body = []
-    for line in lines:
-        if line.strip().lower().startswith(".control"):
-            break
-        if not _DROPPED.match(line):
-            body.append(line)
-    return body
 
 
 def main():
     bench = Bench("plot_ramp")
     # Run code 12 in ramp mode, as the bench's slope runs do
-    body = circuit() + [
-        ".control",
-        "save v(ramp) v(reset_source)",
-        "tran 0.2u 182u 0 0.2u",
-        "wrdata ramp.txt v(ramp) v(reset_source)",
-        ".endc",
-    ]
+    body = [f".include {ROOT / 'benches' / 'ramp_generator_load.sp'}",
+            ".control",
+            "save v(ramp) v(reset_source)",
+            "tran 0.2u 182u 0 0.2u",
+            "wrdata ramp.txt v(ramp) v(reset_source)",
+            ".endc"]
     bench.run("ramp", body)
     data = numpy.loadtxt(bench.folder / "ramp.txt")
     time, ramp, reset = data[:, 0], data[:, 1], data[:, 3]
