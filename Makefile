@@ -56,6 +56,11 @@ crossings: netlists build/cells/park_level.spice
 	python3 scripts/crossings_page.py verification/crossings.toml build/signoff/crossings doc/crossings.md || exit 1; \
 	exit $$status
 
+# Run the logic through the stock OpenROAD flow into build/flow
+.PHONY: flow
+flow:
+	python3 scripts/flow_bench.py
+
 test:
 	python3 tests/run_tests.py
 

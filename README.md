@@ -2,7 +2,7 @@
 
 nyacol is a 9-bit pulse-width-modulation readout for one pixel column of a 1.2 V always-on vision sensor on IHP SG13G2. Each pixel has three transistors and compares its own photodiode voltage with a falling ramp on the source of its amplifier (an in-pixel gate-common comparator). The column turns the crossing into a count, converts the signal and then the freshly reset level, and subtracts the two in logic (digital CDS). One LSB is 0.586 mV over a 0.3 V ramp span, and the macro works from 1.08 to 1.32 V and from 0 to 70 C.
 
-Every block is transistors on the kit. The whole column converts a row at every corner, and its pixel FPN is measured at ss over three mismatch samples. The 16-pixel column with its load and comparator is drawn by a script, passes DRC and LVS, and its capacitance-only extraction is what every whole-circuit bench simulates. The real-number model, the trim procedure on the model and the logic's flow are not built yet (signoff/pending).
+Every block is transistors on the kit. The whole column converts a row at every corner, and its pixel FPN is measured at ss over three mismatch samples. The 16-pixel column with its load and comparator is drawn by a script, passes DRC and LVS, and its capacitance-only extraction is what every whole-circuit bench simulates. The logic runs through the stock OpenROAD flow to a routed block. The real-number model and the trim procedure on the model are not built yet (signoff/pending).
 
 ## Block diagram
 
@@ -145,9 +145,42 @@ A signal conversion that sees no crossing is brighter than full scale, so CDS re
 
 A row takes select and ramp reset (10 clocks), the signal conversion (512 clocks plus 2 for the synchroniser, or 16 plus 2 in window mode), a ramp reset and 32 counts to the pixel reset level (42), the rr pulse and settling (25), a ramp reset (10), the reset-level conversion, and CDS (2). That is 1117 clocks (223 us) in normal mode, inside the 350 us row. In window mode the tester drives VRAMP to V_START minus the window code during each conversion's ramp reset and holds it at V_START through the pixel reset. Wait about 15 us after power-up before the first row, while VBP's decoupling charges.
 
+## Logic flow
+
+`make flow` runs nyacol_logic through the stock OpenROAD flow (ORFS at $FLOW_HOME, platform ihp-sg13g2) on two threads, from synthesis to a routed and filled block in build/flow, and prints the three figures of the flow bench. Under signoff the same script works in the run's own folder. It stops with the reason when a step fails, a report is missing or a figure cannot be read.
+
+| File | What it holds |
+|---|---|
+| flow/config.mk | the flow's settings |
+| flow/constraint.sdc | clock, derates, port delays and the comparator's bound |
+| flow/make_tracks.tcl, flow/fastroute.tcl | routing tracks on the cells' grid and the global router's layer adjustment |
+| flow/final_slack.tcl | each corner's worst setup and hold slack, run after the flow's final report |
+| scripts/flow_bench.py | runs the steps and reads the final reports |
+
+| Setting | Value | Why |
+|---|---|---|
+| clock | 200 ns (5 MHz) | the macro's clock |
+| CORNERS | slow (1.08 V, 125 C) and fast (1.32 V, -40 C), the kit's Liberty | the flow repairs both corners in one run |
+| derate | 0.95 early, 1.05 late | on cells and nets |
+| tester ports | 40 ns max and 0 ns min, against clk | inputs and outputs on the tester's clock |
+| comparator | 10 ns max to the first synchroniser stage, no hold check | asynchronous to clk |
+| HOLD_SLACK_MARGIN | 0.1 ns | hold repair with some to spare |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 50 um | the Liberty's fanout limit of 8 holds on the clock tree too |
+| tracks, layer adjustment | 0.48 um by 0.42 um on Metal1 to Metal5, 0.3 | the platform's tracks miss the cells' grid |
+| FILL_CELLS | fillers only | no decap cells after detailed routing |
+
+From `signoff sim signoff/nyacol.toml flow --corner tt_1p20V_27C` on two threads (93 s for the flow):
+
+| Figure | Value |
+|---|---|
+| setup_slack_ns | 9.6855 (the comparator's 10 ns bound; clocked paths have 157.6 ns) |
+| hold_slack_ns | 0.1192 (fast corner) |
+| route_violations | 0 |
+| die | 181.2 um by 181.2 um, 623 cells with 73 registers and 145 repair buffers, fill aside |
+
 ## Using the project
 
-You need the tools of the machine image: ngspice with XSPICE and Icarus co-simulation (d_cosim), xschem, Icarus Verilog, Yosys, KLayout's Python module ($PYTHON_EXE), Magic and Netgen (through signoff), Python 3 and the IHP SG13G2 kit under PDK_ROOT. You also need `signoff`, the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need the tools of the machine image: ngspice with XSPICE and Icarus co-simulation (d_cosim), xschem, Icarus Verilog, Yosys, OpenROAD with its flow scripts (ORFS at FLOW_HOME, /opt/orfs/flow by default), KLayout's Python module ($PYTHON_EXE), Magic and Netgen (through signoff), Python 3 and the IHP SG13G2 kit under PDK_ROOT. You also need `signoff`, the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -155,6 +188,7 @@ You need the tools of the machine image: ngspice with XSPICE and Icarus co-simul
 | `make layout` | draws the column into build/gds/column.gds |
 | `make test` | unit tests of the measurement scripts and the logic cases |
 | `make check` | the tests, then `signoff run` on each configuration in signoff/ |
+| `make flow` | runs the logic through the stock OpenROAD flow into build/flow and prints its slack and routing figures |
 | `make full-row` | one pixel converted by a full 512-code row and by a window row at typical (outside CI) |
 | `make crossings` | the shortest bench of each block at the crossing corners, written to doc/crossings.md (outside CI) |
 | `bash .ci/run` | what CI runs: installs packages, builds from source, `make check`, and prints each bench's wall time |
@@ -182,6 +216,7 @@ signoff/nyacol.toml includes the locked limits (signoff/nyacol.limits.toml, neve
 | buffer_range | buffer input swept as a slow transient | input_top_v |
 | power | whole circuit over a 350 us row (scripts/power_bench.py) | column_uw, drivers_uw |
 | pixel | one pixel with load and comparator | sel_current_ratio, vsig_margin_v, coupling_k |
+| flow | the logic through the stock OpenROAD flow at the slow and fast Liberty corners (scripts/flow_bench.py) | setup_slack_ns, hold_slack_ns, route_violations |
 | column_fpn | the drawn column alone, lines from bench sources, dark (scripts/column_fpn.py) | sigma_lsb |
 
 Each whole-circuit bench places its 16-code windows on the macro itself: pixel copies give an estimate, the macro is run once with 64-code windows opening 32 codes above it, and each window then opens 8 codes above the crossing found there. Photodiodes are bench models, a photocurrent and 10 fF of n-well junction capacitance. Light is off during conversions. Whole-circuit runs start from zero with uic and ramp their supplies, because their operating point does not converge. ngspice's transient runs are noiseless, so no figure here includes temporal noise.
