@@ -73,10 +73,14 @@ def match(bench, parameters):
         if codes[name] == measure.MISS:
             raise measure.MeasureError(f"the transistors' {name} conversion saw no crossing in its window")
         fractions[name] = measure.fractional_code(trip, row.time(start), starts[name], row.length)
-    photodiode, = measure.require(figures, [f"pd_previous{row_index}"], "model_match")
+    at_start, = measure.require(figures, [f"pd_previous{row_index}"], "model_match")
+
+    # Refer the level to M_AMP off, through the crossing sweep's own pairs of the two readings
+    pairs = parameters["photodiode_pairs"]
+    photodiode = measure.interpolate([pair[0] for pair in pairs], [pair[1] for pair in pairs], at_start)
+    print(f"model_match: photodiode {at_start:.5f} V at V_START, {photodiode:.5f} V with M_AMP off", flush=True)
     transistor_cds = codes["signal"] - codes["reset"]
-    print(f"model_match: transistors signal {codes['signal']} reset {codes['reset']} cds {transistor_cds}, "
-          f"photodiode {photodiode:.5f} V at V_START", flush=True)
+    print(f"model_match: transistors signal {codes['signal']} reset {codes['reset']} cds {transistor_cds}", flush=True)
 
     # Convert the same level in the model, each window opening 8 codes above the transistors' crossing
     # Both windows move by about the same number of codes from the transistors' own, so a ramp gain error moves
@@ -90,6 +94,7 @@ def match(bench, parameters):
         raise measure.MeasureError(f"the model missed a window (signal {model_signal}, reset {model_reset})")
     print(f"model_match: model signal {model_signal} reset {model_reset} cds {model_cds}", flush=True)
 
+    print(f"photodiode_at_start_v = {at_start:.6f}")
     print(f"photodiode_v = {photodiode:.6f}")
     print(f"transistor_cds = {transistor_cds}")
     print(f"transistor_cds_fraction = {fractions['signal'] - fractions['reset']:.4f}")
