@@ -7,7 +7,8 @@
 // step per count. A binary search over TRIM, MSB first, keeps the last code whose difference is at least 427
 // (a signal count of 511 reads as a slow slope), and a sixth measurement at the next code keeps whichever lies
 // nearer 426.7. The slope of each code comes from +code_slope_N and +code_bend_N. With +sweep=1 the bench also
-// scales every code's slope from 0.8 to 1.2 of its own and prints the worst gain error after trim.
+// scales every code's slope so that code 12 runs from 0.8 to 1.2 of the nominal slope, and prints the worst gain
+// error after trim.
 module trim_procedure_tb;
 
     localparam real V_START = 0.45;
@@ -15,6 +16,7 @@ module trim_procedure_tb;
     localparam real V_END = 0.15;
     localparam real NOMINAL_SLOPE = 2930.0;
     localparam real TARGET = 426.7;
+    localparam int DEFAULT_CODE = 12;
 
     model_tester tester ();
 
@@ -109,10 +111,10 @@ module trim_procedure_tb;
             worst = 0.0;
             for (int step = 0; step <= 40; step++) begin
                 factor = 0.80 + 0.01 * step;
-                scale_slopes(factor);
+                scale_slopes(factor * NOMINAL_SLOPE / slope_table[DEFAULT_CODE]);
                 search(code, code_difference, next_difference);
                 error = gain_error(code);
-                $display("trim: untrimmed slope %.2f of its own, code %0d, difference %0d, gain error %.3f %%",
+                $display("trim: untrimmed slope %.2f of nominal, code %0d, difference %0d, gain error %.3f %%",
                          factor, code, code_difference, error);
                 if ($abs(error) > $abs(worst)) begin
                     worst = error;
@@ -121,7 +123,7 @@ module trim_procedure_tb;
                 end
             end
             scale_slopes(1.0);
-            $display("trim: worst at %.2f of its own slope, code %0d", worst_factor, worst_code);
+            $display("trim: worst at %.2f of the nominal slope, code %0d", worst_factor, worst_code);
             $display("swept_gain_error_worst_pct = %.4f", worst);
         end
         $display("trim: %0d measurements", measurements);

@@ -27,6 +27,9 @@ MARGIN = 8
 SCOUT_CODES = 64
 SCOUT_ABOVE = 32
 
+# Periods of the photodiode reading ahead of a probed row
+PROBE_PERIODS = 10
+
 LINE = "v(xmacro.xanalog.line{})"
 VSIG = "v(xmacro.xanalog.xcolumn.vsig)"
 
@@ -115,22 +118,27 @@ def _light_sources(prefix, node, exposures):
 
 
 def scout_run(bench, estimate_signal, estimate_reset, light, row_index, previous_edge, codes=SCOUT_CODES, above=SCOUT_ABOVE,
-              probes=()):
+              probe=False):
     """One row of the macro converted with windows of `codes` codes opening `above` codes above the estimates.
 
     The row runs once as the previous frame's row from previous_edge, its photodiode is exposed, and the row is
-    then converted. probes are (phase, periods) pairs, a phase boundary of the row (an attribute of Row) and an
-    offset from it, at which the row's V_PD is read. Returns the row, its window codes by conversion, and the
+    then converted. With probe, the row is first selected for PROBE_PERIODS with its line held at V_START, and its
+    V_PD is read at the end of that as pd_previous<row>. Returns the row, its window codes by conversion, and the
     deck's figures."""
     sequence = Sequence()
     previous = Row(previous_edge, window=True, row=row_index)
     sequence.row(previous, measure.window_for(estimate_signal, MARGIN), measure.window_for(estimate_reset, MARGIN))
     exposure_start = previous.time(previous.end) + 1e-6
+    first_edge = on_grid(exposure_start + EXPOSURE + 1e-6)
+    probes = []
+    if probe:
+        probes.append((row_index, first_edge + (PROBE_PERIODS - 0.25) * PERIOD))
+        first_edge = sequence.selected_at_start(row_index, first_edge, PROBE_PERIODS)
     length = codes + SYNC_LATENCY
-    row = Row(on_grid(exposure_start + EXPOSURE + 1e-6), row=row_index, length=length)
+    row = Row(first_edge, row=row_index, length=length)
     starts = {name: measure.window_for(level, above) for name, level in (("signal", estimate_signal), ("reset", estimate_reset))}
     sequence.row(row, starts["signal"], starts["reset"])
-    body = deck_body(sequence, [row], [(row_index, exposure_start, light)], [(row_index, row.time(getattr(row, phase) + periods)) for phase, periods in probes])
+    body = deck_body(sequence, [row], [(row_index, exposure_start, light)], probes)
     return row, starts, measure.parse_figures(bench.run("scout_macro", body, LEVELS))
 
 

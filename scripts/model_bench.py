@@ -60,12 +60,12 @@ def inl(bench, parameters):
 
 def match(bench, parameters):
     # Convert the row bench's mid-scale pixel with the whole circuit
-    # Its photodiode is read at the end of the ramp reset after the signal conversion, with the pixel selected
-    # and the line at V_START, the reference of every photodiode level in the model.
+    # Its photodiode is read just before the row, selected with the line at V_START. After the signal conversion
+    # it would read several millivolts off, because a conducting M_AMP moves its photodiode.
     estimate_signal, estimate_reset = macro_deck.estimate(bench)
     row_index = 5
     row, starts, figures = macro_deck.scout_run(bench, estimate_signal, estimate_reset, LIGHT["mid"], row_index,
-                                                FIRST_EDGE, probes=[("run_to_level", -0.25)])
+                                                FIRST_EDGE, probe=True)
     codes, fractions = {}, {}
     for name, start in (("signal", row.signal_start), ("reset", row.reset_start)):
         trip = figures.get(f"trip_{name}{row_index}")

@@ -204,14 +204,26 @@ def superpose(fitted):
             for code in range(32)]
 
 
+def typical_bench(bench):
+    """The bench at 27 C and 1.2 V of its own process, mismatch sample kept."""
+    typical = copy.copy(bench)
+    typical.header = typical_header(bench)
+    typical.corner = f"{bench.corner} at 27 C and 1.2 V"
+    return typical
+
+
+def trim_residues(bench):
+    """R after a reset at the pixel reset level and at the trim's, at 27 C and 1.2 V of the bench's process."""
+    typical = typical_bench(bench)
+    return reset_residue(typical, start_levels(typical, RESET_LEVELS))
+
+
 def code_slopes(bench):
     """(S0, S1) of the ramp generator for each of the 32 trim codes, at 27 C and 1.2 V of the bench's process.
 
     Codes 0, 1, 2, 4, 8 and 16 are run and superposed on code 0. Code 31 is run too, and its distance from the
     superposition is printed."""
-    typical = copy.copy(bench)
-    typical.header = typical_header(bench)
-    typical.corner = f"{bench.corner} at 27 C and 1.2 V"
+    typical = typical_bench(bench)
     text = typical.run("ramp_codes", [".include " + str(ROOT / "benches" / "ramp_generator_load.sp"),
                                       ".include " + str(ROOT / "benches" / "ramp_codes.sp")])
     codes = [0] + BIT_CODES + [CHECK_CODE]

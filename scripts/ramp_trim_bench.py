@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Ramp trim bench: the production trim on the model, then the transistor ramp at the corner
 
-Runs the ramp generator at 27 C and 1.2 V of the corner's process for the slope of every TRIM code
-(scripts/model_parameters.py), searches the trim code on the model as the tester would
+Runs the ramp generator at 27 C and 1.2 V of the corner's process for the slope of every TRIM code, and a pixel
+reset at both reset levels for its residue (scripts/model_parameters.py), searches the trim code on the model as the tester would
 (benches/trim_procedure_tb.sv, which also sweeps the untrimmed slope from 0.8 to 1.2 of its own), and then runs
 the transistor ramp at the corner with the code that the search picked (benches/ramp_trim.sp). Prints the code,
 both differences of the search, the model's worst gain error after trim over the sweep, and the corner's
@@ -19,9 +19,9 @@ from spice_run import ROOT, Bench
 TRIM_BENCH = model_run.MODEL + ["benches/trim_procedure_tb.sv"]
 
 
-def search(bench, slopes):
-    """The model's trim search over the given (S0, S1) of each code; returns its printed figures."""
-    parameters = {}
+def search(bench, slopes, residues):
+    """The model's trim search over the given (S0, S1) of each code and reset residues; returns its figures."""
+    parameters = {"reset_residue": residues["reset_residue_v"], "reset_residue_trim": residues["reset_residue_trim_v"]}
     for code, (slope, bend) in enumerate(slopes):
         parameters[f"code_slope_{code}"] = slope
         parameters[f"code_bend_{code}"] = bend
@@ -42,9 +42,12 @@ def search(bench, slopes):
 def main():
     bench = Bench("ramp_trim")
 
-    # Slope of every code at 27 C and 1.2 V, then the search on the model
+    # Slope of every code and the reset residues at 27 C and 1.2 V, then the search on the model
+    # The other parameters of the model keep their nominal values, because the difference of the two counts
+    # depends on the pixel only through where its reset leaves the crossing.
     slopes = model_parameters.code_slopes(bench)
-    found = search(bench, slopes)
+    residues = model_parameters.trim_residues(bench)
+    found = search(bench, slopes, residues)
     code = int(found["trim_code"])
     print(f"ramp_trim: the model's search picked code {code}", flush=True)
 

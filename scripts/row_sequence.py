@@ -118,6 +118,19 @@ class Sequence:
         self.select[row].set(time(reset_end + PIXEL_SETTLE), 0)
         return first_edge + (reset_end + PIXEL_SETTLE + 1) * PERIOD
 
+    def selected_at_start(self, row, first_edge, periods):
+        """The row selected with its line held at V_START by a ramp reset, for a reading of its photodiode with
+        M_AMP off. Returns the first clock edge after it."""
+        time = lambda count: first_edge + count * PERIOD + EDGE
+        self.vramp.set(first_edge, V_START)
+        self.select[row].set(time(0), 1)
+        self.ramp_reset.set(time(0), 1)
+        self.ramp_hold.set(time(0), 0)
+        self.ramp_reset.set(time(periods), 0)
+        self.ramp_hold.set(time(periods), 1)
+        self.select[row].set(time(periods), 0)
+        return first_edge + (periods + 1) * PERIOD
+
     def sources(self, high="{vdd}"):
         """SPICE source lines that drive the macro's control pins through 1 kOhm, and VRAMP through 5 kOhm."""
         lines = []
