@@ -1,7 +1,8 @@
 """nyacol measurement helpers
 
 Figures that the bench scripts compute from simulator output: counts from comparator trip instants,
-window placement, the CDS error and the spread of a column's codes.
+window placement, the CDS error and the spread of a column's codes, and the model parameters' fits (wrdata
+tables, polynomial fits, a ramp's slope against its level).
 """
 
 import math
@@ -111,3 +112,143 @@ def run_script(main, name):
     except MeasureError as problem:
         print(f"{name}: cannot measure: {problem}", file=sys.stderr)
         sys.exit(1)
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by the names asked for.
+
+    The first column is the scale, time or the swept source. A missing file, a missing column or a line that is not all numbers is a
+    MeasureError, and so is a table with fewer than two rows."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as problem:
+        raise MeasureError(f"cannot read {path}: {problem}")
+    rows = [line.split() for line in lines if line.strip()]
+    if len(rows) < 3:
+        raise MeasureError(f"{path} holds no table")
+    heading = [name.lower() for name in rows[0]]
+    missing = [name for name in names if name.lower() not in heading]
+    if missing:
+        raise MeasureError(f"{path} has no column {', '.join(missing)}")
+    columns = {name: [] for name in names}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(heading):
+            raise MeasureError(f"{path} line {number} has {len(row)} values for {len(heading)} columns")
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not numbers: {' '.join(row)}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path} line {number} holds a value that is not finite")
+        for name in names:
+            columns[name].append(values[heading.index(name.lower())])
+    return columns
+
+
+def _solve(matrix, vector):
+    """Gaussian elimination with partial pivoting on a small dense system."""
+    size = len(vector)
+    rows = [list(matrix[index]) + [vector[index]] for index in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda index: abs(rows[index][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise MeasureError("the fit's equations are singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for index in range(column + 1, size):
+            factor = rows[index][column] / rows[column][column]
+            rows[index] = [value - factor * pivot_value for value, pivot_value in zip(rows[index], rows[column])]
+    result = [0.0] * size
+    for index in reversed(range(size)):
+        known = sum(rows[index][column] * result[column] for column in range(index + 1, size))
+        result[index] = (rows[index][size] - known) / rows[index][index]
+    return result
+
+
+def polynomial_fit(xs, ys, degree):
+    """Least-squares polynomial coefficients, lowest power first, and the worst residual.
+
+    The fit is made about the mean of xs and expanded back, so levels near 1 V stay well conditioned. It needs
+    two points more than the degree, all finite, and xs that are not all equal."""
+    xs, ys = list(xs), list(ys)
+    if len(xs) != len(ys) or len(xs) < degree + 2:
+        raise MeasureError(f"a degree-{degree} fit needs {degree + 2} pairs or more, got {len(xs)} and {len(ys)} values")
+    if not all(math.isfinite(value) for value in xs + ys):
+        raise MeasureError("a fit input is not finite")
+    centre = sum(xs) / len(xs)
+    spread = max(abs(x - centre) for x in xs)
+    if spread == 0:
+        raise MeasureError("a fit needs more than one abscissa")
+    # Fit on the scaled abscissa
+    scaled = [(x - centre) / spread for x in xs]
+    powers = range(degree + 1)
+    matrix = [[sum(s ** (i + j) for s in scaled) for j in powers] for i in powers]
+    vector = [sum(y * s ** i for s, y in zip(scaled, ys)) for i in powers]
+    fitted = _solve(matrix, vector)
+    # Expand back to powers of x
+    coefficients = [0.0] * (degree + 1)
+    for power, value in enumerate(fitted):
+        for k in range(power + 1):
+            coefficients[k] += value * math.comb(power, k) * (-centre) ** (power - k) / spread ** power
+    worst = max(abs(y - sum(c * x ** k for k, c in enumerate(coefficients))) for x, y in zip(xs, ys))
+    return coefficients, worst
+
+
+def ramp_time(level, slope, bend, start=V_START):
+    """Time after the start for the ramp dV/dt = -(slope + bend (start - V)) to fall from start to level."""
+    fall = start - level
+    if abs(bend * fall / slope) < 1e-9:
+        return fall / slope
+    return math.log1p(bend * fall / slope) / bend
+
+
+def slope_fit(times, levels, high=0.44, low=0.16, pieces=14, start=V_START):
+    """Fit a falling ramp's slope against its level: -dV/dt = S0 + S1 (start - V).
+
+    The span from the first fall through high to the first fall through low is cut into pieces of equal level
+    range. A line through each piece's samples gives its slope at its mean level, and a least-squares line
+    through those gives S0 and S1. Returns S0 (V/s, positive for a falling ramp), S1 (1/s), the worst piece's
+    slope residual in percent of S0, and the worst level deviation of the samples from the fitted ramp in LSB,
+    with the ramp's start time fitted. A ramp that does not fall through both levels is a MeasureError."""
+    times, levels = list(times), list(levels)
+    if len(times) != len(levels) or not all(math.isfinite(value) for value in times + levels):
+        raise MeasureError("a slope fit needs equal numbers of finite times and levels")
+    first = next((index for index, level in enumerate(levels) if level <= high), None)
+    if first is None or first == 0:
+        raise MeasureError(f"the ramp does not fall through {high} V")
+    last = next((index for index in range(first, len(levels)) if levels[index] <= low), None)
+    if last is None:
+        raise MeasureError(f"the ramp does not fall through {low} V")
+    span = list(zip(times[first:last + 1], levels[first:last + 1]))
+    if any(later[0] <= earlier[0] for earlier, later in zip(span, span[1:])):
+        raise MeasureError("the ramp's times do not increase")
+    # Fit one line to each piece of level range
+    step = (high - low) / pieces
+    middles, slopes = [], []
+    for piece in range(pieces):
+        top, bottom = high - piece * step, high - (piece + 1) * step
+        samples = [(time, level) for time, level in span if bottom <= level <= top]
+        if len(samples) < 4:
+            raise MeasureError(f"the ramp has {len(samples)} samples from {bottom:.3f} to {top:.3f} V, too few for a slope")
+        (offset, rate), _ = polynomial_fit([time for time, _ in samples], [level for _, level in samples], 1)
+        mean_time = sum(time for time, _ in samples) / len(samples)
+        middles.append(start - (offset + rate * mean_time))
+        slopes.append(-rate)
+    (slope, bend), worst_slope = polynomial_fit(middles, slopes, 1)
+    if slope <= 0:
+        raise MeasureError(f"the ramp does not fall: fitted slope {slope:.4g} V/s")
+    # Compare the levels with the fitted ramp, its start time fitted
+    lags = [time - ramp_time(level, slope, bend, start) for time, level in span]
+    lag = sum(lags) / len(lags)
+    worst_level = max(abs(value - lag) * (slope + bend * (start - level)) for value, (_, level) in zip(lags, span))
+    return slope, bend, 100 * worst_slope / slope, worst_level / LSB
+
+
+def interpolate(xs, ys, x):
+    """Linear interpolation of a table whose xs rise; an x outside the table is a MeasureError."""
+    if len(xs) != len(ys) or len(xs) < 2 or any(later <= earlier for earlier, later in zip(xs, xs[1:])):
+        raise MeasureError("an interpolation table needs two or more rising abscissae, one value each")
+    if not xs[0] <= x <= xs[-1]:
+        raise MeasureError(f"{x} lies outside the table from {xs[0]} to {xs[-1]}")
+    index = max(index for index in range(len(xs) - 1) if xs[index] <= x)
+    share = (x - xs[index]) / (xs[index + 1] - xs[index])
+    return ys[index] + share * (ys[index + 1] - ys[index])

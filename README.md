@@ -157,6 +157,7 @@ You need the tools of the machine image: ngspice with XSPICE and Icarus co-simul
 | `make check` | the tests, then `signoff run` on each configuration in signoff/ |
 | `make full-row` | one pixel converted by a full 512-code row and by a window row at typical (outside CI) |
 | `make crossings` | the shortest bench of each block at the crossing corners, written to doc/crossings.md (outside CI) |
+| `python3 scripts/model_parameters.py` | the real-number model's parameters at typical from block runs: ramp slope and bend on the row line, line drop, crossing fit, comparator delay, reset residues and the slope of each trim code (outside CI) |
 | `bash .ci/run` | what CI runs: installs packages, builds from source, `make check`, and prints each bench's wall time |
 
 While working on one bench, run `signoff sim signoff/nyacol.toml BENCH --corner tt_1p20V_27C`.

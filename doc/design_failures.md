@@ -108,6 +108,9 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 ## Open
 
+**The crossing bends near V_START.** The model takes the crossing as a quadratic in the photodiode level read with the line at V_START, but the pixel's transfer has a knee there. In the crossing sweep of the model parameters (16 floating-photodiode copies on one bench ramp, `python3 scripts/model_parameters.py` at tt), dV_X/dV_PD is 1.02 to 1.10 for crossings from 0.16 to 0.30 V, 1.37 at 0.37 V, 1.80 at 0.39 V and 3.1 from 0.40 to 0.44 V (1.30, 1.59 and 2.65 at ss, signoff sim run). A photodiode whose M_AMP already conducts at V_START carries a channel of about the size of its own 10 fF, so it follows the falling line by about two thirds and the line must fall about three times as far for the trip. The knee sits at the dark crossing, which lies near V_RRST + R = 0.40 V at tt. A quadratic over 0.44 to 0.16 V misses by 25 LSB at tt and 16 LSB at ss, and one over 0.16 to 0.35 V by 0.9 and 0.45 LSB. No fix is in. The model needs a form that follows the knee (the sweep's pairs as a table, or a term for M_AMP's channel charge), and the INL row measured from the photodiode level will see the knee.
+
+
 **The 2-code window at ss.** In the first sign-off run the window bench's signal conversion at ss 1.08 V 0 C, with its window opening 2 codes above the crossing, found the comparator already set. Its previous row was the case before it, whose windows differ from the scout's previous row, so each case now follows a previous row like the scout's. With the bias and buffer of that moment all four signal conversions then converted at ss (signoff sim run of the window bench at ss), but the reset conversions of the 2 and 4-code cases found the comparator set as their windows opened. With the final ramp mirror and buffer the 2-code signal conversion at ss finds it set again (CI run). VSIG at the reset window's opening read 0.668, 0.679, 0.700 and 0.721 V for the 2, 4, 8 and 12-code cases, 5.2 mV a code, so VSIG had settled there, and it settles below VREF up to at least 4 codes above the code at which a running ramp trips. Near its crossing VSIG follows the ramp with a lag of several codes at ss. A precharge of VSIG would start each conversion cleared, but the three precharge and clamp attempts above each made the start worse, so window_spread is listed as out of reach at ss, with its figures at tt and ff.
 
 **Banding at ff.** The history bench now gives the far_dark row the same idle gap as the far_saturated row and starts the far columns' photodiodes at 0.5 V, as the plain runs below showed it should. With the cascoded buffer it then reads -1.135 LSB at ff (signoff sim run of the history bench at ff) and -1.18 LSB with the final ramp mirror (CI run), and the row is listed as out of reach after three attempts. The paragraphs below come from the bench before that change. One pixel's dark CDS moves by -0.84 LSB at ff 1.32 V 70 C when the other 127 columns of its row are saturated instead of dark, against 0.5 LSB (+0.16 and +0.15 LSB at tt and ss, signoff sim runs of the history bench with the cascoded buffer). Before the cascoded load it read -1.17, -0.13 and -0.15 LSB. Plain runs of the bench's own deck at ff, with the line, bus, ramp capacitor, VBP, VREF, sense node, rr and far-column current saved, show four parts of similar size. The copy with the cascoded buffer reads the same -0.84 LSB as the sign-off tool's run.
