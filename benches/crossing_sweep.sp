@@ -4,8 +4,9 @@
 * start16 and the line levels off_high and off_low. Sixteen copies of pixel, column load and comparator on one
 * line, with one bias cell whose sense switch follows the line, as in the macro. Each photodiode starts at its own
 * level and floats, so the copies cross from about 0.42 V down to 0.16 V on one ramp from V_START at the nominal
-* slope. Select at 0.2 us. The line then steps to off_high and off_low, where M_AMP is off in every copy, for
-* the photodiode's reference level, and returns to V_START 1.9 us before the ramp starts at 4.2 us.
+* slope. The supply comes up and the bias settles for 15 us. Select at 15.2 us. The line then steps to off_high
+* and off_low, where M_AMP is off in every copy, for the photodiode's reference level, and is back at V_START
+* for 10 periods before the ramp starts at 19.2 us.
 
 .param period = 200n
 .param lsb = {0.3 / 512}
@@ -22,7 +23,10 @@
 * other copies' start levels changed, and at 1e-5, 1e-6 and 1e-7 it agreed within 0.3 uV.
 .option reltol=1e-5
 
-vsupply vdd 0 {vdd}
+* Supply, ramped up over 1 us for a start from zero with uic
+* At ss 1.08 V 0 C the operating point failed every method, and ngspice's transient fallback dropped the
+* photodiodes' initial conditions. The bias and VBP settle within the first 15 us.
+vsupply vdd 0 pwl(0 0 1u {vdd})
 
 * Gates of the rest of each row, their channels on a bench node
 vchannel channel_source 0 0.6
@@ -37,13 +41,13 @@ xsense_switch_sweep line_sweep vdd sense_sweep 0 sg13_lv_nmos w=4u l=0.13u ng=1 
 cw_sense_sweep sense_sweep 0 20f
 
 * Sweep: line from the bench ramp through 100 Ohm
-* The operating point is solved with the line at V_START, where it converges, and the line steps up after it.
-vline_sweep line_sweep_source 0 pwl(0 {vstart} 0.3u {vstart} 0.4u {off_high} 1.2u {off_high} 1.3u {off_low} 2.2u {off_low} 2.3u {vstart} 4.2u {vstart} {4.2u + (vstart - vend) / slope} {vend})
+vline_sweep line_sweep_source 0 pwl(0 {vstart} 15.4u {vstart} 15.5u {off_high} 16.3u {off_high} 16.4u {off_low}
++ 17.2u {off_low} 17.3u {vstart} 19.2u {vstart} {19.2u + (vstart - vend) / slope} {vend})
 rline_sweep line_sweep_source line_sweep 100
 cw_line_sweep line_sweep 0 90f
 
-* Sweep: rs from a row driver, selected from 0.2 us
-vrs_sweep_in rs_sweep_in_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
+* Sweep: rs from a row driver, selected from 15.2 us
+vrs_sweep_in rs_sweep_in_source 0 pwl(0 0 15.2u 0 15.201u {vdd})
 rrs_sweep_in rs_sweep_in_source rs_sweep_in 1k
 xrs_sweep_buffer rs_sweep_gate rs_sweep_in vdd 0 sg13g2_buf_2
 xrs_sweep_driver vdd 0 rs_sweep_gate rs_sweep row_driver
@@ -162,103 +166,103 @@ cw_out16 out16 0 5f
 .control
 set numdgt = 10
 save v(line_sweep) v(vref_sweep) v(pd1) v(vsig1) v(out1) v(pd2) v(vsig2) v(out2) v(pd3) v(vsig3) v(out3) v(pd4) v(vsig4) v(out4) v(pd5) v(vsig5) v(out5) v(pd6) v(vsig6) v(out6) v(pd7) v(vsig7) v(out7) v(pd8) v(vsig8) v(out8) v(pd9) v(vsig9) v(out9) v(pd10) v(vsig10) v(out10) v(pd11) v(vsig11) v(out11) v(pd12) v(vsig12) v(out12) v(pd13) v(vsig13) v(out13) v(pd14) v(vsig14) v(out14) v(pd15) v(vsig15) v(out15) v(pd16) v(vsig16) v(out16)
-* Run to the end of the ramp at 106.6 us
-tran 10n 106.7u 0 100n
+* Run to the end of the ramp at 119.6 us
+tran 10n 121.7u 0 100n uic
 * Read each copy: V_PD with M_AMP off and before the ramp, V_X, and the comparator edge
-meas tran photodiode1 find v(pd1) at=4.199u
-meas tran photodiode_high1 find v(pd1) at=1.19u
-meas tran photodiode_low1 find v(pd1) at=2.19u
-meas tran crossing1 find v(line_sweep) when v(vsig1)=v(vref_sweep) fall=1 td=4.2u
-meas tran vsig_fall1 when v(vsig1)=v(vref_sweep) fall=1 td=4.2u
-meas tran out_rise1 when v(out1)=half rise=1 td=4.2u
-meas tran photodiode2 find v(pd2) at=4.199u
-meas tran photodiode_high2 find v(pd2) at=1.19u
-meas tran photodiode_low2 find v(pd2) at=2.19u
-meas tran crossing2 find v(line_sweep) when v(vsig2)=v(vref_sweep) fall=1 td=4.2u
-meas tran vsig_fall2 when v(vsig2)=v(vref_sweep) fall=1 td=4.2u
-meas tran out_rise2 when v(out2)=half rise=1 td=4.2u
-meas tran photodiode3 find v(pd3) at=4.199u
-meas tran photodiode_high3 find v(pd3) at=1.19u
-meas tran photodiode_low3 find v(pd3) at=2.19u
-meas tran crossing3 find v(line_sweep) when v(vsig3)=v(vref_sweep) fall=1 td=4.2u
-meas tran vsig_fall3 when v(vsig3)=v(vref_sweep) fall=1 td=4.2u
-meas tran out_rise3 when v(out3)=half rise=1 td=4.2u
-meas tran photodiode4 find v(pd4) at=4.199u
-meas tran photodiode_high4 find v(pd4) at=1.19u
-meas tran photodiode_low4 find v(pd4) at=2.19u
-meas tran crossing4 find v(line_sweep) when v(vsig4)=v(vref_sweep) fall=1 td=4.2u
-meas tran vsig_fall4 when v(vsig4)=v(vref_sweep) fall=1 td=4.2u
-meas tran out_rise4 when v(out4)=half rise=1 td=4.2u
-meas tran photodiode5 find v(pd5) at=4.199u
-meas tran photodiode_high5 find v(pd5) at=1.19u
-meas tran photodiode_low5 find v(pd5) at=2.19u
-meas tran crossing5 find v(line_sweep) when v(vsig5)=v(vref_sweep) fall=1 td=4.2u
-meas tran vsig_fall5 when v(vsig5)=v(vref_sweep) fall=1 td=4.2u
-meas tran out_rise5 when v(out5)=half rise=1 td=4.2u
-meas tran photodiode6 find v(pd6) at=4.199u
-meas tran photodiode_high6 find v(pd6) at=1.19u
-meas tran photodiode_low6 find v(pd6) at=2.19u
-meas tran crossing6 find v(line_sweep) when v(vsig6)=v(vref_sweep) fall=1 td=4.2u
-meas tran vsig_fall6 when v(vsig6)=v(vref_sweep) fall=1 td=4.2u
-meas tran out_rise6 when v(out6)=half rise=1 td=4.2u
-meas tran photodiode7 find v(pd7) at=4.199u
-meas tran photodiode_high7 find v(pd7) at=1.19u
-meas tran photodiode_low7 find v(pd7) at=2.19u
-meas tran crossing7 find v(line_sweep) when v(vsig7)=v(vref_sweep) fall=1 td=4.2u
-meas tran vsig_fall7 when v(vsig7)=v(vref_sweep) fall=1 td=4.2u
-meas tran out_rise7 when v(out7)=half rise=1 td=4.2u
-meas tran photodiode8 find v(pd8) at=4.199u
-meas tran photodiode_high8 find v(pd8) at=1.19u
-meas tran photodiode_low8 find v(pd8) at=2.19u
-meas tran crossing8 find v(line_sweep) when v(vsig8)=v(vref_sweep) fall=1 td=4.2u
-meas tran vsig_fall8 when v(vsig8)=v(vref_sweep) fall=1 td=4.2u
-meas tran out_rise8 when v(out8)=half rise=1 td=4.2u
-meas tran photodiode9 find v(pd9) at=4.199u
-meas tran photodiode_high9 find v(pd9) at=1.19u
-meas tran photodiode_low9 find v(pd9) at=2.19u
-meas tran crossing9 find v(line_sweep) when v(vsig9)=v(vref_sweep) fall=1 td=4.2u
-meas tran vsig_fall9 when v(vsig9)=v(vref_sweep) fall=1 td=4.2u
-meas tran out_rise9 when v(out9)=half rise=1 td=4.2u
-meas tran photodiode10 find v(pd10) at=4.199u
-meas tran photodiode_high10 find v(pd10) at=1.19u
-meas tran photodiode_low10 find v(pd10) at=2.19u
-meas tran crossing10 find v(line_sweep) when v(vsig10)=v(vref_sweep) fall=1 td=4.2u
-meas tran vsig_fall10 when v(vsig10)=v(vref_sweep) fall=1 td=4.2u
-meas tran out_rise10 when v(out10)=half rise=1 td=4.2u
-meas tran photodiode11 find v(pd11) at=4.199u
-meas tran photodiode_high11 find v(pd11) at=1.19u
-meas tran photodiode_low11 find v(pd11) at=2.19u
-meas tran crossing11 find v(line_sweep) when v(vsig11)=v(vref_sweep) fall=1 td=4.2u
-meas tran vsig_fall11 when v(vsig11)=v(vref_sweep) fall=1 td=4.2u
-meas tran out_rise11 when v(out11)=half rise=1 td=4.2u
-meas tran photodiode12 find v(pd12) at=4.199u
-meas tran photodiode_high12 find v(pd12) at=1.19u
-meas tran photodiode_low12 find v(pd12) at=2.19u
-meas tran crossing12 find v(line_sweep) when v(vsig12)=v(vref_sweep) fall=1 td=4.2u
-meas tran vsig_fall12 when v(vsig12)=v(vref_sweep) fall=1 td=4.2u
-meas tran out_rise12 when v(out12)=half rise=1 td=4.2u
-meas tran photodiode13 find v(pd13) at=4.199u
-meas tran photodiode_high13 find v(pd13) at=1.19u
-meas tran photodiode_low13 find v(pd13) at=2.19u
-meas tran crossing13 find v(line_sweep) when v(vsig13)=v(vref_sweep) fall=1 td=4.2u
-meas tran vsig_fall13 when v(vsig13)=v(vref_sweep) fall=1 td=4.2u
-meas tran out_rise13 when v(out13)=half rise=1 td=4.2u
-meas tran photodiode14 find v(pd14) at=4.199u
-meas tran photodiode_high14 find v(pd14) at=1.19u
-meas tran photodiode_low14 find v(pd14) at=2.19u
-meas tran crossing14 find v(line_sweep) when v(vsig14)=v(vref_sweep) fall=1 td=4.2u
-meas tran vsig_fall14 when v(vsig14)=v(vref_sweep) fall=1 td=4.2u
-meas tran out_rise14 when v(out14)=half rise=1 td=4.2u
-meas tran photodiode15 find v(pd15) at=4.199u
-meas tran photodiode_high15 find v(pd15) at=1.19u
-meas tran photodiode_low15 find v(pd15) at=2.19u
-meas tran crossing15 find v(line_sweep) when v(vsig15)=v(vref_sweep) fall=1 td=4.2u
-meas tran vsig_fall15 when v(vsig15)=v(vref_sweep) fall=1 td=4.2u
-meas tran out_rise15 when v(out15)=half rise=1 td=4.2u
-meas tran photodiode16 find v(pd16) at=4.199u
-meas tran photodiode_high16 find v(pd16) at=1.19u
-meas tran photodiode_low16 find v(pd16) at=2.19u
-meas tran crossing16 find v(line_sweep) when v(vsig16)=v(vref_sweep) fall=1 td=4.2u
-meas tran vsig_fall16 when v(vsig16)=v(vref_sweep) fall=1 td=4.2u
-meas tran out_rise16 when v(out16)=half rise=1 td=4.2u
+meas tran photodiode1 find v(pd1) at=19.199u
+meas tran photodiode_high1 find v(pd1) at=16.29u
+meas tran photodiode_low1 find v(pd1) at=17.19u
+meas tran crossing1 find v(line_sweep) when v(vsig1)=v(vref_sweep) fall=1 td=19.2u
+meas tran vsig_fall1 when v(vsig1)=v(vref_sweep) fall=1 td=19.2u
+meas tran out_rise1 when v(out1)=half rise=1 td=19.2u
+meas tran photodiode2 find v(pd2) at=19.199u
+meas tran photodiode_high2 find v(pd2) at=16.29u
+meas tran photodiode_low2 find v(pd2) at=17.19u
+meas tran crossing2 find v(line_sweep) when v(vsig2)=v(vref_sweep) fall=1 td=19.2u
+meas tran vsig_fall2 when v(vsig2)=v(vref_sweep) fall=1 td=19.2u
+meas tran out_rise2 when v(out2)=half rise=1 td=19.2u
+meas tran photodiode3 find v(pd3) at=19.199u
+meas tran photodiode_high3 find v(pd3) at=16.29u
+meas tran photodiode_low3 find v(pd3) at=17.19u
+meas tran crossing3 find v(line_sweep) when v(vsig3)=v(vref_sweep) fall=1 td=19.2u
+meas tran vsig_fall3 when v(vsig3)=v(vref_sweep) fall=1 td=19.2u
+meas tran out_rise3 when v(out3)=half rise=1 td=19.2u
+meas tran photodiode4 find v(pd4) at=19.199u
+meas tran photodiode_high4 find v(pd4) at=16.29u
+meas tran photodiode_low4 find v(pd4) at=17.19u
+meas tran crossing4 find v(line_sweep) when v(vsig4)=v(vref_sweep) fall=1 td=19.2u
+meas tran vsig_fall4 when v(vsig4)=v(vref_sweep) fall=1 td=19.2u
+meas tran out_rise4 when v(out4)=half rise=1 td=19.2u
+meas tran photodiode5 find v(pd5) at=19.199u
+meas tran photodiode_high5 find v(pd5) at=16.29u
+meas tran photodiode_low5 find v(pd5) at=17.19u
+meas tran crossing5 find v(line_sweep) when v(vsig5)=v(vref_sweep) fall=1 td=19.2u
+meas tran vsig_fall5 when v(vsig5)=v(vref_sweep) fall=1 td=19.2u
+meas tran out_rise5 when v(out5)=half rise=1 td=19.2u
+meas tran photodiode6 find v(pd6) at=19.199u
+meas tran photodiode_high6 find v(pd6) at=16.29u
+meas tran photodiode_low6 find v(pd6) at=17.19u
+meas tran crossing6 find v(line_sweep) when v(vsig6)=v(vref_sweep) fall=1 td=19.2u
+meas tran vsig_fall6 when v(vsig6)=v(vref_sweep) fall=1 td=19.2u
+meas tran out_rise6 when v(out6)=half rise=1 td=19.2u
+meas tran photodiode7 find v(pd7) at=19.199u
+meas tran photodiode_high7 find v(pd7) at=16.29u
+meas tran photodiode_low7 find v(pd7) at=17.19u
+meas tran crossing7 find v(line_sweep) when v(vsig7)=v(vref_sweep) fall=1 td=19.2u
+meas tran vsig_fall7 when v(vsig7)=v(vref_sweep) fall=1 td=19.2u
+meas tran out_rise7 when v(out7)=half rise=1 td=19.2u
+meas tran photodiode8 find v(pd8) at=19.199u
+meas tran photodiode_high8 find v(pd8) at=16.29u
+meas tran photodiode_low8 find v(pd8) at=17.19u
+meas tran crossing8 find v(line_sweep) when v(vsig8)=v(vref_sweep) fall=1 td=19.2u
+meas tran vsig_fall8 when v(vsig8)=v(vref_sweep) fall=1 td=19.2u
+meas tran out_rise8 when v(out8)=half rise=1 td=19.2u
+meas tran photodiode9 find v(pd9) at=19.199u
+meas tran photodiode_high9 find v(pd9) at=16.29u
+meas tran photodiode_low9 find v(pd9) at=17.19u
+meas tran crossing9 find v(line_sweep) when v(vsig9)=v(vref_sweep) fall=1 td=19.2u
+meas tran vsig_fall9 when v(vsig9)=v(vref_sweep) fall=1 td=19.2u
+meas tran out_rise9 when v(out9)=half rise=1 td=19.2u
+meas tran photodiode10 find v(pd10) at=19.199u
+meas tran photodiode_high10 find v(pd10) at=16.29u
+meas tran photodiode_low10 find v(pd10) at=17.19u
+meas tran crossing10 find v(line_sweep) when v(vsig10)=v(vref_sweep) fall=1 td=19.2u
+meas tran vsig_fall10 when v(vsig10)=v(vref_sweep) fall=1 td=19.2u
+meas tran out_rise10 when v(out10)=half rise=1 td=19.2u
+meas tran photodiode11 find v(pd11) at=19.199u
+meas tran photodiode_high11 find v(pd11) at=16.29u
+meas tran photodiode_low11 find v(pd11) at=17.19u
+meas tran crossing11 find v(line_sweep) when v(vsig11)=v(vref_sweep) fall=1 td=19.2u
+meas tran vsig_fall11 when v(vsig11)=v(vref_sweep) fall=1 td=19.2u
+meas tran out_rise11 when v(out11)=half rise=1 td=19.2u
+meas tran photodiode12 find v(pd12) at=19.199u
+meas tran photodiode_high12 find v(pd12) at=16.29u
+meas tran photodiode_low12 find v(pd12) at=17.19u
+meas tran crossing12 find v(line_sweep) when v(vsig12)=v(vref_sweep) fall=1 td=19.2u
+meas tran vsig_fall12 when v(vsig12)=v(vref_sweep) fall=1 td=19.2u
+meas tran out_rise12 when v(out12)=half rise=1 td=19.2u
+meas tran photodiode13 find v(pd13) at=19.199u
+meas tran photodiode_high13 find v(pd13) at=16.29u
+meas tran photodiode_low13 find v(pd13) at=17.19u
+meas tran crossing13 find v(line_sweep) when v(vsig13)=v(vref_sweep) fall=1 td=19.2u
+meas tran vsig_fall13 when v(vsig13)=v(vref_sweep) fall=1 td=19.2u
+meas tran out_rise13 when v(out13)=half rise=1 td=19.2u
+meas tran photodiode14 find v(pd14) at=19.199u
+meas tran photodiode_high14 find v(pd14) at=16.29u
+meas tran photodiode_low14 find v(pd14) at=17.19u
+meas tran crossing14 find v(line_sweep) when v(vsig14)=v(vref_sweep) fall=1 td=19.2u
+meas tran vsig_fall14 when v(vsig14)=v(vref_sweep) fall=1 td=19.2u
+meas tran out_rise14 when v(out14)=half rise=1 td=19.2u
+meas tran photodiode15 find v(pd15) at=19.199u
+meas tran photodiode_high15 find v(pd15) at=16.29u
+meas tran photodiode_low15 find v(pd15) at=17.19u
+meas tran crossing15 find v(line_sweep) when v(vsig15)=v(vref_sweep) fall=1 td=19.2u
+meas tran vsig_fall15 when v(vsig15)=v(vref_sweep) fall=1 td=19.2u
+meas tran out_rise15 when v(out15)=half rise=1 td=19.2u
+meas tran photodiode16 find v(pd16) at=19.199u
+meas tran photodiode_high16 find v(pd16) at=16.29u
+meas tran photodiode_low16 find v(pd16) at=17.19u
+meas tran crossing16 find v(line_sweep) when v(vsig16)=v(vref_sweep) fall=1 td=19.2u
+meas tran vsig_fall16 when v(vsig16)=v(vref_sweep) fall=1 td=19.2u
+meas tran out_rise16 when v(out16)=half rise=1 td=19.2u
 .endc

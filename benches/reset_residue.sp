@@ -1,9 +1,10 @@
 * Model parameters: pixel reset residue
 
 * Included by scripts/model_parameters.py after the models, the cells and the photodiode start levels start17 and
-* start18. Two copies of pixel, column load and comparator, each on its own line with its own bias cell, reset
-* as in a row: selected at 0.2 us, the line held at the reset level, rr pulsed for 15 periods from 0.7 us,
-* 10 periods of settling, the line at the ramp's start for 10 periods from 5.7 us, then the ramp at 7.7 us.
+* start18. Two copies of pixel, column load and comparator, each on its own line with its own bias cell. The
+* supply comes up and the bias settles for 15 us. Each copy is then reset as in a row: selected at 15.2 us, the
+* line held at the reset level, rr pulsed for 15 periods from 15.7 us, 10 periods of settling, the line at the
+* ramp's start for 10 periods from 20.7 us, then the ramp at 22.7 us.
 *   reset: reset at the pixel reset level, ramp from V_START.
 *   trim:  reset at 0.20 V - 32 LSB, ramp from 0.20 V, as the production trim does.
 
@@ -22,7 +23,10 @@
 * other copies' start levels changed, and at 1e-5, 1e-6 and 1e-7 it agreed within 0.3 uV.
 .option reltol=1e-5
 
-vsupply vdd 0 {vdd}
+* Supply, ramped up over 1 us for a start from zero with uic
+* At ss 1.08 V 0 C the operating point failed every method, and ngspice's transient fallback dropped the
+* photodiodes' initial conditions. The bias and VBP settle within the first 15 us.
+vsupply vdd 0 pwl(0 0 1u {vdd})
 
 * Gates of the rest of each row, their channels on a bench node
 vchannel channel_source 0 0.6
@@ -37,17 +41,17 @@ xsense_switch_reset line_reset vdd sense_reset 0 sg13_lv_nmos w=4u l=0.13u ng=1 
 cw_sense_reset sense_reset 0 20f
 
 * Reset copy: line from the bench ramp through 100 Ohm
-vline_reset line_reset_source 0 pwl(0 {vrrst} 5.7u {vrrst} 5.8u {vstart} 7.7u {vstart} {7.7u + (vstart - vend) / slope} {vend})
+vline_reset line_reset_source 0 pwl(0 {vrrst} 20.7u {vrrst} 20.8u {vstart} 22.7u {vstart} {22.7u + (vstart - vend) / slope} {vend})
 rline_reset line_reset_source line_reset 100
 cw_line_reset line_reset 0 90f
 
-* Reset copy: rs from a row driver, selected from 0.2 us
-vrs_reset_in rs_reset_in_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
+* Reset copy: rs from a row driver, selected from 15.2 us
+vrs_reset_in rs_reset_in_source 0 pwl(0 0 15.2u 0 15.201u {vdd})
 rrs_reset_in rs_reset_in_source rs_reset_in 1k
 xrs_reset_buffer rs_reset_gate rs_reset_in vdd 0 sg13g2_buf_2
 xrs_reset_driver vdd 0 rs_reset_gate rs_reset row_driver
 * Reset copy: rr from a row driver, pulsed for 15 periods
-vrr_reset_in rr_reset_in_source 0 pwl(0 0 0.7u 0 0.701u {vdd} 3.7u {vdd} 3.701u 0)
+vrr_reset_in rr_reset_in_source 0 pwl(0 0 15.7u 0 15.701u {vdd} 18.7u {vdd} 18.701u 0)
 rrr_reset_in rr_reset_in_source rr_reset_in 1k
 xrr_reset_buffer rr_reset_gate rr_reset_in vdd 0 sg13g2_buf_2
 xrr_reset_driver vdd 0 rr_reset_gate rr_reset row_driver
@@ -74,17 +78,17 @@ xsense_switch_trim line_trim vdd sense_trim 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 cw_sense_trim sense_trim 0 20f
 
 * Trim copy: line from the bench ramp through 100 Ohm
-vline_trim line_trim_source 0 pwl(0 {vtrim_reset} 5.7u {vtrim_reset} 5.8u {vtrim} 7.7u {vtrim} {7.7u + (vtrim - vend) / slope} {vend})
+vline_trim line_trim_source 0 pwl(0 {vtrim_reset} 20.7u {vtrim_reset} 20.8u {vtrim} 22.7u {vtrim} {22.7u + (vtrim - vend) / slope} {vend})
 rline_trim line_trim_source line_trim 100
 cw_line_trim line_trim 0 90f
 
-* Trim copy: rs from a row driver, selected from 0.2 us
-vrs_trim_in rs_trim_in_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
+* Trim copy: rs from a row driver, selected from 15.2 us
+vrs_trim_in rs_trim_in_source 0 pwl(0 0 15.2u 0 15.201u {vdd})
 rrs_trim_in rs_trim_in_source rs_trim_in 1k
 xrs_trim_buffer rs_trim_gate rs_trim_in vdd 0 sg13g2_buf_2
 xrs_trim_driver vdd 0 rs_trim_gate rs_trim row_driver
 * Trim copy: rr from a row driver, pulsed for 15 periods
-vrr_trim_in rr_trim_in_source 0 pwl(0 0 0.7u 0 0.701u {vdd} 3.7u {vdd} 3.701u 0)
+vrr_trim_in rr_trim_in_source 0 pwl(0 0 15.7u 0 15.701u {vdd} 18.7u {vdd} 18.701u 0)
 rrr_trim_in rr_trim_in_source rr_trim_in 1k
 xrr_trim_buffer rr_trim_gate rr_trim_in vdd 0 sg13g2_buf_2
 xrr_trim_driver vdd 0 rr_trim_gate rr_trim row_driver
@@ -102,21 +106,24 @@ xcomparator18 vdd 0 vsig18 vref_trim vbn_trim out18 column_comparator
 cw_vsig18 vsig18 0 30f
 cw_out18 out18 0 5f
 
-* Start each photodiode at a dark level for its line, as after its previous reset
+* Start each photodiode at a dark level for its line
+* The start from zero moves it before the reset, so the script prints the level that the reset starts from.
 .ic v(pd17)={start17} v(pd18)={start18}
 
 .control
 set numdgt = 10
 save v(line_reset) v(line_trim) v(vref_reset) v(vref_trim) v(pd17) v(vsig17) v(out17) v(pd18) v(vsig18) v(out18)
 * Run past both crossings, which fall within about 20 us of the ramp's start
-tran 10n 40u 0 100n
-* Read each copy: V_PD before the ramp, V_X, and the comparator edge
-meas tran photodiode17 find v(pd17) at=7.699u
-meas tran crossing17 find v(line_reset) when v(vsig17)=v(vref_reset) fall=1 td=7.7u
-meas tran vsig_fall17 when v(vsig17)=v(vref_reset) fall=1 td=7.7u
-meas tran out_rise17 when v(out17)=half rise=1 td=7.7u
-meas tran photodiode18 find v(pd18) at=7.699u
-meas tran crossing18 find v(line_trim) when v(vsig18)=v(vref_trim) fall=1 td=7.7u
-meas tran vsig_fall18 when v(vsig18)=v(vref_trim) fall=1 td=7.7u
-meas tran out_rise18 when v(out18)=half rise=1 td=7.7u
+tran 10n 55u 0 100n uic
+* Read each copy: V_PD before the reset and before the ramp, V_X, and the comparator edge
+meas tran before_reset17 find v(pd17) at=15.69u
+meas tran photodiode17 find v(pd17) at=22.699u
+meas tran crossing17 find v(line_reset) when v(vsig17)=v(vref_reset) fall=1 td=22.7u
+meas tran vsig_fall17 when v(vsig17)=v(vref_reset) fall=1 td=22.7u
+meas tran out_rise17 when v(out17)=half rise=1 td=22.7u
+meas tran before_reset18 find v(pd18) at=15.69u
+meas tran photodiode18 find v(pd18) at=22.699u
+meas tran crossing18 find v(line_trim) when v(vsig18)=v(vref_trim) fall=1 td=22.7u
+meas tran vsig_fall18 when v(vsig18)=v(vref_trim) fall=1 td=22.7u
+meas tran out_rise18 when v(out18)=half rise=1 td=22.7u
 .endc

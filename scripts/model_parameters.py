@@ -23,8 +23,8 @@ V_TRIM = 0.20
 RESET_LEVELS = [V_RRST, V_TRIM - 32 * LSB]
 
 # Crossing sweep, by the line level where each copy should cross
-# The top stays above the dark pixel's crossing, V_RRST plus its residue, at every corner.
 SWEEP_COPIES = 16
+# The top stays above a dark pixel's crossing, V_RRST plus its residue, at every corner.
 SWEEP_HIGH = 0.42
 SWEEP_LOW = 0.16
 # Line levels at which M_AMP is off in every copy, for the photodiode's reference level
@@ -87,7 +87,7 @@ def read_copies(figures, copies, where, optional=False, referred=False):
     With referred, V_PD is the photodiode's level with M_AMP off, read with the line at OFF_HIGH and OFF_LOW and
     carried to V_START along that coupling, and the level read at V_START itself follows as a fourth value.
     Near the top of the range M_AMP already holds inversion charge at V_START, which the photodiode's charge
-    does not see, so a level read there bends the crossing curve by up to 17 LSB."""
+    does not see, so a level read there bends the crossing curve by up to 25 LSB."""
     found = {}
     for index in copies:
         names = [f"photodiode{index}", f"crossing{index}", f"vsig_fall{index}", f"out_rise{index}"]
@@ -153,7 +153,10 @@ def reset_residue(bench, starts):
     """R after a reset at the pixel reset level, and after the trim's reset at 0.20 V - 32 LSB."""
     body = [f".param start17={starts[0]:.6f} start18={starts[1]:.6f}",
             ".include " + str(ROOT / "benches" / "reset_residue.sp")]
-    copies = read_copies(nyacol_measure.parse_figures(bench.run("reset_residue", body)), [17, 18], "reset_residue")
+    figures = nyacol_measure.parse_figures(bench.run("reset_residue", body))
+    before = nyacol_measure.require(figures, ["before_reset17", "before_reset18"], "reset_residue")
+    print(f"reset_residue: photodiodes before the reset at {before[0]:.4f} V and {before[1]:.4f} V", flush=True)
+    copies = read_copies(figures, [17, 18], "reset_residue")
     return {"reset_residue_v": copies[17][1] - RESET_LEVELS[0], "reset_residue_trim_v": copies[18][1] - RESET_LEVELS[1]}
 
 
