@@ -5,8 +5,8 @@ Both first run the block simulations that give the model its parameters at the b
 (scripts/model_parameters.py). 'inl' then converts a photodiode level stepped over every code in the model and
 prints inl_lsb about a best-fit line through the code transitions. 'match' converts one mid-scale row with the
 whole circuit (the pixel exposed as in the row bench, 64-code windows placed by pixel copies), reads the pixel's
-photodiode with the line at V_START after its signal conversion, converts that level in the model, and prints
-midscale_error_lsb, the model's CDS code minus the transistors'.
+photodiode with the line at V_START just before its row, converts that level in the model in window mode, and
+prints midscale_error_lsb, the model's CDS code minus the transistors'.
 """
 
 import csv
@@ -17,6 +17,7 @@ import model_parameters
 import model_run
 import nyacol_measure as measure
 from macro_deck import FIRST_EDGE, LIGHT
+from nyacol_measure import PERIOD, V_START
 from spice_run import Bench
 
 SWEEP = model_run.MODEL + ["benches/model_sweep_tb.sv"]
@@ -66,13 +67,12 @@ def match(bench, parameters):
     row_index = 5
     row, starts, figures = macro_deck.scout_run(bench, estimate_signal, estimate_reset, LIGHT["mid"], row_index,
                                                 FIRST_EDGE, probe=True)
-    codes, fractions = {}, {}
+    codes = {}
     for name, start in (("signal", row.signal_start), ("reset", row.reset_start)):
         trip = figures.get(f"trip_{name}{row_index}")
         codes[name] = measure.code_from_trip(trip, row.time(start), starts[name], row.length)
         if codes[name] == measure.MISS:
             raise measure.MeasureError(f"the transistors' {name} conversion saw no crossing in its window")
-        fractions[name] = measure.fractional_code(trip, row.time(start), starts[name], row.length)
     at_start, = measure.require(figures, [f"pd_previous{row_index}"], "model_match")
 
     # Refer the level to M_AMP off, through the crossing sweep's own pairs of the two readings
@@ -82,13 +82,18 @@ def match(bench, parameters):
     transistor_cds = codes["signal"] - codes["reset"]
     print(f"model_match: transistors signal {codes['signal']} reset {codes['reset']} cds {transistor_cds}", flush=True)
 
-    # Convert the same level in the model, each window opening 8 codes above the transistors' crossing
-    # Both windows move by about the same number of codes from the transistors' own, so a ramp gain error moves
-    # both conversions alike and leaves the CDS code.
-    windows = {name: macro_deck.window_before(fractions[name]) for name in fractions}
+    # Convert the same level in the model, each window opening 8 codes above the model's own crossing level
+    # Windows are placed by level, as the tester places them, because the ramp's gain error moves a full-mode
+    # code away from the level that the same window code starts at.
     binary = model_run.compile_bench(SWEEP, bench.folder, "model_sweep_tb")
+    model_parameters = model_run.plusargs(parameters)
+    signal_level = (parameters["crossing_a0"] + parameters["crossing_a1"] * photodiode
+                    + parameters["crossing_a2"] * photodiode ** 2)
+    held = V_START - 32 * PERIOD * parameters["ramp_slope_v_per_s"]
+    windows = {"signal": measure.window_for(signal_level, macro_deck.MARGIN),
+               "reset": measure.window_for(held + parameters["reset_residue_v"], macro_deck.MARGIN)}
     arguments = [f"+photodiode={photodiode:.9f}", f"+win_signal={windows['signal']}", f"+win_reset={windows['reset']}"]
-    rows = points_from(model_run.run_bench(binary, model_run.plusargs(parameters), arguments))
+    rows = points_from(model_run.run_bench(binary, model_parameters, arguments))
     _, model_signal, model_reset, model_cds, _ = rows[-1]
     if measure.MISS in (model_signal, model_reset):
         raise measure.MeasureError(f"the model missed a window (signal {model_signal}, reset {model_reset})")
@@ -97,7 +102,6 @@ def match(bench, parameters):
     print(f"photodiode_at_start_v = {at_start:.6f}")
     print(f"photodiode_v = {photodiode:.6f}")
     print(f"transistor_cds = {transistor_cds}")
-    print(f"transistor_cds_fraction = {fractions['signal'] - fractions['reset']:.4f}")
     print(f"model_cds = {model_cds}")
     print(f"midscale_error_lsb = {model_cds - transistor_cds}")
     return 0

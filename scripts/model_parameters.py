@@ -74,6 +74,52 @@ def ramp_line(bench, code):
             "ramp_level_deviation_lsb": worst_level, "line_drop_v": drop}
 
 
+# Pixel of the drawn column whose devices and capacitors stand for the drawn pixel
+DRAWN_PIXEL = 5
+
+
+def drawn_pixel(bench):
+    """The pixel as drawn, a subcircuit pixel_drawn made of one pixel's devices and the capacitors on its
+    photodiode and drain from the extracted column, or None when the bench simulates the column's schematic.
+
+    The extracted column puts about 1 fF more on each photodiode and 0.16 fF from it to M_AMP's drain, which move
+    the crossing against the photodiode level by several LSB, so the block runs take the pixel as the
+    whole-circuit benches see it. Capacitors to a neighbour's nodes go to VSS."""
+    text = bench.netlist.read_text(errors="replace")
+    found = re.search(r"^\.subckt\s+column\s.*?^\.ends", text, re.I | re.M | re.S)
+    if not found:
+        return None
+    names = {f"PD{DRAWN_PIXEL}": "PD", f"xpixel{DRAWN_PIXEL}_d": "D", "vsig": "VSIG", f"RAMP{DRAWN_PIXEL}": "RAMP",
+             f"RS{DRAWN_PIXEL}": "RS", f"RR{DRAWN_PIXEL}": "RR", "VSS": "VSS"}
+    inner = {f"PD{DRAWN_PIXEL}", f"xpixel{DRAWN_PIXEL}_d"}
+    devices, capacitors = [], []
+    for line in found[0].splitlines()[1:-1]:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0][0] in "Xx" and inner & set(fields[1:5]):
+            devices.append(" ".join([fields[0]] + [names.get(node, "VSS") for node in fields[1:5]] + fields[5:]))
+        elif fields[0][0] in "Cc" and inner & set(fields[1:3]):
+            capacitors.append(" ".join([fields[0]] + [names.get(node, "VSS") for node in fields[1:3]] + fields[3:]))
+    if len(devices) != 3 or not capacitors:
+        raise MeasureError(f"the extracted column gave {len(devices)} devices and {len(capacitors)} capacitors "
+                           f"for pixel {DRAWN_PIXEL}, not 3 and some")
+    print(f"model_parameters: pixel as drawn, {len(capacitors)} capacitors, "
+          f"{sum(float(line.split()[3]) for line in capacitors) * 1e15:.3f} fF in all", flush=True)
+    return "\n".join([".subckt pixel_drawn PD VSIG RAMP RS RR VSS", *devices, *capacitors, ".ends"])
+
+
+def pixel_deck(bench, deck, drawn):
+    """The pixel deck to include: the deck itself, or a copy in the run folder on the pixel as drawn."""
+    path = ROOT / "benches" / deck
+    if drawn is None:
+        return path
+    text = re.sub(r"^(xpixel\S*\s.*\s)pixel\s*$", r"\1pixel_drawn", path.read_text(), flags=re.M)
+    copy_path = bench.folder / f"drawn_{deck}"
+    copy_path.write_text(drawn + "\n" + text)
+    return copy_path
+
+
 def start_levels(bench, targets):
     """Photodiode levels of a replica of M_AMP carrying I_LOAD with its source at each target."""
     bench.run("crossing_levels", [".include " + str(ROOT / "benches" / "crossing_levels.sp")])
@@ -112,7 +158,8 @@ def read_copies(figures, copies, where, optional=False, referred=False):
 
 def sweep(bench, starts, part, optional=False):
     body = [".param " + " ".join(f"start{index}={level:.6f}" for index, level in enumerate(starts, start=1)),
-            f".param off_high={OFF_HIGH} off_low={OFF_LOW}", ".include " + str(ROOT / "benches" / "crossing_sweep.sp")]
+            f".param off_high={OFF_HIGH} off_low={OFF_LOW}",
+            ".include " + str(pixel_deck(bench, "crossing_sweep.sp", drawn_pixel(bench)))]
     return read_copies(nyacol_measure.parse_figures(bench.run(part, body)), range(1, len(starts) + 1), part, optional,
                        referred=True)
 
@@ -152,7 +199,7 @@ def crossings(bench, starts):
 def reset_residue(bench, starts):
     """R after a reset at the pixel reset level, and after the trim's reset at 0.20 V - 32 LSB."""
     body = [f".param start17={starts[0]:.6f} start18={starts[1]:.6f}",
-            ".include " + str(ROOT / "benches" / "reset_residue.sp")]
+            ".include " + str(pixel_deck(bench, "reset_residue.sp", drawn_pixel(bench)))]
     figures = nyacol_measure.parse_figures(bench.run("reset_residue", body))
     before = nyacol_measure.require(figures, ["before_reset17", "before_reset18"], "reset_residue")
     print(f"reset_residue: photodiodes before the reset at {before[0]:.4f} V and {before[1]:.4f} V", flush=True)
