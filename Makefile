@@ -72,6 +72,11 @@ plots: netlists
 	$(PLOT_PYTHON) scripts/plot_ramp.py
 	$(PLOT_PYTHON) scripts/plot_row_line.py
 
+# Draw the transfer, INL and FPN plots from the sign-off run that make check leaves in build/signoff
+.PHONY: signoff-plots
+signoff-plots:
+	$(PLOT_PYTHON) scripts/plot_signoff.py
+
 # Run the tests, then every sign-off configuration
 check: netlists logic layout test
 	@for config in $(CONFIGS); do \

@@ -2,7 +2,7 @@
 
 nyacol is a 9-bit pulse-width-modulation readout for one pixel column of a 1.2 V always-on vision sensor on IHP SG13G2. Each pixel has three transistors and compares its own photodiode voltage with a falling ramp on the source of its amplifier (an in-pixel gate-common comparator). The column turns the crossing into a count, converts the signal and then the freshly reset level, and subtracts the two in logic (digital CDS). One LSB is 0.586 mV over a 0.3 V ramp span, and the macro works from 1.08 to 1.32 V and from 0 to 70 C.
 
-Every block is transistors on the kit. The whole column converts a row at every corner, and its pixel FPN is measured at ss over three mismatch samples. The 16-pixel column with its load and comparator is drawn by a script, passes DRC and LVS, and its capacitance-only extraction is what every whole-circuit bench simulates. The logic runs through the stock OpenROAD flow to a routed block. The real-number model and the trim procedure on the model are not built yet (signoff/pending).
+Every block is transistors on the kit. The whole column converts a row at every corner, and its pixel FPN is measured at ss over three mismatch samples. The 16-pixel column with its load and comparator is drawn by a script, passes DRC and LVS, and its capacitance-only extraction is what every whole-circuit bench simulates. A real-number SystemVerilog model takes its parameters from block runs at each corner and agrees with the whole circuit, the production trim runs on that model, and the logic is checked around the model and runs through the stock OpenROAD flow to a routed block. doc/datasheet.md is the user's datasheet.
 
 ## Block diagram
 
@@ -111,6 +111,7 @@ Two own rows are open at one corner each and are listed as out of reach after th
 | far_columns, nyacol_analog, nyacol | spice/*.spice | SPICE levels with cw_* wire estimates |
 | row_line | spice/row_line.spice | 16-segment row line for the row-line and loop benches |
 | nyacol_ctrl, column_digital, nyacol_logic | rtl/*.sv | SystemVerilog |
+| nyacol_model | model/nyacol_model.sv | SystemVerilog real-number model around the product logic |
 
 ## Layout
 
@@ -178,6 +179,21 @@ From `signoff sim signoff/nyacol.toml flow --corner tt_1p20V_27C` on two threads
 | route_violations | 0 |
 | die | 181.2 um by 181.2 um, 623 cells with 73 registers and 145 repair buffers, fill aside |
 
+## Model
+
+model/nyacol_model.sv is the macro as its equations around the product logic (rtl/*.sv). The ramp follows dV_R/dt = -S(V_R) from the level that VRAMP set at its last ramp reset, with S(V) = S0 + S1 (V_START - V) at the TRIM code. The line at column position x is V_R - D x. A pixel trips where the line passes V_X(V_PD) = a0 + a1 V_PD + a2 V_PD^2, and a pixel reset leaves V_X at the held line level plus the reset residue R. The comparator rises t_comp after the crossing, and the logic's synchroniser adds two periods, so a conversion stores w + floor((t_X + t_D)/T) with t_D = t_comp + 2T.
+
+V_PD is the photodiode's level with M_AMP off, read with the line at 0.75 V and 0.65 V and carried to V_START along that coupling. A level read at V_START itself includes the inversion charge of a pixel that already conducts there, which bent the crossing curve by up to 25 LSB near the dark end (doc/design_failures.md, Model).
+
+scripts/model_parameters.py runs the block simulations at the bench's corner: the ramp generator and buffer on the 16-segment row line (S0, S1, D), 16 floating-photodiode copies of the drawn pixel with load and comparator on a bench ramp (a0, a1, a2, t_comp), and two pixel resets (R at the pixel reset level and at the trim's). benches/model_tester.sv holds the clock, pins and VRAMP around the model for the model's benches.
+
+| Bench file | What it does |
+|---|---|
+| benches/model_sweep_tb.sv | converts a photodiode stepped over every code, or one given level |
+| benches/trim_procedure_tb.sv | the production trim search, and the sweep of the untrimmed slope |
+| benches/logic_tb.sv | the logic cases, checked against the model's equations |
+| benches/logic_reset_tb.sv | unknown outputs after reset |
+
 ## Using the project
 
 You need the tools of the machine image: ngspice with XSPICE and Icarus co-simulation (d_cosim), xschem, Icarus Verilog, Yosys, OpenROAD with its flow scripts (ORFS at FLOW_HOME, /opt/orfs/flow by default), KLayout's Python module ($PYTHON_EXE), Magic and Netgen (through signoff), Python 3 and the IHP SG13G2 kit under PDK_ROOT. You also need `signoff`, the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
@@ -192,6 +208,8 @@ You need the tools of the machine image: ngspice with XSPICE and Icarus co-simul
 | `make full-row` | one pixel converted by a full 512-code row and by a window row at typical (outside CI) |
 | `make crossings` | the shortest bench of each block at the crossing corners, written to doc/crossings.md (outside CI) |
 | `python3 scripts/model_parameters.py` | the real-number model's parameters at typical from block runs: ramp slope and bend on the row line, line drop, crossing fit, comparator delay, reset residues and the slope of each trim code (outside CI) |
+| `make plots` | runs the ramp and the bootstrapped row line at typical and draws doc/ramp.png and doc/row_line.png (outside CI, needs a Python with matplotlib, PLOT_PYTHON) |
+| `make signoff-plots` | draws doc/transfer.png and doc/fpn.png from the sign-off run that `make check` leaves in build/signoff |
 | `bash .ci/run` | what CI runs: installs packages, builds from source, `make check`, and prints each bench's wall time |
 
 While working on one bench, run `signoff sim signoff/nyacol.toml BENCH --corner tt_1p20V_27C`.
@@ -209,7 +227,11 @@ signoff/nyacol.toml includes the locked limits (signoff/nyacol.limits.toml, neve
 | trim_start | the trim's first conversion, reset and converted at VRAMP = 0.20 V | trim_reset_code |
 | idle | two pixels reselected after 5.25 ms and after 20 us on parked lines | idle_shift_lsb, drift_mv_per_ms |
 | park | park_level holding 15 idle lines, one line deselected | park_v, park_current_ua, settle_us |
-| ramp_trim | ramp generator with IBIAS_R sunk by the bias cell, trim search at 27 C and 1.2 V, then the corner (also three mismatch samples) | gain_error_pct, cover_low_pct, cover_high_pct, linearity_lsb |
+| ramp_trim | ramp generator with IBIAS_R sunk by the bias cell: slopes of the trim bits and the reset residues at 27 C and 1.2 V, the trim search on the model (benches/trim_procedure_tb.sv), then the transistor ramp at the corner with the picked code (also three mismatch samples; scripts/ramp_trim_bench.py) | trim_code, d_code_diff, d_next_diff, swept_gain_error_worst_pct, gain_error_pct, cover_low_pct, cover_high_pct, linearity_lsb |
+| model_inl | the model's block runs at the corner (ramp generator and buffer on the row line, 16 floating-photodiode copies of the drawn pixel with load and comparator, pixel resets), then the model over every code (scripts/model_bench.py) | inl_lsb, dnl_lsb, the five parameters |
+| model_match | the same block runs, then the whole circuit converting the row bench's mid-scale pixel, and the model at that pixel's photodiode level | midscale_error_lsb |
+| logic | the product logic inside the model, every case checked against the model's equations (benches/logic_tb.sv), and the reset test (benches/logic_reset_tb.sv), in Icarus | failures, reset_unknowns |
+| noise | .noise of the pixel in reset and of the pixel, load and comparator at the crossing (printed only) | reset_noise_lsb, trip_noise_lsb, temporal_noise_lsb |
 | ramp_loop | the ramp generator's drain-hold loop broken in ac at three ramp levels | phase_margin_deg |
 | boost, boost_droop | row driver on a 128-pixel line | margin_v, droop_mv, static_current_na, forward_bias_v |
 | rowline | buffer on the 16-segment line with pixel-and-load copies | drop_lsb, load_step_lsb |

@@ -106,9 +106,20 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **A digital clock broke the co-simulation.** Driving the logic's clock from a digital oscillator instead of an analog pulse took the row run from 295 to 178 s at tt, because the pulse's edges set four breakpoints a period. But ngspice then rejected analog steps that reached back past events that Icarus had already taken, and the shim reported a time reversal five times in the run (plain runs in a scratch folder). The row bench keeps the analog clock, with a 100 ns step limit.
 
-## Open
+## Model
 
 **The crossing bent near V_START.** The model took the crossing as a quadratic in the photodiode level read with the line at V_START. In the crossing sweep (16 floating-photodiode copies on one bench ramp, `python3 scripts/model_parameters.py` at tt), dV_X/dV_PD was 1.02 to 1.10 for crossings from 0.16 to 0.30 V and rose to 3.1 from 0.40 to 0.44 V (2.65 at ss, signoff sim run), and a quadratic over 0.44 to 0.16 V missed by 25 LSB at tt. A photodiode whose M_AMP already conducts at V_START holds inversion charge under its gate, so a level read there is not a measure of the photodiode's charge. The fix reads each copy with the line at 0.75 V and 0.65 V, where M_AMP is off in every copy, and carries that level to V_START along the off-state coupling (0.079 to 0.082 at tt). Against that level the quadratic fits within 0.03 LSB over 0.42 to 0.16 V at tt (model_inl, signoff sim run). The mid-scale pixel of model_match is read at V_START before its row and referred to the same level through the sweep's own pairs of the two readings.
+
+**The model read the schematic pixel.** With the pixel block runs on the schematic pixel, model_match read a model CDS code of 284 against 272 from the whole circuit at tt (signoff sim runs), while the same bench with the column's schematic read 290 against 289. The drawn column puts 0.8 fF from each photodiode to VSS and 0.16 fF from it to M_AMP's drain, which move the crossing against the photodiode level. The crossing and reset runs now take the pixel as drawn (one pixel's devices and the capacitors on its photodiode and drain, read from the extracted column in the run's netlist), and model_match reads -1 LSB at tt (signoff sim run).
+
+**Photodiode read after the conversion.** model_match first read its pixel's photodiode at V_START after the signal conversion, and then just before the row. Both read 0.5445 V at tt, so the gap above was not the reading. The model's windows were first placed from the transistors' trip codes, and the model then missed its signal window, because with the ramp's -4 % untrimmed gain error a window code starts 15 codes away from the level that a full ramp reaches at the same count. The model's windows are now placed by level, as the tester places them.
+
+## Open
+
+**No planted fault moves the model's INL past its limit yet.** The drain-hold amplifier's inverting input labelled VRAMP instead of RAMP bends the ramp (S1 of -955 /s against -66 /s at tt) and leaves gain and cover in range, but the model's INL moved only from +1.13 to -1.47 LSB at tt, because the ramp's bow opposes the crossing's own curvature. The ramp buffer's input pair with its n-well on VDD moved it to 1.24 LSB at tt (signoff sim runs with the schematic pixel). The second circuit fault stays open.
+
+**Solver tolerance on floating photodiodes.** In the model's crossing sweep at reltol=1e-4 one copy's crossing moved by 6 mV when only the other copies' start levels changed, and at 1e-5 to 1e-7 it agreed within 0.3 uV, so the model's pixel decks run at 1e-5. The whole-circuit benches run at 1e-4 (3e-4 in the FPN decks) and were not rerun at 1e-5.
+
 
 
 **The 2-code window at ss.** In the first sign-off run the window bench's signal conversion at ss 1.08 V 0 C, with its window opening 2 codes above the crossing, found the comparator already set. Its previous row was the case before it, whose windows differ from the scout's previous row, so each case now follows a previous row like the scout's. With the bias and buffer of that moment all four signal conversions then converted at ss (signoff sim run of the window bench at ss), but the reset conversions of the 2 and 4-code cases found the comparator set as their windows opened. With the final ramp mirror and buffer the 2-code signal conversion at ss finds it set again (CI run). VSIG at the reset window's opening read 0.668, 0.679, 0.700 and 0.721 V for the 2, 4, 8 and 12-code cases, 5.2 mV a code, so VSIG had settled there, and it settles below VREF up to at least 4 codes above the code at which a running ramp trips. Near its crossing VSIG follows the ramp with a lag of several codes at ss. A precharge of VSIG would start each conversion cleared, but the three precharge and clamp attempts above each made the start worse, so window_spread is listed as out of reach at ss, with its figures at tt and ff.

@@ -1,0 +1,101 @@
+# nyacol datasheet
+
+nyacol is a 9-bit pulse-width-modulation readout for one 16-pixel column of a 1.2 V always-on vision sensor on IHP SG13G2. Each pixel has three transistors and compares its own photodiode with a falling ramp on the source of its amplifier. The column counts the clock periods until the comparator trips, converts the pixel's signal level and then its freshly reset level, and subtracts the two counts in logic (digital CDS). One LSB is 0.586 mV of ramp, the clock is 5 MHz, and the macro works from 1.08 to 1.32 V and from 0 to 70 C.
+
+The ramp buffer and the bootstrapped row drivers are sized for a row of 128 columns. This release holds one column, drawn and extracted, with the other 127 columns as a lumped load in every whole-circuit simulation.
+
+## Block diagram
+
+```
+ IBIAS ──► bias ──VBN, VBP, VREF────────────────────────────────────────┐
+              └─IBIAS_R─► ramp_generator ─RAMP─► ramp_buffer ─► ramp_select[r] ─► row line r
+ VRAMP, TRIM[4:0] ─────►  (20 pF, 5-bit slope DAC)                              │
+ SEL[r], ROW_RESET ───► row_driver (bootstrapped rs[r], rr[r]) ──► pixel[r] ◄────┘
+                                                                     │ VSIG
+                                          column_load ── column_comparator ──► column_digital
+ CLK, RST_N, START, ROW, MODE, WIN_* ──► nyacol_ctrl (sequencer, 9-bit counter)
+                                          column_digital ──► SIGNAL, RESET, CDS, VALID
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA, VDDB, VDDR, VDDO, VDDD | supply | column, bias, ramp with buffer and drivers, far columns, logic (tie together in use) |
+| VSS | supply | ground |
+| IBIAS | input | 1 uA into the macro |
+| VRAMP | analog input | ramp start level, 0.45 V in use, from a source below 10 kOhm |
+| TRIM[4:0] | input | slope DAC code, set by the trim procedure |
+| CLK | input | 5 MHz |
+| RST_N | input | asynchronous reset, active low |
+| START | input | starts one row on the next rising CLK edge; ignored while a row runs |
+| ROW[3:0] | input | row address, sampled with START |
+| MODE | input | 0 for a normal row, 1 for one conversion without a pixel reset (trim) |
+| WIN_EN, WIN_SIGNAL[8:0], WIN_RESET[8:0] | input | window mode: each conversion counts 16 codes from its window code |
+| SIGNAL[8:0], RESET[8:0] | output | raw counts, 511 where no crossing was seen |
+| CDS[9:0] | output | SIGNAL minus RESET, two's complement, positive for light; 511 when SIGNAL saw no crossing |
+| VALID | output | the codes are valid for one CLK period |
+
+## Row timing
+
+Wait about 15 us after power-up before the first row, while VBP's decoupling charges. A row runs these phases, each a whole number of CLK periods (T = 200 ns):
+
+| Phase | Periods | What happens |
+|---|---|---|
+| select | 10 | row selected, ramp reset to VRAMP |
+| signal conversion | 514 (18 in window mode) | ramp runs, the count latches at the comparator's trip, 2 periods for the synchroniser |
+| ramp reset and run | 10 + 32 | ramp back to VRAMP, then 32 counts down to the pixel reset level |
+| pixel reset | 15 + 10 | rr pulse with the ramp held, then settling |
+| ramp reset | 10 | ramp back to VRAMP |
+| reset conversion | 514 (18 in window mode) | as the signal conversion |
+| CDS | 2 | VALID for one period |
+
+A normal row takes 1117 periods (223 us), inside a 350 us row time. A MODE = 1 row stops after the signal conversion and takes 526 periods.
+
+In window mode you drive VRAMP to V_START minus the window code in LSB during each conversion's ramp reset, and hold it at V_START (0.45 V) through the ramp run and the pixel reset, so the reset level never moves with the window. A crossing in the k-th period of a window that starts at code w reads w + k + 1. A crossing outside its window reads 511 and is never clipped to the window's edge.
+
+## Electrical characteristics
+
+The figures come from the sign-off run of the CI run of this release (`make check`, `signoff run signoff/nyacol.toml`), at tt (1.2 V, 27 C), ss (1.08 V, 0 C, worst-case passives) and ff (1.32 V, 70 C, best-case passives). The source column says what was simulated: the whole-circuit benches simulate the drawn column from its capacitance-only extraction with the other blocks as schematics (extracted), the block benches simulate schematics, and the model rows run the real-number model on parameters from block runs at the same corner.
+
+RESULTS_TABLE
+
+## Trim procedure
+
+The ramp's slope depends on the process and on the 20 pF MIM capacitor, so you trim each part once at 27 C and 1.2 V. The slope DAC has 56 fixed units plus 1, 2, 4, 8 and 16, so one code step is 1/(56 + code) of the slope, 1.47% at code 12.
+
+1. Reset a dark pixel with VRAMP at 0.20 V and run a normal full-mode row. Keep its RESET count.
+2. Set VRAMP to 0.45 V and run one MODE = 1 row of the same pixel. Keep its SIGNAL count. The difference of the two counts is 0.25 V over the ramp's step per count, 426.7 at the nominal slope. A SIGNAL of 511 reads as a slow slope (difference 511).
+3. Search TRIM MSB first over five steps: keep each trial bit whose difference is at least 427.
+4. Measure the difference once more at the found code plus one, and keep whichever of the two codes lies nearer 426.7.
+5. Write that code to TRIM. It holds over supply and temperature.
+
+The procedure is the SystemVerilog bench benches/trim_procedure_tb.sv on the model. The ramp_trim bench gives the model the slope of each code from the ramp generator's transistor runs at 27 C and 1.2 V of the part's process, runs the search, and then runs the transistor ramp at the corner with the code that the search picked.
+
+TRIM_TABLE
+
+## Power
+
+POWER_TABLE
+
+## Temporal noise
+
+Transient runs in ngspice are noiseless, so the temporal noise below is an estimate from .noise (benches/noise.sp) and is not part of any other figure. The reset noise is the photodiode's noise while M_AMP runs diode-connected through M_RST, integrated from 10 Hz to 100 GHz. A CDS code carries the noise of two independent resets, because the signal conversion reads the previous frame's reset. The trip noise is the pixel's and comparator's noise referred to the row line over the chain's bandwidth.
+
+NOISE_TABLE
+
+## Known limits
+
+LIMITS
+
+## Plots
+
+![Transfer and INL from the model at each corner, scripts/plot_signoff.py](transfer.png)
+
+![Ramp at code 12 and its deviation from a straight line, transistors at tt, scripts/plot_ramp.py](ramp.png)
+
+![Pixel FPN after CDS, three mismatch samples of the extracted column at ss, scripts/plot_signoff.py](fpn.png)
+
+![Bootstrapped rs line over a 350 us row, transistors at tt, scripts/plot_row_line.py](row_line.png)
+
+![Column layout, layout/column.py](column_layout.png)
