@@ -35,7 +35,7 @@ in this release's CI run (and, for rows whose benches did not change, the local 
      - The 5-step MSB-first trim search truncates by up to one DAC step, 1.58% of gain error with drift.
      - blocker
      - Sixth measurement at c + 1, the nearer difference kept; cascoded DAC units and bias mirrors.
-     - ramp_trim prints trim_code, d_code_diff, d_next_diff and gain_error_pct -0.41% (tt), +0.60% (ss), -0.29% (ff), and with three mismatch samples at each corner -0.49 to +0.39% at tt, up to +1.39% at ss and down to -1.59% at ff (row ramp_gain_mismatch, open at ss and ff, listed), CI. The model sweep of the untrimmed slope is not built yet (pending).
+     - ramp_trim prints trim_code, d_code_diff, d_next_diff and gain_error_pct -0.41% (tt), +0.60% (ss), -0.29% (ff), and with three mismatch samples at each corner -0.49 to +0.39% at tt, up to +1.39% at ss and down to -1.59% at ff (row ramp_gain_mismatch, open at ss and ff, listed), CI. ramp_trim now searches on the model (benches/trim_procedure_tb.sv) with each code's slope from transistor runs at 27 C and 1.2 V, and sweeps the untrimmed slope from 0.8 to 1.2 of nominal: worst gain error after trim -0.69 % at tt and ff (signoff sim runs of ramp_trim in this work).
    * - R5
      - Trim conversions starting at 0.40 and 0.65 V leave the buffer's input range and can need more than 511 counts.
      - major
@@ -60,7 +60,7 @@ in this release's CI run (and, for rows whose benches did not change, the local 
      - With the ramp ending at 0.10 V the weak-inversion discharge mirror bends the last codes, which a constant-slope model hides.
      - major
      - Ramp end at 0.15 V; mirror drain held at RAMP by a small amplifier.
-     - ramp_trim: linearity_lsb 0.035 LSB (tt), 0.124 LSB (ff), CI. The model with S0 and S1 is not built yet (pending).
+     - ramp_trim: linearity_lsb 0.035 LSB (tt), 0.124 LSB (ff), CI. The model takes S0 and S1 from the ramp generator and buffer on the row line. model_inl: 0.89 LSB (tt), 0.82 LSB (ss), 3.85 LSB (ff, not met, pending) in the last CI run of this work; at ff the buffer's follower error bends the line's last 0.04 V.
    * - R10
      - The ramp line couples into the floating photodiode (k about 3%), so a DC-forced V_X sweep misses 23 to 29 mV.
      - major
@@ -79,8 +79,8 @@ in this release's CI run (and, for rows whose benches did not change, the local 
    * - R13
      - The gain row is judged at the code the model's search picks, but ramp_trim searches on the ramp alone; the real procedure's second count includes the M_RST step and latency and can saturate, so it may pick a code about 3% fast.
      - major
-     - Not fixed yet: the model needs a slope per TRIM code and the reset residue at VRAMP = 0.20 V from transistor runs, and ramp_trim must then use the model's code.
-     - Open, listed in signoff/pending as trim_procedure_model. ramp_trim still searches on the ramp generator alone.
+     - The trim search runs on the model, with each code's slope from the ramp generator's transistor runs and the reset residues at both reset levels from pixel resets, all at 27 C and 1.2 V of the corner's process. ramp_trim then runs the transistor ramp at the corner with the code that the model picked.
+     - ramp_trim (scripts/ramp_trim_bench.py): trim_code 15 at tt and 8 at ff, gain_error_pct -0.28 % (tt), +0.15 % (ss), -1.03 % (ff), last CI run of this work.
 
 The reviewers also found sound, and this release did not contradict: the code order and sign (CDS positive
 for light), the cancellation of M_AMP's threshold in CDS, the slope and timing arithmetic, the row-line drop,

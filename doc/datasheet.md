@@ -58,7 +58,19 @@ In window mode you drive VRAMP to V_START minus the window code in LSB during ea
 
 The figures come from the sign-off run of the CI run of this release (`make check`, `signoff run signoff/nyacol.toml`), at tt (1.2 V, 27 C), ss (1.08 V, 0 C, worst-case passives) and ff (1.32 V, 70 C, best-case passives). The source column says what was simulated: the whole-circuit benches simulate the drawn column from its capacitance-only extraction with the other blocks as schematics (extracted), the block benches simulate schematics, and the model rows run the real-number model on parameters from block runs at the same corner.
 
-RESULTS_TABLE
+| Characteristic | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| Row conversion, CDS code against the line levels at the two trips | 2.06 LSB | 0.55 LSB | -0.12 LSB | within 5 LSB | extracted |
+| Pixel FPN after CDS, dark and mid-scale, three samples | | 0.25 to 0.50 LSB | | 1.5 LSB | extracted |
+| INL, photodiode level to CDS code, all codes | 0.89 LSB | 0.82 LSB | 3.85 LSB (not met) | 2 LSB | model |
+| Model minus transistors, mid-scale CDS code | -1 LSB | +3 LSB (not met) | -6 LSB (not met) | within 2 LSB | model and extracted |
+| Ramp gain error after trim | -0.28 % | +0.15 % | -1.03 % | within 1.5 % | schematic |
+| Trim cover, slope deficit and excess | 21.8 %, 21.4 % | | 21.7 %, 21.2 % (worst) | 20 % | schematic |
+| Bootstrapped rs and rr above VDD at 1.08 V | 0.84 V | 0.82 V | 0.80 V | at least 0.6 V | schematic |
+| Row line near-to-far drop | | 0.22 LSB (worst) | | 0.5 LSB | schematic |
+| Ramp buffer phase margin | | | 79.6 deg (worst) | at least 60 deg | schematic |
+
+Each figure is from the last CI run of this work except the conversion row, which did not change. The columns left empty were not measured at that corner, or only the worst is given.
 
 ## Trim procedure
 
@@ -72,21 +84,43 @@ The ramp's slope depends on the process and on the 20 pF MIM capacitor, so you t
 
 The procedure is the SystemVerilog bench benches/trim_procedure_tb.sv on the model. The ramp_trim bench gives the model the slope of each code from the ramp generator's transistor runs at 27 C and 1.2 V of the part's process, runs the search, and then runs the transistor ramp at the corner with the code that the search picked.
 
-TRIM_TABLE
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Code picked by the model's search | 15 | see the sign-off run | 8 |
+| Worst gain error after trim, untrimmed slope 0.8 to 1.2 of nominal (model) | -0.69 % | | -0.69 % |
+
+The sweep figures come from ramp_trim's signoff sim runs at tt and ff in this work.
 
 ## Power
 
-POWER_TABLE
+| Part | Power at 1.2 V, tt | Limit | Source |
+|---|---|---|---|
+| One analog column | 0.71 uW | 2 uW | extracted |
+| Ramp generator, ramp buffer and row drivers | 188 uW | 250 uW | schematic |
+
+Both are from the power bench, a whole 350 us row at mid-scale, in the last CI run of this work.
 
 ## Temporal noise
 
 Transient runs in ngspice are noiseless, so the temporal noise below is an estimate from .noise (benches/noise.sp) and is not part of any other figure. The reset noise is the photodiode's noise while M_AMP runs diode-connected through M_RST, integrated from 10 Hz to 100 GHz. A CDS code carries the noise of two independent resets, because the signal conversion reads the previous frame's reset. The trip noise is the pixel's and comparator's noise referred to the row line over the chain's bandwidth.
 
-NOISE_TABLE
+| Estimate | tt | ss | ff |
+|---|---|---|---|
+| Reset noise of one reset | 0.90 LSB | 0.86 LSB | 0.97 LSB |
+| Reset noise in a CDS code | 1.28 LSB | 1.21 LSB | 1.37 LSB |
+| Trip noise of one conversion | 0.11 LSB | 0.11 LSB | 0.13 LSB |
+| Temporal noise of a CDS code | 1.29 LSB | 1.22 LSB | 1.38 LSB |
+
+These come from signoff sim runs of the noise bench in this work (no row uses it, so `signoff run` skips it). The photodiode-to-line gain is taken as 1.
 
 ## Known limits
 
-LIMITS
+- INL at ff is 3.85 LSB in the model, against 2 LSB. At ff the ramp buffer's follower error grows from 0.7 to 2.4 mV below 0.2 V while it sinks a dark row's 19.9 uA, and the model's straight slope law spreads that end bend over the whole ramp. Keep crossings above about 0.2 V at ff if you need the INL.
+- The model agrees with the whole circuit within 1 LSB at tt but misses by 3 LSB at ss and 6 LSB at ff.
+- window_spread is out of reach at ss: a window that opens 2 codes above a crossing can find the comparator already set. Open windows 8 codes above the expected crossing, as the benches do.
+- banding_cds is out of reach at ff: a dark pixel's CDS moves by up to 1.2 LSB when the rest of its row is saturated.
+- Temporal noise is an estimate from .noise and is about 1.3 LSB rms in a CDS code.
+- The transfer and FPN plots below were drawn by `make signoff-plots` from the last CI run of this work.
 
 ## Plots
 
