@@ -14,7 +14,7 @@
 .param vstart = 0.45
 .param vrrst = {vstart - 32 * lsb}
 .param vtrim = 0.20
-.param vtrim_reset = {vtrim - 32 * lsb}
+.param vtrim_reset = {vtrim + 0.02 - 32 * lsb}
 .param vend = 0.15
 .csparam half = {vdd / 2}
 

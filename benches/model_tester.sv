@@ -3,8 +3,8 @@
 `timescale 1ns / 1ps
 
 // The clock, the pins and the tester's VRAMP around one model, for the model's benches. The tester drives the
-// signal window's level at a row's first ramp reset, its base level (V_START, or 0.20 V in the trim) through the
-// pixel reset, and the reset window's level at the third ramp reset.
+// signal window's level at a row's first ramp reset, its base level (V_START, or 0.20 V in the trim) plus
+// reset_lift through the pixel reset, and the reset window's level at the third ramp reset.
 module model_tester;
 
     localparam real PERIOD = 200e-9;
@@ -34,6 +34,7 @@ module model_tester;
 
     // Drive VRAMP at each ramp reset
     real base_level = V_START;
+    real reset_lift = 0.0;
     int  ramp_resets = 0;
     always @(posedge start)
         if (model.logic_top.sequencer.phase == model.logic_top.sequencer.IDLE)
@@ -42,6 +43,7 @@ module model_tester;
         ramp_resets++;
         case (ramp_resets)
             1: model.drive_vramp(base_level - (win_en ? win_signal : 0) * LSB);
+            2: model.drive_vramp(base_level + reset_lift);
             3: model.drive_vramp(base_level - (win_en ? win_reset : 0) * LSB);
             default: model.drive_vramp(base_level);
         endcase

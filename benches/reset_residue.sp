@@ -6,7 +6,7 @@
 * line held at the reset level, rr pulsed for 15 periods from 15.7 us, 10 periods of settling, the line at the
 * ramp's start for 10 periods from 20.7 us, then the ramp at 22.7 us.
 *   reset: reset at the pixel reset level, ramp from V_START.
-*   trim:  reset at 0.20 V - 32 LSB, ramp from 0.20 V, as the production trim does.
+*   trim:  reset at 0.22 V - 32 LSB, ramp from 0.20 V, as the production trim does.
 
 .param period = 200n
 .param lsb = {0.3 / 512}
@@ -14,7 +14,7 @@
 .param vstart = 0.45
 .param vrrst = {vstart - 32 * lsb}
 .param vtrim = 0.20
-.param vtrim_reset = {vtrim - 32 * lsb}
+.param vtrim_reset = {vtrim + 0.02 - 32 * lsb}
 .param vend = 0.15
 .csparam half = {vdd / 2}
 

@@ -2,9 +2,10 @@
 
 `timescale 1ns / 1ps
 
-// The tester resets a dark pixel with VRAMP at 0.20 V and converts its reset level from there, then converts the
+// The tester resets a dark pixel with VRAMP at 0.22 V and converts its reset level from 0.20 V, then converts the
 // same pixel once in MODE = 1 from VRAMP = 0.45 V. The difference of the two counts is 0.25 V over the ramp's
-// step per count. A binary search over TRIM, MSB first, keeps the last code whose difference is at least 427
+// step per count. The pixel reset sits 20 mV above the first start because a reset at 0.20 V leaves the pixel
+// crossing 85 codes into the conversion on a slow part, and 85 + 427 codes is past the counter's 511. A binary search over TRIM, MSB first, keeps the last code whose difference is at least 427
 // (a signal count of 511 reads as a slow slope), and a sixth measurement at the next code keeps whichever lies
 // nearer 426.7. The slope of each code comes from +code_slope_N and +code_bend_N. With +sweep=1 the bench also
 // scales every code's slope so that code 12 runs from 0.8 to 1.2 of the nominal slope, and prints the worst gain
@@ -13,6 +14,7 @@ module trim_procedure_tb;
 
     localparam real V_START = 0.45;
     localparam real V_LOW_START = 0.20;
+    localparam real RESET_LIFT = 0.02;
     localparam real V_END = 0.15;
     localparam real NOMINAL_SLOPE = 2930.0;
     localparam real TARGET = 426.7;
@@ -25,15 +27,17 @@ module trim_procedure_tb;
     int  failures = 0;
     int  measurements = 0;
 
-    // One trial: reset conversion from 0.20 V, then MODE = 1 from 0.45 V
+    // One trial: reset at 0.22 V, reset conversion from 0.20 V, then MODE = 1 from 0.45 V
     task automatic measure_difference(input int code, output int difference);
         bit seen_reset, seen_signal;
         int reset_count, signal_count;
         tester.trim = 5'(code);
         tester.base_level = V_LOW_START;
+        tester.reset_lift = RESET_LIFT;
         tester.run_row(0, 0, 0, 0, 0, seen_reset);
         reset_count = tester.reset_code;
         tester.base_level = V_START;
+        tester.reset_lift = 0.0;
         tester.run_row(0, 1, 0, 0, 0, seen_signal);
         signal_count = tester.signal_code;
         difference = signal_count == 511 ? 511 : signal_count - reset_count;

@@ -35,12 +35,12 @@ in this release's CI run (and, for rows whose benches did not change, the local 
      - The 5-step MSB-first trim search truncates by up to one DAC step, 1.58% of gain error with drift.
      - blocker
      - Sixth measurement at c + 1, the nearer difference kept; cascoded DAC units and bias mirrors.
-     - ramp_trim prints trim_code, d_code_diff, d_next_diff and gain_error_pct -0.41% (tt), +0.60% (ss), -0.29% (ff), and with three mismatch samples at each corner -0.49 to +0.39% at tt, up to +1.39% at ss and down to -1.59% at ff (row ramp_gain_mismatch, open at ss and ff, listed), CI. ramp_trim now searches on the model (benches/trim_procedure_tb.sv) with each code's slope from transistor runs at 27 C and 1.2 V, and sweeps the untrimmed slope from 0.8 to 1.2 of nominal: worst gain error after trim -0.69 % at tt and ff (signoff sim runs of ramp_trim in this work).
+     - ramp_trim prints trim_code, d_code_diff, d_next_diff and gain_error_pct -0.41% (tt), +0.60% (ss), -0.29% (ff), CI. ramp_trim now searches on the model (benches/trim_procedure_tb.sv) with each code's slope from transistor runs at 27 C and 1.2 V, and sweeps the untrimmed slope from 0.8 to 1.2 of nominal: worst gain error after trim -0.69 % at tt, ss and ff, and with three mismatch samples -0.40 to +0.53 % (tt), -0.27 to +0.46 % (ss) and -0.67 to +0.34 % (ff) at the corner (row ramp_gain_mismatch, signoff sim runs of ramp_trim with the pixel reset at 0.22 V).
    * - R5
      - Trim conversions starting at 0.40 and 0.65 V leave the buffer's input range and can need more than 511 counts.
      - major
-     - Trim starts at 0.20 and 0.45 V; a count saturated at 511 reads as a slow slope.
-     - ramp_trim searches with those starts and reads a saturated count as 511; cover_low_pct 21.6% and cover_high_pct 21.1% at worst, CI. The 20% untrimmed-slope cases are not run yet.
+     - Trim starts at 0.20 and 0.45 V; a count saturated at 511 reads as a slow slope. The pixel is reset at 0.22 V, because after a reset at 0.20 V a slow part's reset count of 85 left the right code's signal count at 511 or past it.
+     - ramp_trim searches with those starts and reads a saturated count as 511, and its model bench sweeps the untrimmed slope from 0.8 to 1.2 of nominal; cover_low_pct 21.6% and cover_high_pct 21.1% at worst, CI. With the pixel reset at 0.20 V a mismatch sample at ss read -1.59 % (CI), and with it at 0.22 V the reset counts are 51 to 54 at ss and the three samples read -0.27 to +0.46 % (signoff sim run).
    * - R6
      - Window mode moved the pixel reset level with VRAMP, so one window code could not cover both conversions.
      - blocker
@@ -109,7 +109,7 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - VREF followed VDD while VSIG after a pixel reset sits at V_PD, so at ff 1.32 V 70 C the reset conversion never tripped, and at ss a window opened with VSIG only 10 to 50 mV above VREF.
      - blocker
      - VREF from a replica of M_AMP held in reset on the selected line's sense node, 16 copies at four times I_LOAD, so it sits n U_T ln 4 below the pixel's reset level at every corner and follows the line.
-     - row: cds_error_lsb 2.06 (tt), 0.55 (ss), -0.12 (ff), 1.23 at 1.0 V, rows conversion_typical and conversion_corners, CI. The trim's first conversion, reset and converted at VRAMP = 0.20 V, trips 61.8 codes in at tt and 56.7 at ff, 27 C 1.2 V (row trim_start_trip), CI.
+     - row: cds_error_lsb 2.06 (tt), 0.55 (ss), -0.12 (ff), 1.23 at 1.0 V, rows conversion_typical and conversion_corners, CI. The trim's first conversion, with the pixel reset at VRAMP = 0.22 V and converted from 0.20 V, trips 29.2 codes in at tt, 27 C 1.2 V (row trim_start_trip, signoff sim run), and trips 56.7 codes in at ff with the reset at 0.20 V (CI).
    * - F13
      - A conversion's trip depended on where VSIG started, and the FPN pre-reset left rows in different states, so 15 of 16 dark signal conversions at ss missed their windows.
      - blocker

@@ -31,7 +31,7 @@ module nyacol_model (
     localparam real V_START = 0.45;
     localparam real LSB = 0.300 / 512;
     localparam real V_RESET_LEVEL = V_START - 32 * LSB;
-    localparam real V_TRIM_RESET_LEVEL = 0.20 - 32 * LSB;
+    localparam real V_TRIM_RESET_LEVEL = 0.22 - 32 * LSB;
     localparam int DEFAULT_CODE = 12;
     localparam int DAC_FIXED_UNITS = 56;
 

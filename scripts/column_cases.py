@@ -10,7 +10,7 @@ history  converts one pixel after its photodiode was saturated and then again af
          (lag), and another pixel with the far columns of its row dark and then saturated (banding).
 full     converts one mid-scale pixel in a full 512-code row and then in a window row, and prints the
          difference of the two CDS codes (a make target outside CI, full-row).
-trim     runs the trim's first conversion: a dark pixel reset and converted with VRAMP at 0.20 V, in a
+trim     runs the trim's first conversion: a dark pixel reset with VRAMP at 0.22 V and converted from 0.20 V, in a
          128-code window from VRAMP, and prints the code where it trips.
 """
 
@@ -168,13 +168,13 @@ def full_case(bench):
 
 
 def trim_case(bench):
-    """The trim's first conversion: reset and reset-level conversion with VRAMP at 0.20 V."""
-    start, length = 0.20, TRIM_CODES + measure.SYNC_LATENCY
+    """The trim's first conversion: pixel reset with VRAMP at 0.22 V, reset-level conversion from 0.20 V."""
+    start, reset_level, length = 0.20, 0.22, TRIM_CODES + measure.SYNC_LATENCY
     sequence = Sequence()
     previous = Row(FIRST_EDGE, row=5, length=length)
-    sequence.row(previous, 0, 0, start)
+    sequence.row(previous, 0, 0, start, reset_level)
     row = Row(previous.time(previous.end + 1), row=5, length=length)
-    sequence.row(row, 0, 0, start)
+    sequence.row(row, 0, 0, start, reset_level)
     figures = measure.parse_figures(bench.run("trim", macro_deck.deck_body(sequence, [row], []), LEVELS))
     code = measure.fractional_code(figures.get("trip_reset5"), row.time(row.reset_start), 0, length)
     print(f"trim: the reset-level conversion from {start} V trips {code:.3f} codes in", flush=True)

@@ -19,8 +19,8 @@ from spice_run import ROOT, Bench
 
 ROW_LINE = "spice/row_line.spice"
 V_RRST = V_START - 32 * LSB
-V_TRIM = 0.20
-RESET_LEVELS = [V_RRST, V_TRIM - 32 * LSB]
+V_TRIM_RESET = 0.22
+RESET_LEVELS = [V_RRST, V_TRIM_RESET - 32 * LSB]
 
 # Crossing sweep, by the line level where each copy should cross
 SWEEP_COPIES = 16
@@ -197,7 +197,7 @@ def crossings(bench, starts):
 
 
 def reset_residue(bench, starts):
-    """R after a reset at the pixel reset level, and after the trim's reset at 0.20 V - 32 LSB."""
+    """R after a reset at the pixel reset level, and after the trim's reset at 0.22 V - 32 LSB."""
     body = [f".param start17={starts[0]:.6f} start18={starts[1]:.6f}",
             ".include " + str(pixel_deck(bench, "reset_residue.sp", drawn_pixel(bench)))]
     figures = nyacol_measure.parse_figures(bench.run("reset_residue", body))

@@ -79,16 +79,17 @@ class Sequence:
         self.ramp_hold.points = [(0.0, 1)]
         self.vramp = Analog(V_START)
 
-    def row(self, row, win_signal=0, win_reset=0, start=V_START):
+    def row(self, row, win_signal=0, win_reset=0, start=V_START, reset_level=None):
         """A whole row, as the sequencer runs it (window mode when the row's length is the window's). start is the
-        tester's VRAMP level for the row, V_START in use and 0.20 V in the trim's first conversion."""
+        tester's VRAMP level for the row, V_START in use and 0.20 V in the trim's first conversion. reset_level is
+        its level through the pixel reset, start unless given (0.22 V in the trim)."""
         edge = lambda periods: row.time(periods) + EDGE
         self.vramp.set(row.time(0), start - win_signal * LSB)
         self.select[row.row].set(edge(0), 1)
         self.ramp_reset.set(edge(0), 1)
         self.ramp_hold.set(edge(0), 0)
         self.ramp_reset.set(edge(row.signal_start), 0)
-        self.vramp.set(row.time(row.run_reset), start)
+        self.vramp.set(row.time(row.run_reset), start if reset_level is None else reset_level)
         self.ramp_reset.set(edge(row.run_reset), 1)
         self.ramp_reset.set(edge(row.run_to_level), 0)
         self.ramp_hold.set(edge(row.pixel_reset), 1)

@@ -224,7 +224,7 @@ signoff/nyacol.toml includes the locked limits (signoff/nyacol.limits.toml, neve
 | fpn_dark, fpn_mid | whole circuit driven at the sequencer's timing, 16 whole previous rows then 16 converted rows (scripts/fpn_bench.py) | sigma_lsb, sigma_raw_lsb, mean_shift_lsb, each pixel's V_PD and VSIG |
 | window | one pixel with its crossings 2, 4, 8 and 12 codes into its windows, each row after a previous row like the scout's (scripts/column_cases.py) | window_spread_lsb |
 | history | reset after a saturated photodiode, and a pixel with its row's far columns dark and then saturated | lag_lsb, banding_reset_lsb, banding_cds_lsb |
-| trim_start | the trim's first conversion, reset and converted at VRAMP = 0.20 V | trim_reset_code |
+| trim_start | the trim's first conversion, pixel reset at VRAMP = 0.22 V and converted from 0.20 V | trim_reset_code |
 | idle | two pixels reselected after 5.25 ms and after 20 us on parked lines | idle_shift_lsb, drift_mv_per_ms |
 | park | park_level holding 15 idle lines, one line deselected | park_v, park_current_ua, settle_us |
 | ramp_trim | ramp generator with IBIAS_R sunk by the bias cell: slopes of the trim bits and the reset residues at 27 C and 1.2 V, the trim search on the model (benches/trim_procedure_tb.sv), then the transistor ramp at the corner with the picked code (also three mismatch samples; scripts/ramp_trim_bench.py) | trim_code, d_code_diff, d_next_diff, swept_gain_error_worst_pct, gain_error_pct, cover_low_pct, cover_high_pct, linearity_lsb |

@@ -76,7 +76,7 @@ Each figure is from the last CI run of this work except the conversion row, whic
 
 The ramp's slope depends on the process and on the 20 pF MIM capacitor, so you trim each part once at 27 C and 1.2 V. The slope DAC has 56 fixed units plus 1, 2, 4, 8 and 16, so one code step is 1/(56 + code) of the slope, 1.47% at code 12.
 
-1. Reset a dark pixel with VRAMP at 0.20 V and run a normal full-mode row. Keep its RESET count.
+1. Run a normal full-mode row of a dark pixel with VRAMP at 0.22 V through the pixel reset and at 0.20 V at every ramp reset. Keep its RESET count.
 2. Set VRAMP to 0.45 V and run one MODE = 1 row of the same pixel. Keep its SIGNAL count. The difference of the two counts is 0.25 V over the ramp's step per count, 426.7 at the nominal slope. A SIGNAL of 511 reads as a slow slope (difference 511).
 3. Search TRIM MSB first over five steps: keep each trial bit whose difference is at least 427.
 4. Measure the difference once more at the found code plus one, and keep whichever of the two codes lies nearer 426.7.
@@ -84,12 +84,15 @@ The ramp's slope depends on the process and on the 20 pF MIM capacitor, so you t
 
 The procedure is the SystemVerilog bench benches/trim_procedure_tb.sv on the model. The ramp_trim bench gives the model the slope of each code from the ramp generator's transistor runs at 27 C and 1.2 V of the part's process, runs the search, and then runs the transistor ramp at the corner with the code that the search picked.
 
+Hold the pixel reset 20 mV above the first start. A reset at 0.20 V leaves a slow part's pixel crossing about 85 codes into the conversion, and 85 plus 427 codes is past the counter's 511, so the search misread the right code as slow.
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Code picked by the model's search | 15 | see the sign-off run | 8 |
-| Worst gain error after trim, untrimmed slope 0.8 to 1.2 of nominal (model) | -0.69 % | | -0.69 % |
+| Code picked by the model's search | 15 | 22 | 8 |
+| Worst gain error after trim, untrimmed slope 0.8 to 1.2 of nominal (model) | -0.69 % | -0.69 % | -0.69 % |
+| Gain error at the corner, three mismatch samples | -0.40 to +0.53 % | -0.27 to +0.46 % | -0.67 to +0.34 % |
 
-The sweep figures come from ramp_trim's signoff sim runs at tt and ff in this work.
+These figures come from ramp_trim's signoff sim runs at each corner with three mismatch samples in this work.
 
 ## Power
 

@@ -112,6 +112,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **The model read the schematic pixel.** With the pixel block runs on the schematic pixel, model_match read a model CDS code of 284 against 272 from the whole circuit at tt (signoff sim runs), while the same bench with the column's schematic read 290 against 289. The drawn column puts 0.8 fF from each photodiode to VSS and 0.16 fF from it to M_AMP's drain, which move the crossing against the photodiode level. The crossing and reset runs now take the pixel as drawn (one pixel's devices and the capacitors on its photodiode and drain, read from the extracted column in the run's netlist), and model_match reads -1 LSB at tt (signoff sim run).
 
+**The trim's signal count ran into 511 on a slow part.** The trim reset its pixel with VRAMP at 0.20 V, as planned, and the reset count then read 82 to 88 on an ss part at 27 C and 1.2 V against about 60 on tt and ff parts. At the right code the signal count of 85 + 427 codes reached 511, which the search reads as a slow slope, so in one mismatch sample at ss it stepped past the right code and the ramp's gain error read -1.59 % (CI run, row ramp_gain_mismatch). The tester now holds VRAMP at 0.22 V through the pixel reset and still starts the two conversions at 0.20 and 0.45 V, so the difference is unchanged and the reset count at ss is 51 to 54. The three samples then read -0.27 to +0.46 % at ss (signoff sim run of ramp_trim).
+
 **Photodiode read after the conversion.** model_match first read its pixel's photodiode at V_START after the signal conversion, and then just before the row. Both read 0.5445 V at tt, so the gap above was not the reading. The model's windows were first placed from the transistors' trip codes, and the model then missed its signal window, because with the ramp's -4 % untrimmed gain error a window code starts 15 codes away from the level that a full ramp reaches at the same count. The model's windows are now placed by level, as the tester places them.
 
 ## Open
