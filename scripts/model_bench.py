@@ -6,7 +6,7 @@ Both first run the block simulations that give the model its parameters at the b
 prints inl_lsb about a best-fit line through the code transitions. 'match' converts one mid-scale row with the
 whole circuit (the pixel exposed as in the row bench, 64-code windows placed by pixel copies), reads the pixel's
 photodiode with the line at V_START just before its row, converts that level in the model in window mode, and
-prints midscale_error_lsb, the model's CDS code minus the transistors'.
+prints midscale_error_lsb, the model's CDS code minus the transistors', both in the transistors' windows.
 """
 
 import csv
@@ -37,6 +37,14 @@ def points_from(output):
     if any(not row[4] for row in rows):
         raise measure.MeasureError("a model row gave no VALID")
     return rows
+
+
+def line_codes(output, key, count):
+    """The integers of the one line that starts with key."""
+    lines = [line.split() for line in output.splitlines() if line.startswith(key + " ")]
+    if len(lines) != 1 or len(lines[0]) != count + 1:
+        raise measure.MeasureError(f"expected one '{key}' line of {count} codes, found {lines}")
+    return [int(field) for field in lines[0][1:]]
 
 
 def inl(bench, parameters):
@@ -92,17 +100,35 @@ def match(bench, parameters):
     held = V_START - 32 * PERIOD * parameters["ramp_slope_v_per_s"]
     windows = {"signal": measure.window_for(signal_level, macro_deck.MARGIN),
                "reset": measure.window_for(held + parameters["reset_residue_v"], macro_deck.MARGIN)}
-    arguments = [f"+photodiode={photodiode:.9f}", f"+win_signal={windows['signal']}", f"+win_reset={windows['reset']}"]
-    rows = points_from(model_run.run_bench(binary, model_parameters, arguments))
-    _, model_signal, model_reset, model_cds, _ = rows[-1]
+    # Convert it again in the transistors' windows from the model's equations
+    # A window code moves the start by one nominal LSB while the untrimmed ramp runs up to 13 % off it, so the
+    # same crossing reads a code that depends on where its window opens: 24 codes apart moved the CDS by 3 at ss.
+    # The model's windows are 18 codes long, so the transistors' 66-code windows are taken through the same
+    # equations, which must first give the model row's own codes.
+    arguments = [f"+photodiode={photodiode:.9f}", f"+win_signal={windows['signal']}", f"+win_reset={windows['reset']}",
+                 f"+other_signal={starts['signal']}", f"+other_reset={starts['reset']}", f"+other_length={row.length}"]
+    output = model_run.run_bench(binary, model_parameters, arguments)
+    rows = points_from(output)
+    _, own_signal, own_reset, own_cds, _ = rows[-1]
+    if measure.MISS in (own_signal, own_reset):
+        raise measure.MeasureError(f"the model missed a window (signal {own_signal}, reset {own_reset})")
+    print(f"model_match: model in its own windows {windows['signal']} and {windows['reset']}: signal {own_signal} "
+          f"reset {own_reset} cds {own_cds}", flush=True)
+    if line_codes(output, "check", 2) != [own_signal, own_reset]:
+        raise measure.MeasureError(f"the model's equations gave {line_codes(output, 'check', 2)} where its row gave "
+                                   f"{[own_signal, own_reset]}")
+    model_signal, model_reset, model_cds = line_codes(output, "other", 3)
     if measure.MISS in (model_signal, model_reset):
-        raise measure.MeasureError(f"the model missed a window (signal {model_signal}, reset {model_reset})")
-    print(f"model_match: model signal {model_signal} reset {model_reset} cds {model_cds}", flush=True)
+        raise measure.MeasureError(f"the model's crossing falls outside the transistors' windows (signal "
+                                   f"{model_signal}, reset {model_reset})")
+    print(f"model_match: model in the transistors' windows {starts['signal']} and {starts['reset']}: signal "
+          f"{model_signal} reset {model_reset} cds {model_cds}", flush=True)
 
     print(f"photodiode_at_start_v = {at_start:.6f}")
     print(f"photodiode_v = {photodiode:.6f}")
     print(f"transistor_cds = {transistor_cds}")
     print(f"model_cds = {model_cds}")
+    print(f"model_own_window_cds = {own_cds}")
     print(f"midscale_error_lsb = {model_cds - transistor_cds}")
     return 0
 

@@ -116,7 +116,11 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Photodiode read after the conversion.** model_match first read its pixel's photodiode at V_START after the signal conversion, and then just before the row. Both read 0.5445 V at tt, so the gap above was not the reading. The model's windows were first placed from the transistors' trip codes, and the model then missed its signal window, because with the ramp's -4 % untrimmed gain error a window code starts 15 codes away from the level that a full ramp reaches at the same count. The model's windows are now placed by level, as the tester places them.
 
+**The model and the transistors converted in different windows.** model_match converted the transistors in the scout's 64-code windows, opening 32 codes above the pixel copies' estimate, and the model in its own 16-code windows, opening 8 codes above its own crossing. A window code moves the ramp's start by one nominal LSB while the untrimmed ramp runs 13 % slow at ss and 9 % fast at ff, so the same crossing read a code that depended on where its window opened, 2 to 4 codes over the 23 to 30 codes between the two placements. It read +3 at ss and -6 at ff (CI run). The model's row still converts in its own windows, and the same equations then give the codes for the transistors' windows, after first giving that row's own codes. It now reads +1 LSB at ss and -4 LSB at ff (signoff sim runs of model_match).
+
 ## Open
+
+**The selected pixel's photodiode leaks up at ff.** At ff 1.32 V 70 C a selected pixel's photodiode rises while M_AMP is off and its drain sits near VDD. In a plain run of the crossing sweep deck at ff with one more reading at V_START, it rose at 137 V/s for a photodiode at 0.48 V and at 204 V/s at 0.39 V, and at tt at 14.5 V/s and 16 V/s. The rate grows as the photodiode falls, so the leak comes from the drain side, through M_RST, which joins M_AMP's drain to the photodiode, or through M_AMP's gate. The model's crossing comes from a sweep whose ramp runs about 70 us from its reading to a mid-scale crossing, while a window conversion of the whole circuit runs about 9 us, so at ff the whole circuit's photodiode fell 5.4 mV further than the sweep's over the same 0.20 V of line (plain runs of the model_match decks at ff with the photodiode read at each crossing). The two crossings agree within 0.34 mV against the photodiode read at the crossing itself, and VREF, VBP and VBN agree within 0.1 mV. That is the -4 LSB left in model_agreement at ff. The leak is not in the model, so the model holds a full-scale conversion's crossing but not a window conversion's. A leak term in the model needs its rate along the ramp, and the rate read at V_START varies from -440 to +204 V/s across the sweep's copies at ff, because copies near their crossing at V_START also carry M_AMP's own settling.
 
 **No planted fault moves the model's INL past its limit yet.** The drain-hold amplifier's inverting input labelled VRAMP instead of RAMP bends the ramp (S1 of -955 /s against -66 /s at tt) and leaves gain and cover in range, but the model's INL moved only from +1.13 to -1.47 LSB at tt, because the ramp's bow opposes the crossing's own curvature. The ramp buffer's input pair with its n-well on VDD moved it to 1.24 LSB at tt (signoff sim runs with the schematic pixel). The second circuit fault stays open.
 
