@@ -60,6 +60,21 @@ Each entry is a failure met while the first cut was built, with its cause and th
 | input_top_v (buffer_range) | ss | 0.636 | 0.683 |
 | drivers_uw (power) | tt | 129.35 | 187.62 |
 
+**The follower range ended at 0.21 V at ff.** With M_OUT at 60u/3u the buffer_range bench kept the follower error within 1 LSB down to 0.16 V at tt, 0.13 V at ss and only 0.21 V at ff, so the ramp's last 0.06 V at ff lay outside it. M_OUT's drain is the bus, which follows the ramp. With the input held at each level and the pixels conducting (buffer_range deck at ff, plain runs), M_OUT carried 166 uA and left saturation below about 0.25 V of drain. Its output conductance rose from 42 to 605 uS between 0.30 and 0.15 V of input, and FIRST rose from 0.311 to 0.355 V to hold its current. TAIL had fallen to 0.446 V, so M_INP kept only 0.09 V across it and went into triode (0.38 to 7.8 uS), and the follower error grew from 0.76 to 4.0 mV. At tt and ss M_OUT left saturation in the same way, but M_INP kept its headroom. A narrower input pair lifted TAIL but lowered the pair's gm, and the range at ff fell to 0.22 V (plain runs). M_OUT is now 90u/2u (W/L = 45), nearer weak inversion. At ff FIRST sits at 0.225 V, level with MIRROR, it rises 22 mV down to 0.15 V of input, and M_INP keeps 0.20 V across it. The load cascodes now sit at or below their saturation voltage, so R_CAS went from 35 to 30 um to move 26 mV of FIRST from the load to its cascode at tt. The loop gain at ff fell from 71.0 to 66.3 dB, and the line's offset under the row's current at the ramp's top rose from 0.08 to 0.14 mV at ff (buffer_range deck, pixels on minus off, plain runs).
+
+The model's INL did not follow the range. With the line straight (the ramp_line fit's level deviation fell from 1.74 to 0.10 LSB at ff), model_inl reads 5.59 LSB at ff against 3.85 before, with the crossing fit unchanged. The transfer curve's bow keeps its shape, -3.2, +2.3 and -4.2 LSB at the top, middle and bottom before and -4.9, +2.6 and -5.8 LSB now. The buffer's bend at the ramp's bottom had been offsetting the crossing's own curvature (a2 of 0.25 /V at ff against 0.07 /V at tt), so the INL at ff comes from the crossing, not from the buffer.
+
+| Figure (signoff sim runs) | Corner | M_OUT 60u/3u, R_CAS 35u | M_OUT 90u/2u, R_CAS 30u |
+|---|---|---|---|
+| input_bottom_v (buffer_range) | tt, ss, ff | 0.162, 0.134, 0.209 | 0.089, 0.073, 0.128 |
+| input_top_v (buffer_range) | tt, ss, ff | 0.844, 0.683, 1.023 | 0.849, 0.688, 1.017 |
+| phase_margin_deg (buffer_loop) | tt, ss, ff | 84.4, 86.0, 79.6 | 88.9, 90.2, 84.2 |
+| loop gain, pixels off, dB (buffer_loop) | tt, ss, ff | 73.9, 75.2, 71.0 | 74.0, 76.3, 66.3 |
+| load_step_lsb (rowline) | tt, ss, ff | 0.31, 0.35, 0.30 | 0.18, 0.22, 0.27 |
+| drop_lsb (rowline) | tt, ss, ff | 0.209, 0.215, 0.204 | 0.209, 0.215, 0.204 |
+| inl_lsb (model_inl) | tt, ss, ff | 0.89, 0.82, 3.85 | 1.09, 0.87, 5.59 |
+| lag_lsb, banding_reset_lsb, banding_cds_lsb (history) | ff | 0.0085, 0.49, -1.183 | 0.002, 0.439, -1.212 |
+
 ## Whole circuit
 
 **The co-simulation stalled at the first row.** ngspice's d_cosim with Icarus stops advancing once an output port wider than 32 bits changes (a 33-bit counter stalls, a 32-bit one runs). The logic had 34 outputs, 16 of them a one-hot row reset. The row reset is now one strobe, decoded with each row's select by kit AND gates in the macro, and the logic's output vector is 19 bits.
