@@ -135,7 +135,7 @@ The model's INL did not follow the range. With the line straight (the ramp_line 
 
 ## Open
 
-**The selected pixel's photodiode leaks up at ff.** At ff 1.32 V 70 C a selected pixel's photodiode rises while M_AMP is off and its drain sits near VDD. In a plain run of the crossing sweep deck at ff with one more reading at V_START, it rose at 137 V/s for a photodiode at 0.48 V and at 204 V/s at 0.39 V, and at tt at 14.5 V/s and 16 V/s. The rate grows as the photodiode falls, so the leak comes from the drain side, through M_RST, which joins M_AMP's drain to the photodiode, or through M_AMP's gate. The model's crossing comes from a sweep whose ramp runs about 70 us from its reading to a mid-scale crossing, while a window conversion of the whole circuit runs about 9 us, so at ff the whole circuit's photodiode fell 5.4 mV further than the sweep's over the same 0.20 V of line (plain runs of the model_match decks at ff with the photodiode read at each crossing). The two crossings agree within 0.34 mV against the photodiode read at the crossing itself, and VREF, VBP and VBN agree within 0.1 mV. That is the -4 LSB left in model_agreement at ff. The leak is not in the model, so the model holds a full-scale conversion's crossing but not a window conversion's. A leak term in the model needs its rate along the ramp, and the rate read at V_START varies from -440 to +204 V/s across the sweep's copies at ff, because copies near their crossing at V_START also carry M_AMP's own settling.
+**The selected pixel's photodiode leaks up at ff.** At ff 1.32 V 70 C a selected pixel's photodiode rises while M_AMP is off and its drain sits near VDD. In a plain run of the crossing sweep deck at ff with one more reading at V_START, it rose at 137 V/s for a photodiode at 0.48 V and at 204 V/s at 0.39 V, and at tt at 14.5 V/s and 16 V/s. The rate grows as the photodiode falls, so the leak comes from the drain side. In the same deck with M_RST's source on the photodiode instead of the drain it was unchanged (135.5 V/s at 0.48 V), and with M_AMP as a thick-oxide sg13_hv_nmos it was 0.1 V/s or less, so it is M_AMP's gate tunnelling from its drain. It also bends the crossing curve at ff (a2 of 0.25 /V against 0.07 /V at tt), because a lower photodiode crosses later and leaks faster, and that bend is the INL of 5.59 LSB left at ff (signoff sim run of model_inl). With the thick-oxide M_AMP none of the 16 copies, at photodiodes from 0.36 to 0.65 V, crossed before the ramp's end at 0.15 V, so it needs a photodiode well above the 0.80 V that the headroom at ss allows, and the fix is open. The model's crossing comes from a sweep whose ramp runs about 70 us from its reading to a mid-scale crossing, while a window conversion of the whole circuit runs about 9 us, so at ff the whole circuit's photodiode fell 5.4 mV further than the sweep's over the same 0.20 V of line (plain runs of the model_match decks at ff with the photodiode read at each crossing). The two crossings agree within 0.34 mV against the photodiode read at the crossing itself, and VREF, VBP and VBN agree within 0.1 mV. That is the -4 LSB left in model_agreement at ff. The leak is not in the model, so the model holds a full-scale conversion's crossing but not a window conversion's. A leak term in the model needs its rate along the ramp, and the rate read at V_START varies from -440 to +204 V/s across the sweep's copies at ff, because copies near their crossing at V_START also carry M_AMP's own settling.
 
 **No planted fault moves the model's INL past its limit yet.** The drain-hold amplifier's inverting input labelled VRAMP instead of RAMP bends the ramp (S1 of -955 /s against -66 /s at tt) and leaves gain and cover in range, but the model's INL moved only from +1.13 to -1.47 LSB at tt, because the ramp's bow opposes the crossing's own curvature. The ramp buffer's input pair with its n-well on VDD moved it to 1.24 LSB at tt (signoff sim runs with the schematic pixel). The second circuit fault stays open.
 
