@@ -119,7 +119,7 @@ These come from signoff sim runs of the noise bench in this work (no row uses it
 ## Known limits
 
 - INL at ff is 5.59 LSB in the model, against 2 LSB (signoff sim run of model_inl). At ff 70 C M_AMP's thin gate oxide leaks from its drain into the floating photodiode while M_AMP is off, at 137 to 204 V/s, so a darker or brighter pixel drifts for a different time before it crosses and the transfer bows. At tt the leak is about ten times smaller and the INL is 1.09 LSB.
-- The model agrees with the whole circuit within 2 LSB at tt and ss but misses by 4 LSB at ff (signoff sim runs of model_match). At ff 70 C a selected pixel's photodiode leaks up at about 140 V/s while M_AMP is off, which the model leaves out, so a window conversion crosses earlier in the model than in the circuit.
+- The model agrees with the whole circuit within 2 LSB at tt and ss but misses by 3 LSB at ff (signoff sim runs of model_match). At ff 70 C a selected pixel's photodiode leaks up at about 140 V/s while M_AMP is off, which the model leaves out, so a window conversion crosses earlier in the model than in the circuit.
 - window_spread is out of reach at ss: a window that opens 2 codes above a crossing can find the comparator already set. Open windows 8 codes above the expected crossing, as the benches do.
 - banding_cds is out of reach at ff: a dark pixel's CDS moves by up to 1.2 LSB when the rest of its row is saturated.
 - Temporal noise is an estimate from .noise and is about 1.3 LSB rms in a CDS code.

@@ -131,13 +131,13 @@ The model's INL did not follow the range. With the line straight (the ramp_line 
 
 **Photodiode read after the conversion.** model_match first read its pixel's photodiode at V_START after the signal conversion, and then just before the row. Both read 0.5445 V at tt, so the gap above was not the reading. The model's windows were first placed from the transistors' trip codes, and the model then missed its signal window, because with the ramp's -4 % untrimmed gain error a window code starts 15 codes away from the level that a full ramp reaches at the same count. The model's windows are now placed by level, as the tester places them.
 
-**The model and the transistors converted in different windows.** model_match converted the transistors in the scout's 64-code windows, opening 32 codes above the pixel copies' estimate, and the model in its own 16-code windows, opening 8 codes above its own crossing. A window code moves the ramp's start by one nominal LSB while the untrimmed ramp runs 13 % slow at ss and 9 % fast at ff, so the same crossing read a code that depended on where its window opened, 2 to 4 codes over the 23 to 30 codes between the two placements. It read +3 at ss and -6 at ff (CI run). The model's row still converts in its own windows, and the same equations then give the codes for the transistors' windows, after first giving that row's own codes. It now reads +1 LSB at ss and -4 LSB at ff (signoff sim runs of model_match).
+**The model and the transistors converted in different windows.** model_match converted the transistors in the scout's 64-code windows, opening 32 codes above the pixel copies' estimate, and the model in its own 16-code windows, opening 8 codes above its own crossing. A window code moves the ramp's start by one nominal LSB while the untrimmed ramp runs 13 % slow at ss and 9 % fast at ff, so the same crossing read a code that depended on where its window opened, 2 to 4 codes over the 23 to 30 codes between the two placements. It read +3 at ss and -6 at ff (CI run). The model's row still converts in its own windows, and the same equations then give the codes for the transistors' windows, after first giving that row's own codes. It then read +1 LSB at ss and -4 LSB at ff, and with the ramp buffer's 90u/2u output sink it reads -1, +2 and -3 LSB at tt, ss and ff (signoff sim runs of model_match).
+
+**No planted fault moved the model's INL past its limit.** The drain-hold amplifier's inverting input labelled VRAMP instead of RAMP bends the ramp (S1 of -955 /s against -66 /s at tt), but the model's INL moved only from +1.13 to -1.47 LSB at tt with the schematic pixel and read 1.57 LSB with the drawn pixel and the present buffer (signoff sim runs), because the ramp's bow opposes the crossing's own curvature. The ramp buffer's input pair with its n-well on VDD gave 1.24 LSB at tt. M_OUT at 6u/3u or 90u/20u left the line off V_START or short of 0.16 V, so model_inl could not measure at all. The model's fault is instead the trim switch of bit 3 on TRIM3 rather than its inverse (tests/faults/trim_bit3_inverted.patch). The DAC is then not monotonic, the model's search picks code 16 at tt with its own gain error after trim at -11.4 %, and ramp_gain reads -11.5 % at that code (signoff sim run of ramp_trim with the patch).
 
 ## Open
 
-**The selected pixel's photodiode leaks up at ff.** At ff 1.32 V 70 C a selected pixel's photodiode rises while M_AMP is off and its drain sits near VDD. In a plain run of the crossing sweep deck at ff with one more reading at V_START, it rose at 137 V/s for a photodiode at 0.48 V and at 204 V/s at 0.39 V, and at tt at 14.5 V/s and 16 V/s. The rate grows as the photodiode falls, so the leak comes from the drain side. In the same deck with M_RST's source on the photodiode instead of the drain it was unchanged (135.5 V/s at 0.48 V), and with M_AMP as a thick-oxide sg13_hv_nmos it was 0.1 V/s or less, so it is M_AMP's gate tunnelling from its drain. It also bends the crossing curve at ff (a2 of 0.25 /V against 0.07 /V at tt), because a lower photodiode crosses later and leaks faster, and that bend is the INL of 5.59 LSB left at ff (signoff sim run of model_inl). With the thick-oxide M_AMP none of the 16 copies, at photodiodes from 0.36 to 0.65 V, crossed before the ramp's end at 0.15 V, so it needs a photodiode well above the 0.80 V that the headroom at ss allows, and the fix is open. The model's crossing comes from a sweep whose ramp runs about 70 us from its reading to a mid-scale crossing, while a window conversion of the whole circuit runs about 9 us, so at ff the whole circuit's photodiode fell 5.4 mV further than the sweep's over the same 0.20 V of line (plain runs of the model_match decks at ff with the photodiode read at each crossing). The two crossings agree within 0.34 mV against the photodiode read at the crossing itself, and VREF, VBP and VBN agree within 0.1 mV. That is the -4 LSB left in model_agreement at ff. The leak is not in the model, so the model holds a full-scale conversion's crossing but not a window conversion's. A leak term in the model needs its rate along the ramp, and the rate read at V_START varies from -440 to +204 V/s across the sweep's copies at ff, because copies near their crossing at V_START also carry M_AMP's own settling.
-
-**No planted fault moves the model's INL past its limit yet.** The drain-hold amplifier's inverting input labelled VRAMP instead of RAMP bends the ramp (S1 of -955 /s against -66 /s at tt) and leaves gain and cover in range, but the model's INL moved only from +1.13 to -1.47 LSB at tt, because the ramp's bow opposes the crossing's own curvature. The ramp buffer's input pair with its n-well on VDD moved it to 1.24 LSB at tt (signoff sim runs with the schematic pixel). The second circuit fault stays open.
+**The selected pixel's photodiode leaks up at ff.** At ff 1.32 V 70 C a selected pixel's photodiode rises while M_AMP is off and its drain sits near VDD. In a plain run of the crossing sweep deck at ff with one more reading at V_START, it rose at 137 V/s for a photodiode at 0.48 V and at 204 V/s at 0.39 V, and at tt at 14.5 V/s and 16 V/s. The rate grows as the photodiode falls, so the leak comes from the drain side. In the same deck with M_RST's source on the photodiode instead of the drain it was unchanged (135.5 V/s at 0.48 V), and with M_AMP as a thick-oxide sg13_hv_nmos it was 0.1 V/s or less, so it is M_AMP's gate tunnelling from its drain. It also bends the crossing curve at ff (a2 of 0.25 /V against 0.07 /V at tt), because a lower photodiode crosses later and leaks faster, and that bend is the INL of 5.59 LSB left at ff (signoff sim run of model_inl). With the thick-oxide M_AMP none of the 16 copies, at photodiodes from 0.36 to 0.65 V, crossed before the ramp's end at 0.15 V, so it needs a photodiode well above the 0.80 V that the headroom at ss allows, and the fix is open. The model's crossing comes from a sweep whose ramp runs about 70 us from its reading to a mid-scale crossing, while a window conversion of the whole circuit runs about 9 us, so at ff the whole circuit's photodiode fell 5.4 mV further than the sweep's over the same 0.20 V of line (plain runs of the model_match decks at ff with the photodiode read at each crossing). The two crossings agree within 0.34 mV against the photodiode read at the crossing itself, and VREF, VBP and VBN agree within 0.1 mV. That is the -3 LSB left in model_agreement at ff. The leak is not in the model, so the model holds a full-scale conversion's crossing but not a window conversion's. A leak term in the model needs its rate along the ramp, and the rate read at V_START varies from -440 to +204 V/s across the sweep's copies at ff, because copies near their crossing at V_START also carry M_AMP's own settling.
 
 **Solver tolerance on floating photodiodes.** In the model's crossing sweep at reltol=1e-4 one copy's crossing moved by 6 mV when only the other copies' start levels changed, and at 1e-5 to 1e-7 it agreed within 0.3 uV, so the model's pixel decks run at 1e-5. The whole-circuit benches run at 1e-4 (3e-4 in the FPN decks) and were not rerun at 1e-5.
 
@@ -159,3 +159,5 @@ VBP moved by 1 mV at the window start and 0.1 mV at the trip, but with VBP held 
 **Window spread at tt near its limit.** With the 1u/16u discharge mirror, the cascoded buffer and each window case after its own previous row, window_spread at tt rose from 0.14 to 0.96 LSB, against 1 LSB (CI run), nearly all of it in the case that opens 2 codes above the crossing, whose reset code reads 0.8 to 1.1 codes earlier than the other three. A run with the 4u/4u mirror kept and the new bias read 0.13 LSB at tt, with the ramp's gain error after trim reaching -1.20 % at ff instead of -0.67 % (signoff sim runs of the window and ramp_trim benches). The discharge mirror's size so trades the ramp's gain drift against the window's spread, and this release keeps the 1u/16u mirror.
 
 **Previous-row mode.** In `make full-row` at tt the window row after a full row crossed 7 codes later than the scout, whose previous row was a window row. A full reset-level conversion runs the line to 0.15 V with the row's pixels conducting for about 80 us, which moves their photodiodes. Both conversions of a row move alike, so the CDS of the two rows differed by only 0.77 LSB, but the benches place every window from a scout whose previous row is a window row.
+
+**The ramp buffer's phase margin above V_START.** buffer_loop breaks the loop at 0.3 V only. In plain runs of its deck at ss with the pixels conducting, the phase margin read 70.2 deg at 0.45 V and 21.9 deg at 0.6 V (18.9 deg with the last output sink). The ramp never starts above the pad's 0.45 V, and park_level, not the buffer, holds idle lines at 0.52 V, so no row uses the buffer there. A pad level above V_START is outside this design.
