@@ -137,7 +137,7 @@ The model's INL did not follow the range. With the line straight (the ramp_line 
 
 ## Open
 
-**The selected pixel's photodiode leaks up at ff.** At ff 1.32 V 70 C a selected pixel's photodiode rises while M_AMP is off and its drain sits near VDD. In a plain run of the crossing sweep deck at ff with one more reading at V_START, it rose at 137 V/s for a photodiode at 0.48 V and at 204 V/s at 0.39 V, and at tt at 14.5 V/s and 16 V/s. The rate grows as the photodiode falls, so the leak comes from the drain side. In the same deck with M_RST's source on the photodiode instead of the drain it was unchanged (135.5 V/s at 0.48 V), and with M_AMP as a thick-oxide sg13_hv_nmos it was 0.1 V/s or less, so it is M_AMP's gate tunnelling from its drain. It also bends the crossing curve at ff (a2 of 0.25 /V against 0.07 /V at tt), because a lower photodiode crosses later and leaks faster, and that bend is the INL of 5.59 LSB left at ff (signoff sim run of model_inl). With the thick-oxide M_AMP none of the 16 copies, at photodiodes from 0.36 to 0.65 V, crossed before the ramp's end at 0.15 V, so it needs a photodiode well above the 0.80 V that the headroom at ss allows, and the fix is open. The model's crossing comes from a sweep whose ramp runs about 70 us from its reading to a mid-scale crossing, while a window conversion of the whole circuit runs about 9 us, so at ff the whole circuit's photodiode fell 5.4 mV further than the sweep's over the same 0.20 V of line (plain runs of the model_match decks at ff with the photodiode read at each crossing). The two crossings agree within 0.34 mV against the photodiode read at the crossing itself, and VREF, VBP and VBN agree within 0.1 mV. That is the -3 LSB left in model_agreement at ff. The leak is not in the model, so the model holds a full-scale conversion's crossing but not a window conversion's. A leak term in the model needs its rate along the ramp, and the rate read at V_START varies from -440 to +204 V/s across the sweep's copies at ff, because copies near their crossing at V_START also carry M_AMP's own settling.
+**The selected pixel's photodiode leaks up at ff.** At ff 1.32 V 70 C a selected pixel's photodiode rises while M_AMP is off and its drain sits near VDD. In a plain run of the crossing sweep deck at ff with one more reading at V_START, it rose at 137 V/s for a photodiode at 0.48 V and at 204 V/s at 0.39 V, and at tt at 14.5 V/s and 16 V/s. The rate grows as the photodiode falls, so the leak comes from the drain side. In the same deck with M_RST's source on the photodiode instead of the drain it was unchanged (135.5 V/s at 0.48 V), and with M_AMP as a thick-oxide sg13_hv_nmos it was 0.1 V/s or less, so it is M_AMP's gate tunnelling from its drain. It also bends the crossing curve at ff (a2 of 0.25 /V against 0.07 /V at tt), because a lower photodiode crosses later and leaks faster, and that bend is the INL of 5.59 LSB left at ff (signoff sim run of model_inl). With the thick-oxide M_AMP none of the 16 copies, at photodiodes from 0.36 to 0.65 V, crossed before the ramp's end at 0.15 V, so it needs a photodiode well above the 0.80 V that the headroom at ss allows, and the fix is open. The model's crossing comes from a sweep whose ramp runs about 70 us from its reading to a mid-scale crossing, while a window conversion of the whole circuit runs about 9 us, so at ff the whole circuit's photodiode fell 5.4 mV further than the sweep's over the same 0.20 V of line (plain runs of the model_match decks at ff with the photodiode read at each crossing). The two crossings agree within 0.34 mV against the photodiode read at the crossing itself, and VREF, VBP and VBN agree within 0.1 mV. That is the -3 LSB left in model_agreement at ff. The leak is not in the model, so the model holds a full-scale conversion's crossing but not a window conversion's. A leak term in the model was tried: each sweep copy's drift read at V_START from 17.6 to 19.199 us, fitted as dV_PD/dt = r0 - k (V_PD - 0.5 V) over the copies that cross below 0.34 V (121.7 V/s and 767 /s at ff, 41.3 V/s and 37 /s at ss), the crossing curve refitted on each copy's drifted level at its trip, R carried back to the end of rr, and the model's photodiode drifting while its row is selected, rr is low and M_AMP is off. model_match then read 0, +7 and +8 LSB at tt, ss and ff (signoff sim runs), worse than without it at ss and ff. At ss the held reading drifts 40 V/s in every copy alike, where the whole circuit agreed without any drift, so a reading on a held line right after the off-state steps is not the leak that acts along the ramp. The model keeps no leak term, and the rate along the ramp needs its own bench, for example the same copies on two ramps of different slope.
 
 **Solver tolerance on floating photodiodes.** In the model's crossing sweep at reltol=1e-4 one copy's crossing moved by 6 mV when only the other copies' start levels changed, and at 1e-5 to 1e-7 it agreed within 0.3 uV, so the model's pixel decks run at 1e-5. The whole-circuit benches run at 1e-4 (3e-4 in the FPN decks) and were not rerun at 1e-5.
 
