@@ -42,7 +42,7 @@ Two conversions read the same code only if they start from the same column state
 |---|---|
 | ramp_generator | the 16:1 discharge mirror is 1u/16u, with a lower gm/Id and more area than 4u/4u, so the trim absorbs its mismatch at 27 C and 1.2 V and little of it drifts to the other corners |
 | bias, ramp branch | IBIAS_R's copy of the input diode has its drain held at the diode's own by a small PMOS amplifier on its cascode gate, whose tail hangs on the turnaround and not on VBP |
-| ramp_buffer | a two-stage Miller op-amp with its NMOS mirror load cascoded and its output stage at 1.5 times the earlier current, so the line sits 0.08 mV higher against the ramp while a dark row's 19.7 uA flows (plain run of the history deck at ff) |
+| ramp_buffer | a two-stage Miller op-amp with its NMOS mirror load cascoded and its output sink at 90u/2u, near weak inversion, so the sink stays saturated down to the ramp's 0.15 V and the follower range reaches 0.13 V at ff (buffer_range, signoff sim run). The line sits 0.14 mV higher against the ramp while a dark row's current flows (plain runs of the buffer_range deck at ff) |
 
 ## Results
 
