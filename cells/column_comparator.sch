@@ -142,3 +142,24 @@ C {lab_pin.sym} 870 -370 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 870 -400 0 1 {name=l28 lab=VSS}
 T {Output sink, a quarter unit (about 75 nA): the only static current
 after the crossing, and still fast enough to reset OUT within a period.} 920 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -550 0 0 {name=M8
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
+}
+C {lab_pin.sym} 1270 -580 0 1 {name=l29 lab=VSIG}
+C {lab_pin.sym} 1230 -550 0 0 {name=l30 lab=VREF}
+C {lab_pin.sym} 1270 -520 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 1270 -550 0 1 {name=l32 lab=VDD}
+T {VSIG clamp, 0.5u/0.5u: holds VSIG about 0.4 V above VREF while M_AMP is off.
+M_AMP's thin gate oxide leaks from its drain into the floating photodiode,
+6 to 7 times less at 0.9 V than at VDD (ff 70 C). It is off in the pixel reset, where VSIG sits 50 mV above VREF,
+and at the trip. It takes I_LOAD to VSS until M_AMP turns on, about 0.19 uW a column.} 1320 -570 0 0 0.2 0.2 {}

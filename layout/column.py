@@ -202,7 +202,7 @@ def main():
 
 
 def draw_readout(top):
-    """Comparator and load, from the bottom edge up to the pixel array."""
+    """Comparator, clamp and load, from the bottom edge up to the pixel array."""
     # VSS rail
     box(top, "Metal3", 0, 0.3, WIDTH, 0.9)
     via(top, "Via2", 0.4, 0.6, lower=(0.4, 0.39))
@@ -317,6 +317,22 @@ def draw_readout(top):
     box(top, "Metal3", 0, vdd_y - 0.2, WIDTH, vdd_y + 0.2)
     via(top, "Via2", m4.right, vdd_y)
     label(top, "Metal3", "VDD", 5.0, vdd_y)
+
+    # Clamp M8, 0.5u/0.5u: VSS on the left, VSIG on the right, gate on VREF
+    clamp = Mos(top, "pmos", 7.0, 12.7, 0.5, 0.5)
+    # Join its pSD to the load's, since the 0.2 um gap between them breaks pSD.b
+    box(top, "pSD", clamp.x - 0.18, clamp.top + 0.3, clamp.x + 1.36, LOAD_Y - 0.3)
+    y = clamp.gate_contact(top, above=False)
+    via(top, "Via1", clamp.gate, y)
+    via(top, "Via2", clamp.gate, 9.2)
+    box(top, "Metal2", clamp.gate - 0.2, 9.0, clamp.gate + 0.2, y + 0.195)
+    via(top, "Via1", clamp.right, clamp.y + 0.25, lower=(0.21, 0.31))
+    box(top, "Metal2", clamp.right - 0.195, clamp.y + 0.105, 9.6, clamp.y + 0.395)
+    # Take the clamp's drain to the VSS line over the VDD bar
+    box(top, "Metal1", clamp.left - 0.08, clamp.top, clamp.left + 0.08, 13.655)
+    stack(top, clamp.left, 13.5, "Metal1", "Metal3", lower=(0.29, 0.31))
+    box(top, "Metal3", 0.2, 13.3, clamp.left + 0.195, 13.7)
+    via(top, "Via2", 0.4, 13.5, lower=(0.4, 0.39))
 
     # Load M1, 0.5u/8u: VDD on the left, VSIG on the right, gate on VBP
     load = Mos(top, "pmos", 0.66, LOAD_Y, 0.5, 8)
