@@ -197,14 +197,17 @@ def crossings(bench, starts):
 
 
 def reset_residue(bench, starts):
-    """R after a reset at the pixel reset level, and after the trim's reset at 0.22 V - 32 LSB."""
+    """R after a reset at the pixel reset level and after the trim's reset at 0.22 V - 32 LSB, against the held line."""
     body = [f".param start17={starts[0]:.6f} start18={starts[1]:.6f}",
             ".include " + str(pixel_deck(bench, "reset_residue.sp", drawn_pixel(bench)))]
     figures = nyacol_measure.parse_figures(bench.run("reset_residue", body))
     before = nyacol_measure.require(figures, ["before_reset17", "before_reset18"], "reset_residue")
     print(f"reset_residue: photodiodes before the reset at {before[0]:.4f} V and {before[1]:.4f} V", flush=True)
     copies = read_copies(figures, [17, 18], "reset_residue")
-    return {"reset_residue_v": copies[17][1] - RESET_LEVELS[0], "reset_residue_trim_v": copies[18][1] - RESET_LEVELS[1]}
+    # Take R against the line as held through the reset, which the model's own line level stands for
+    held = nyacol_measure.require(figures, ["line_held17", "line_held18"], "reset_residue")
+    print(f"reset_residue: line held at {held[0]:.5f} V and {held[1]:.5f} V in the reset", flush=True)
+    return {"reset_residue_v": copies[17][1] - held[0], "reset_residue_trim_v": copies[18][1] - held[1]}
 
 
 def report(figures):
