@@ -34,7 +34,7 @@ Two conversions read the same code only if they start from the same column state
 | VREF | a replica of M_AMP in reset (16 copies at four times I_LOAD) on the selected line's sense node, so it sits n U_T ln 4 (45 to 57 mV) below the pixel's reset level and follows the line, the process and the temperature |
 | VBP | the load reference at 4.8 uA (32 load copies) with 20 pF of cap_cmim to VDD, so a row's swing moves it by about 15 mV and it recovers in about 0.15 us |
 | idle row lines | park_level, a follower on a diode stack at 0.53 to 0.59 V, 0.17 uA, independent of VRAMP |
-| VSIG | no precharge. It reaches its own equilibrium within each ramp reset (three attempts at a precharge or clamp are in doc/design_failures.md) |
+| VSIG | no precharge. A 0.5u/0.5u PMOS from VSIG to VSS with its gate on VREF clamps it about 0.4 V above VREF while M_AMP is off, so M_AMP's drain stays near 0.9 V at ff and its thin gate oxide leaks six times less into the photodiode. The clamp is off in the pixel reset and at the trip |
 
 ## Ramp chain
 
@@ -124,7 +124,7 @@ layout/column.py places the kit's PCells and draws every wire by coordinates. `m
 | Cell | 10.0 um by 195.5 um |
 | Pixels | 16 at a 10 um pitch, one dummy at each end, all in one orientation, the photodiode area left free |
 | Lines | VSIG and VSS on Metal2 along the column; rs, rr, VDD and the biases on Metal3 across it; each ramp line on TopMetal1, 3 um wide |
-| Readout | comparator (pair as A B B A fingers with a dummy at each end) and load below the array |
+| Readout | comparator (pair as A B B A fingers with a dummy at each end), VSIG clamp and load below the array |
 | Ports | labelled on metal in the order of spice/column.spice |
 
 ## Pins
@@ -185,7 +185,7 @@ model/nyacol_model.sv is the macro as its equations around the product logic (rt
 
 V_PD is the photodiode's level with M_AMP off, read with the line at 0.75 V and 0.65 V and carried to V_START along that coupling. A level read at V_START itself includes the inversion charge of a pixel that already conducts there, which bent the crossing curve by up to 25 LSB near the dark end (doc/design_failures.md, Model).
 
-scripts/model_parameters.py runs the block simulations at the bench's corner: the ramp generator and buffer on the 16-segment row line (S0, S1, D), 16 floating-photodiode copies of the drawn pixel with load and comparator on a bench ramp (a0, a1, a2, t_comp), and two pixel resets (R at the pixel reset level and at the trim's). benches/model_tester.sv holds the clock, pins and VRAMP around the model for the model's benches.
+scripts/model_parameters.py runs the block simulations at the bench's corner: the ramp generator and buffer on the 16-segment row line (S0, S1, D), 16 floating-photodiode copies of the drawn pixel with load and comparator on a bench ramp (a0, a1, a2, t_comp), and two pixel resets (R at the pixel reset level and at the trim's, each on a line driven through the ramp buffer with the row's other 127 pixels lumped on it, taken against the line as held through the reset). benches/model_tester.sv holds the clock, pins and VRAMP around the model for the model's benches.
 
 | Bench file | What it does |
 |---|---|

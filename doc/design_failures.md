@@ -109,6 +109,8 @@ The model's INL did not follow the range. With the line straight (the ramp_line 
 
 **Idle pixels drifted toward the park level.** With idle lines parked at 0.51 V (tt), a dark pixel reselected after 5.25 ms crossed 5.8 LSB (tt), 2.4 LSB (ss) and 10.0 LSB (ff) away from one idle for 20 us, through M_AMP's gate leakage towards its source and drain (idle bench, first cut of park_level). Four follower devices instead of one raise the park level by about 45 mV, nearer the dark photodiode, and the shift fell to 3.8, 1.6 and 2.8 LSB.
 
+**M_AMP's gate leaked into the photodiode at ff.** At ff 1.32 V 70 C a selected pixel's photodiode rose while M_AMP was off and its drain sat near VDD. In a plain run of the crossing sweep deck at ff with one more reading at V_START, it rose at 137 V/s for a photodiode at 0.48 V and at 204 V/s at 0.39 V, and at tt at 14.5 V/s and 16 V/s. With M_RST's source on the photodiode instead of the drain it was unchanged, and with M_AMP as a thick-oxide sg13_hv_nmos it was 0.1 V/s or less, so it was M_AMP's gate tunnelling from its drain. A plain run of one M_AMP at ff 70 C with its gate at 0.45 V and its source at 0.40 V read 0.12 pA with the drain at 0.7 V, 0.51 pA at 0.9 V and 3.36 pA at 1.3 V. A lower photodiode crossed later and leaked faster, which bent the crossing curve (a2 of 0.25 /V at ff against 0.07 /V at tt) and left the model's INL at 5.59 LSB at ff (signoff sim run of model_inl). A thick-oxide M_AMP never crossed before the ramp's end. The fix is a 0.5u/0.5u PMOS from VSIG to VSS with its gate on VREF, in the comparator cell and in the far columns. It holds VSIG about 0.4 V above VREF while M_AMP is off, so the drain sits near 0.9 V at ff instead of VDD, and it is off in the pixel reset (VSIG 50 mV above VREF) and at the trip. The INL then read 0.84, 0.86 and 1.31 LSB at tt, ss and ff, with a2 of 0.073 /V at ff (signoff sim runs of model_inl). It costs about 0.19 uW a column while M_AMP is off. The clamp also made the far columns' swing at their crossing smaller, and banding_cds at ff went from -1.21 to -0.35 LSB and banding_reset from 0.44 to 0.03 LSB (signoff sim run of the history bench at ff). The earlier clamp from a second replica (above) sat only 25 mV above the reset level. This one sits a PMOS threshold above VREF.
+
 ## Simulation
 
 **Reset levels depended on the time step.** In the column_fpn bench at tt, two of 16 identical pixels read their reset 1 and 5 codes late, and the column's mean moved by 2 codes between a 10 ns and a 5 ns step limit. ngspice's charge tolerance (chgtol) defaults to 1e-14 C, which is 1 mV on a 10 fF photodiode, so the charge injected by M_RST was integrated loosely. Every configuration and the plain runs now set chgtol=1e-15, with device bypass on. With it every pixel reads alike, and the column's CDS is within 0.17 LSB of a run with 5 ns steps. chgtol=1e-17 agreed within 0.01 LSB but doubled the whole-circuit run time.
@@ -135,9 +137,11 @@ The model's INL did not follow the range. With the line straight (the ramp_line 
 
 **No planted fault moved the model's INL past its limit.** The drain-hold amplifier's inverting input labelled VRAMP instead of RAMP bends the ramp (S1 of -955 /s against -66 /s at tt), but the model's INL moved only from +1.13 to -1.47 LSB at tt with the schematic pixel and read 1.57 LSB with the drawn pixel and the present buffer (signoff sim runs), because the ramp's bow opposes the crossing's own curvature. The ramp buffer's input pair with its n-well on VDD gave 1.24 LSB at tt. M_OUT at 6u/3u or 90u/20u left the line off V_START or short of 0.16 V, so model_inl could not measure at all. The model's fault is instead the trim switch of bit 3 on TRIM3 rather than its inverse (tests/faults/trim_bit3_inverted.patch). The DAC is then not monotonic, the model's search picks code 16 at tt with its own gain error after trim at -11.4 %, and ramp_gain reads -11.5 % at that code (signoff sim run of ramp_trim with the patch).
 
-## Open
+**The model missed the leak along a window conversion.** Before the clamp, the model's crossing came from a sweep whose ramp ran about 70 us from its reading to a mid-scale crossing, while a window conversion of the whole circuit ran about 9 us, so at ff the whole circuit's photodiode fell 5.4 mV further than the sweep's over the same 0.20 V of line (plain runs of the model_match decks at ff with the photodiode read at each crossing). That was the -3 LSB in model_agreement at ff. A leak term in the model was tried: each sweep copy's drift read at V_START from 17.6 to 19.199 us, fitted as dV_PD/dt = r0 - k (V_PD - 0.5 V) over the copies that cross below 0.34 V (121.7 V/s and 767 /s at ff, 41.3 V/s and 37 /s at ss), the crossing curve refitted on each copy's drifted level at its trip, R carried back to the end of rr, and the model's photodiode drifting while its row is selected, rr is low and M_AMP is off. model_match then read 0, +7 and +8 LSB at tt, ss and ff (signoff sim runs), worse than without it at ss and ff, because a reading on a held line right after the off-state steps is not the leak that acts along the ramp. The model keeps no leak term, and the VSIG clamp (Column state and references) removed most of the leak instead.
 
-**The selected pixel's photodiode leaks up at ff.** At ff 1.32 V 70 C a selected pixel's photodiode rises while M_AMP is off and its drain sits near VDD. In a plain run of the crossing sweep deck at ff with one more reading at V_START, it rose at 137 V/s for a photodiode at 0.48 V and at 204 V/s at 0.39 V, and at tt at 14.5 V/s and 16 V/s. The rate grows as the photodiode falls, so the leak comes from the drain side. In the same deck with M_RST's source on the photodiode instead of the drain it was unchanged (135.5 V/s at 0.48 V), and with M_AMP as a thick-oxide sg13_hv_nmos it was 0.1 V/s or less, so it is M_AMP's gate tunnelling from its drain. It also bends the crossing curve at ff (a2 of 0.25 /V against 0.07 /V at tt), because a lower photodiode crosses later and leaks faster, and that bend is the INL of 5.59 LSB left at ff (signoff sim run of model_inl). With the thick-oxide M_AMP none of the 16 copies, at photodiodes from 0.36 to 0.65 V, crossed before the ramp's end at 0.15 V, so it needs a photodiode well above the 0.80 V that the headroom at ss allows, and the fix is open. The model's crossing comes from a sweep whose ramp runs about 70 us from its reading to a mid-scale crossing, while a window conversion of the whole circuit runs about 9 us, so at ff the whole circuit's photodiode fell 5.4 mV further than the sweep's over the same 0.20 V of line (plain runs of the model_match decks at ff with the photodiode read at each crossing). The two crossings agree within 0.34 mV against the photodiode read at the crossing itself, and VREF, VBP and VBN agree within 0.1 mV. That is the -3 LSB left in model_agreement at ff. The leak is not in the model, so the model holds a full-scale conversion's crossing but not a window conversion's. A leak term in the model was tried: each sweep copy's drift read at V_START from 17.6 to 19.199 us, fitted as dV_PD/dt = r0 - k (V_PD - 0.5 V) over the copies that cross below 0.34 V (121.7 V/s and 767 /s at ff, 41.3 V/s and 37 /s at ss), the crossing curve refitted on each copy's drifted level at its trip, R carried back to the end of rr, and the model's photodiode drifting while its row is selected, rr is low and M_AMP is off. model_match then read 0, +7 and +8 LSB at tt, ss and ff (signoff sim runs), worse than without it at ss and ff. At ss the held reading drifts 40 V/s in every copy alike, where the whole circuit agreed without any drift, so a reading on a held line right after the off-state steps is not the leak that acts along the ramp. The model keeps no leak term, and the rate along the ramp needs its own bench, for example the same copies on two ramps of different slope.
+**The reset residue came from a stiff line.** With the leak gone, model_match read +3 LSB at ff, and the whole circuit's reset conversion crossed 4 codes later than the model's (signoff sim run). Plain runs of the model_match and reset_residue decks at ff with the line, photodiode and VSIG saved showed the same gate voltage at the trip in both, but a photodiode left 1 mV lower against the line after rr fell in the whole circuit. The rr edge of the whole row pulls the line down by 1.5 mV through the buffer while M_AMP is still diode-connected, and the residue bench drove its line from a source through 100 Ohm. Each copy of the residue bench now drives its line through the ramp buffer and select switch with the row's other 127 pixels lumped on it, and R is taken against the line as held through the reset. The crossing then sat 24.6 mV below the held line against 24.8 mV in the whole circuit (plain runs), and model_match read +1, 0 and -1 LSB at tt, ss and ff (signoff sim runs).
+
+## Open
 
 **Solver tolerance on floating photodiodes.** In the model's crossing sweep at reltol=1e-4 one copy's crossing moved by 6 mV when only the other copies' start levels changed, and at 1e-5 to 1e-7 it agreed within 0.3 uV, so the model's pixel decks run at 1e-5. The whole-circuit benches run at 1e-4 (3e-4 in the FPN decks) and were not rerun at 1e-5.
 
