@@ -161,5 +161,5 @@ C {lab_pin.sym} 1270 -520 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1270 -550 0 1 {name=l32 lab=VDD}
 T {VSIG clamp, 0.5u/0.5u: holds VSIG about 0.4 V above VREF while M_AMP is off.
 M_AMP's thin gate oxide leaks from its drain into the floating photodiode,
-6 to 7 times less at 0.9 V than at VDD (ff 70 C). It is off in the pixel reset, where VSIG sits 50 mV above VREF,
+6 to 7 times less at 0.9 V than at VDD (ff 70 C). It is off in the pixel reset, where VSIG sits about 45 mV above VREF,
 and at the trip. It takes I_LOAD to VSS until M_AMP turns on, about 0.19 uW a column.} 1320 -570 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ The plan of nyacol was reviewed before any circuit was designed, by reading the 
 and working concrete cases through it at the worst corners. A second reading of the plan added two cases
 (R12 and R13). This table keeps each failing case, its severity, the fix that went into the design, and the
 bench that covers it with its figure. Figures name their run: ``CI`` is the sign-off run of ``make check``
-in this release's CI run (and, for rows whose benches did not change, the local run before it) (``build/signoff/nyacol/spec/table.md``), and the other runs are named in the row.
+in this release's CI run (``build/signoff/nyacol/spec/table.md``), and the other runs are named in the row.
 
 .. list-table::
    :header-rows: 1
@@ -35,22 +35,22 @@ in this release's CI run (and, for rows whose benches did not change, the local 
      - The 5-step MSB-first trim search truncates by up to one DAC step, 1.58% of gain error with drift.
      - blocker
      - Sixth measurement at c + 1, the nearer difference kept; cascoded DAC units and bias mirrors.
-     - ramp_trim prints trim_code, d_code_diff, d_next_diff and gain_error_pct -0.41% (tt), +0.60% (ss), -0.29% (ff), CI. ramp_trim now searches on the model (benches/trim_procedure_tb.sv) with each code's slope from transistor runs at 27 C and 1.2 V, and sweeps the untrimmed slope from 0.8 to 1.2 of nominal: worst gain error after trim -0.69 % at tt, ss and ff, and with three mismatch samples -0.40 to +0.53 % (tt), -0.27 to +0.46 % (ss) and -0.67 to +0.34 % (ff) at the corner (row ramp_gain_mismatch, signoff sim runs of ramp_trim with the pixel reset at 0.22 V).
+     - ramp_trim prints trim_code, d_code_diff, d_next_diff and gain_error_pct -0.28 % (tt), +0.15 % (ss), -1.03 % (ff), CI. ramp_trim now searches on the model (benches/trim_procedure_tb.sv) with each code's slope from transistor runs at 27 C and 1.2 V, and sweeps the untrimmed slope from 0.8 to 1.2 of nominal: worst gain error after trim -0.69 % at tt, ss and ff, and with three mismatch samples -0.40 to +0.53 % (tt), -0.27 to +0.46 % (ss) and -0.67 to +0.34 % (ff) at the corner (row ramp_gain_mismatch), CI.
    * - R5
      - Trim conversions starting at 0.40 and 0.65 V leave the buffer's input range and can need more than 511 counts.
      - major
      - Trim starts at 0.20 and 0.45 V; a count saturated at 511 reads as a slow slope. The pixel is reset at 0.22 V, because after a reset at 0.20 V a slow part's reset count of 85 left the right code's signal count at 511 or past it.
-     - ramp_trim searches with those starts and reads a saturated count as 511, and its model bench sweeps the untrimmed slope from 0.8 to 1.2 of nominal; cover_low_pct 21.6% and cover_high_pct 21.1% at worst, CI. With the pixel reset at 0.20 V a mismatch sample at ss read -1.59 % (CI), and with it at 0.22 V the reset counts are 51 to 54 at ss and the three samples read -0.27 to +0.46 % (signoff sim run).
+     - ramp_trim searches with those starts and reads a saturated count as 511, and its model bench sweeps the untrimmed slope from 0.8 to 1.2 of nominal; cover_low_pct 21.7 % and cover_high_pct 21.2 % at worst, CI. With the pixel reset at 0.20 V a mismatch sample at ss read -1.59 % (CI), and with it at 0.22 V the reset counts are 51 to 54 at ss and the three samples read -0.27 to +0.46 % (signoff sim run).
    * - R6
      - Window mode moved the pixel reset level with VRAMP, so one window code could not cover both conversions.
      - blocker
      - VRAMP held at V_START through the pixel reset; separate WIN_SIGNAL and WIN_RESET; VRAMP source below 10 kOhm.
-     - row bench at tt: reset_level_v 0.4307 V against 0.431 V, reset_above_window 9 (4 to 12 expected), CI.
+     - row bench at tt: reset_level_v 0.4315 V against 0.431 V, reset_above_window 9 (4 to 12 expected), CI.
    * - R7
      - The buffer's phase margin was judged on the light load only; after the row crosses the line carries about 4.5 pF.
      - major
      - Loop run at both states with the select switches; line copies carry their columns' VSIG capacitance; the lower margin is the figure.
-     - buffer_loop: phase_margin_deg 81.3 deg (tt), 82.9 deg (ss), 76.5 deg (ff), CI. rowline prints ringing_mv.
+     - buffer_loop: phase_margin_deg 88.9 deg (tt), 90.2 deg (ss), 84.2 deg (ff), CI. rowline prints ringing_mv.
    * - R8
      - A 16-row FPN sample with the clock and co-simulated logic takes about 48 minutes.
      - major
@@ -60,17 +60,17 @@ in this release's CI run (and, for rows whose benches did not change, the local 
      - With the ramp ending at 0.10 V the weak-inversion discharge mirror bends the last codes, which a constant-slope model hides.
      - major
      - Ramp end at 0.15 V; mirror drain held at RAMP by a small amplifier.
-     - ramp_trim: linearity_lsb 0.035 LSB (tt), 0.124 LSB (ff), CI. The model takes S0 and S1 from the ramp generator and buffer on the row line. model_inl: 0.89 LSB (tt), 0.82 LSB (ss), 3.85 LSB (ff, not met, pending) in the last CI run of this work; at ff the buffer's follower error bends the line's last 0.04 V.
+     - ramp_trim: linearity_lsb 0.026 LSB (tt), 0.121 LSB (ff), CI. The model takes S0 and S1 from the ramp generator and buffer on the row line. model_inl: 0.86 LSB (tt), 0.86 LSB (ss), 1.29 LSB (ff), CI. Before the VSIG clamp, M_AMP's gate leak from a drain at VDD bent the crossing at ff and the INL read 5.59 LSB (doc/design_failures.md, Column state and references).
    * - R10
      - The ramp line couples into the floating photodiode (k about 3%), so a DC-forced V_X sweep misses 23 to 29 mV.
      - major
      - V_X is taken with the photodiode floating. The row bench reads it as the line's level at the comparator's trip in the run.
-     - pixel bench: coupling_k 0.091 at ss (M_AMP off, line from 0.6 V to VDD); row bench at tt: pd_signal_v, pd_reset_v and cds_error_lsb 0.64 LSB, CI.
+     - pixel bench: coupling_k 0.091 at ss (M_AMP off, line from 0.6 V to VDD); row bench at tt: pd_signal_v, pd_reset_v and cds_error_lsb 0.32 LSB, CI.
    * - R11
      - A short-channel PMOS input pair tops out at 0.41 to 0.49 V at ss 1.08 V 0 C.
      - major
      - PMOS pair 20/1 um with its n-well on the common source.
-     - buffer_range at ss: input_top_v 0.683 V (row buffer_input_top, at least 0.55 V), CI.
+     - buffer_range at ss: input_top_v 0.688 V (row buffer_input_top, at least 0.55 V), CI.
    * - R12
      - A very bright pixel reads CDS = 0: the signal conversion sees no crossing (511), the reset conversion of a pixel still discharging by light sees none either (511), and 511 - 511 = 0 reads as black.
      - major
@@ -80,13 +80,13 @@ in this release's CI run (and, for rows whose benches did not change, the local 
      - The gain row is judged at the code the model's search picks, but ramp_trim searches on the ramp alone; the real procedure's second count includes the M_RST step and latency and can saturate, so it may pick a code about 3% fast.
      - major
      - The trim search runs on the model, with each code's slope from the ramp generator's transistor runs and the reset residues at both reset levels from pixel resets, all at 27 C and 1.2 V of the corner's process. ramp_trim then runs the transistor ramp at the corner with the code that the model picked.
-     - ramp_trim (scripts/ramp_trim_bench.py): trim_code 15 at tt and 8 at ff, gain_error_pct -0.28 % (tt), +0.15 % (ss), -1.03 % (ff), last CI run of this work.
+     - ramp_trim (scripts/ramp_trim_bench.py): trim_code 15 at tt, 22 at ss and 8 at ff, gain_error_pct -0.28 % (tt), +0.15 % (ss), -1.03 % (ff), CI.
 
 The reviewers also found sound, and this release did not contradict: the code order and sign (CDS positive
 for light), the cancellation of M_AMP's threshold in CDS, the slope and timing arithmetic, the row-line drop,
-column power (0.71 uW in CI against 0.8 uW planned) and ramp, buffer and driver power (188 uW in CI against
+column power (0.73 uW in CI against 0.8 uW planned, the VSIG clamp included) and ramp, buffer and driver power (188 uW in CI against
 80 uW planned, after the buffer's current was raised and its load cascoded for the banding case). The buffer's load step is printed by
-rowline as load_step_lsb (0.31 LSB at tt, CI), above the plan's 0.24 mV, and has no limit.
+rowline as load_step_lsb (0.18 LSB at tt and 0.27 LSB at ff, CI), above the plan's 0.24 mV, and has no limit.
 
 Review of the first cut
 -----------------------
@@ -109,27 +109,27 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - VREF followed VDD while VSIG after a pixel reset sits at V_PD, so at ff 1.32 V 70 C the reset conversion never tripped, and at ss a window opened with VSIG only 10 to 50 mV above VREF.
      - blocker
      - VREF from a replica of M_AMP held in reset on the selected line's sense node, 16 copies at four times I_LOAD, so it sits n U_T ln 4 below the pixel's reset level at every corner and follows the line.
-     - row: cds_error_lsb 2.06 (tt), 0.55 (ss), -0.12 (ff), 1.23 at 1.0 V, rows conversion_typical and conversion_corners, CI. The trim's first conversion, with the pixel reset at VRAMP = 0.22 V and converted from 0.20 V, trips 29.2 codes in at tt, 27 C 1.2 V (row trim_start_trip, signoff sim run), and trips 56.7 codes in at ff with the reset at 0.20 V (CI).
+     - row: cds_error_lsb 0.32 (tt), 1.72 (ss), 0.09 (ff), 0.62 at 1.0 V, rows conversion_typical and conversion_corners, CI. The trim's first conversion, with the pixel reset at VRAMP = 0.22 V and converted from 0.20 V, trips 28.4 codes in at tt and 24.7 codes in at ff, 27 C 1.2 V (row trim_start_trip), CI.
    * - F13
      - A conversion's trip depended on where VSIG started, and the FPN pre-reset left rows in different states, so 15 of 16 dark signal conversions at ss missed their windows.
      - blocker
-     - Every row is reset by a whole previous row (reset conversion included), with the same interval and exposure for every row. A precharge or clamp of VSIG was tried three ways and each made the start worse (doc/design_failures.md, section Column state and references). With VREF from the replica and VBP stiff, VSIG reaches its own equilibrium within each ramp reset, and the window bench shows that the code does not depend on where the window opens.
-     - fpn_dark sigma_lsb 0.25 to 0.50 LSB and fpn_mid 0.40 to 0.45 LSB at ss over three samples (CI), with each pixel's V_PD and VSIG printed after its previous row, after its own reset and at each window start. The drawn column alone: column_fpn_dark 0.34 to 0.37 LSB, CI. Reset lag after a saturated photodiode 0.00 to 0.01 LSB (row reset_lag, at most 0.5 LSB), CI.
+     - Every row is reset by a whole previous row (reset conversion included), with the same interval and exposure for every row. A precharge or clamp of VSIG near the reset level was tried three ways and each made the start worse (doc/design_failures.md, section Column state and references). The clamp now in the comparator cell sits a PMOS threshold above VREF, for M_AMP's gate leak, and is off near the crossing. With VREF from the replica and VBP stiff, VSIG reaches its own equilibrium within each ramp reset, and the window bench shows that the code does not depend on where the window opens.
+     - fpn_dark sigma_lsb 0.34 to 0.51 LSB and fpn_mid 0.40 to 0.50 LSB at ss over three samples (CI), with each pixel's V_PD and VSIG printed after its previous row, after its own reset and at each window start. The drawn column alone: column_fpn_dark 0.25 to 0.34 LSB, CI. Reset lag after a saturated photodiode 0.00 LSB at every corner (row reset_lag, at most 0.5 LSB), CI.
    * - F14
      - VBP was kicked by 50 to 70 mV whenever the row's column lines swung together, and was still settling 13 us after the start.
      - blocker
      - 20 pF of cap_cmim from VBP to VDD, and the load reference at 4.8 uA (32 load copies), so VBP recovers with a time constant near 0.15 us. Benches start their first row at 15 us.
-     - VBP's largest excursion during a row, vbp_excursion_mv 15.8 mV in the row bench at tt, CI. Banding with the other 127 columns dark against saturated, every measured row after the same idle gap: reset -0.17 to 0.49 LSB and dark CDS 0.00 (tt), -0.13 (ss) and -1.18 (ff, out of reach after three attempts, listed) LSB (rows banding_reset and banding_cds, at most 0.5 LSB), CI. The ramp buffer's load is now cascoded, so its share at ff fell from 0.28 to 0.08 mV (plain run); the rest comes from the row driver's rr level.
+     - VBP's largest excursion during a row, vbp_excursion_mv 15.6 mV in the row bench at tt (18.1 mV at ff), CI. Banding with the other 127 columns dark against saturated, every measured row after the same idle gap: reset -0.18 to 0.03 LSB and dark CDS 0.00 (tt), -0.03 (ss) and -0.35 (ff) LSB (rows banding_reset and banding_cds, at most 0.5 LSB), CI. The dark CDS at ff read -1.18 LSB before the VSIG clamp, which now keeps the far columns' lines about 0.4 V above VREF before their crossing instead of at VDD.
    * - F15
      - Idle lines at VDD charged the floating photodiodes through M_AMP's gate overlap.
      - blocker
      - park_level holds idle lines at a fixed level from a follower on a diode stack (0.17 uA), which does not follow VRAMP. The follower is four 4/1 um devices so the level sits near the dark photodiode.
-     - idle: idle_shift_lsb -3.82 (tt), -1.59 (ss), -2.81 LSB (ff) after 5.25 ms against 20 us, drift -0.40 mV/ms at tt (row idle_shift, at most 4 LSB); park_v 0.547 V at tt (row park_level), CI.
+     - idle: idle_shift_lsb -3.83 (tt), -1.59 (ss), -2.80 LSB (ff) after 5.25 ms against 20 us, drift -0.40 mV/ms at tt (row idle_shift, at most 4 LSB); park_v 0.547 V at tt (row park_level), CI.
    * - F16
      - Window mode was assumed, not shown, to stand in for full-ramp conversions.
      - major
      - Shown on the whole circuit.
-     - window, each case after a previous row like the scout's: window_spread_lsb 0.96 (tt), no value (the 2-code case finds the comparator set; out of reach after three precharge attempts, listed) (ss), 0.71 LSB (ff) for crossings 2, 4, 8 and 12 codes into the window (row window_spread, at most 1 LSB), CI. ``make full-row`` at tt: full_minus_window_lsb 0.77 LSB (a plain run with the column's schematic, outside CI).
+     - window, each case after a previous row like the scout's: window_spread_lsb 0.33 LSB (ff) for crossings 2, 4, 8 and 12 codes into the window, and no value at tt and ss, where the 2-code case's reset window finds the comparator set (row window_spread, at most 1 LSB, out of reach after three precharge and clamp attempts, listed in signoff/pending), CI. ``make full-row`` at tt: full_minus_window_lsb 0.77 LSB (a plain run with the column's schematic, outside CI).
    * - F17
      - The ramp generator's drain-hold amplifier is a feedback loop with no stability run.
      - major
@@ -139,9 +139,9 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - The CI time of the FPN runs was not recomputed.
      - major
      - FPN samples only at ss. The column-alone bench drives its lines from the bench. The bench wall times are a table in the README.
-     - The bench-driven whole-circuit decks and the row bench limit the step to 100 ns instead of 40 and 20 ns, and the whole-circuit runs solve with KLU. CI on a fresh clone with an empty HOME took 24.3 minutes on 8 cores (31.0 minutes in the release before). The runs take 180 minutes of one core, and the six FPN samples take 15.7 to 17.3 minutes each. The README's table gives each bench's wall time.
+     - The bench-driven whole-circuit decks and the row bench limit the step to 100 ns instead of 40 and 20 ns, and the whole-circuit runs solve with KLU. The runs take 224 minutes of one core, and the six FPN samples take 18.4 to 20.8 minutes each, so `make check` in the working tree of this release took 29.8 minutes on 8 cores. The README's table gives each bench's wall time.
    * - F19
      - buffer_range took its operating point from ngspice's transient fallback.
      - minor
      - The input is swept as a slow transient from a start at zero with uic.
-     - buffer_range at ss: input_top_v 0.683 V (row buffer_input_top), and no fallback note in the sign-off run, CI.
+     - buffer_range at ss: input_top_v 0.688 V (row buffer_input_top), and no fallback note in the sign-off run, CI.

@@ -1,7 +1,7 @@
 # nyacol column layout
 #
 # Draws the column of spice/column.spice on IHP SG13G2: 16 pixels and a dummy pixel at each end
-# on one Metal2 column line, with the load and the comparator below them, 10 um wide.
+# on one Metal2 column line, with the load, the VSIG clamp and the comparator below them, 10 um wide.
 # It places the kit's PCells and draws every wire by its coordinates, in um.
 #
 # Usage: $PYTHON_EXE layout/column.py build/gds/column.gds [doc/column_layout.png]
@@ -186,7 +186,7 @@ def main():
     box(top, "Metal2", 9.2, 8.18, 9.6, array_top)
     box(top, "Metal2", 0.2, 0.3, 0.6, array_top)
 
-    print("column: drawing the load and the comparator")
+    print("column: drawing the load, the clamp and the comparator")
     draw_readout(top)
 
     # Write

@@ -1,6 +1,6 @@
 * nyacol column
 
-* 16 pixels on one column line, a dummy pixel at each end, the load and the comparator.
+* 16 pixels on one column line, a dummy pixel at each end, the load and the comparator with its VSIG clamp.
 * This is exactly what layout/column.py draws, so it is also the schematic of the column's LVS.
 
 .subckt column VDD VSS VREF VBN VBP OUT PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 RAMP0 RAMP1 RAMP2 RAMP3 RAMP4 RAMP5 RAMP6 RAMP7 RAMP8 RAMP9 RAMP10 RAMP11 RAMP12 RAMP13 RAMP14 RAMP15 RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 RS8 RS9 RS10 RS11 RS12 RS13 RS14 RS15 RR0 RR1 RR2 RR3 RR4 RR5 RR6 RR7 RR8 RR9 RR10 RR11 RR12 RR13 RR14 RR15

@@ -46,32 +46,32 @@ Two conversions read the same code only if they start from the same column state
 
 ## Results
 
-The table is the one that `make check` leaves in build/signoff/nyacol/spec/table.md, from the last CI run of this work (`bash .ci/run` on a fresh clone with an empty HOME), which ended SIGNOFF FAIL because the three rows that it missed (inl at ff, model_agreement at ss and ff) were added to signoff/pending only after it, at the corners tt, ss and ff. Every whole-circuit bench (row, fpn_dark, fpn_mid, window, history, trim_start, power) simulates the drawn column from its capacitance-only extraction (475 capacitors, 115.9 fF of wiring) with the other blocks as schematics. signoff labels such a mixed netlist "schematic" in its Status column. The block benches are schematics. A row with no figure is not built yet, and signoff/pending says why for each open row.
+The table is the one that `make check` leaves in build/signoff/nyacol/spec/table.md, from the CI run of this release (`bash .ci/run` on a fresh clone with an empty HOME), at the corners tt, ss and ff. Every whole-circuit bench (row, fpn_dark, fpn_mid, window, history, trim_start, power) simulates the drawn column from its capacitance-only extraction with the other blocks as schematics. signoff labels such a mixed netlist "schematic" in its Status column. The block benches are schematics, and the model rows run the real-number model on parameters from block runs at the same corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole-circuit row conversion, CDS code against the row-line levels at the two comparator trips, typical | at least -5, at most 5 |  | LSB |  |  |  | not measured |
-| Whole-circuit row conversion, CDS code against the row-line levels at the two comparator trips, every corner | at least -5, at most 5 |  | LSB |  |  |  | not measured |
-| Whole-circuit row conversion at 1.0 V | at least -5, at most 5 |  | LSB |  |  |  | not measured (stretch) |
-| Pixel FPN after CDS and trim, dark, sigma about the column mean | at most 1.5 | 0.5 | LSB | ss_1p08V_0C sample 1 | 0.25 | 0.5 | met on the schematic |
-| Pixel FPN after CDS and trim, mid-scale, sigma about the column mean | at most 1.5 | 0.44721 | LSB | ss_1p08V_0C sample 3 | 0.40311 | 0.44721 | met on the schematic |
-| fpn_dark_stretch | at most 0.75 | 0.5 | LSB | ss_1p08V_0C sample 1 | 0.25 | 0.5 | met on the schematic (stretch) |
-| fpn_mid_stretch | at most 0.75 | 0.44721 | LSB | ss_1p08V_0C sample 3 | 0.40311 | 0.44721 | met on the schematic (stretch) |
-| Pixel FPN before CDS, dark (printed) | no limit | 0.92871 | LSB | ss_1p08V_0C sample 1 | 0.85391 | 1.0145 | measured on the schematic (stretch) |
-| Pixel FPN before CDS, mid-scale (printed) | no limit | 0.88506 | LSB | ss_1p08V_0C sample 1 | 0.72744 | 0.92871 | measured on the schematic (stretch) |
-| Shift of the column mean CDS code, dark (printed) | no limit | 0.099624 | LSB | ss_1p08V_0C sample 1 | 0.099624 | 0.39932 | measured on the schematic (stretch) |
-| Shift of the column mean CDS code, mid-scale (printed) | no limit | 1.9126 | LSB | ss_1p08V_0C sample 1 | 1.4567 | 1.9126 | measured on the schematic (stretch) |
+| Whole-circuit row conversion, CDS code against the row-line levels at the two comparator trips, typical | at least -5, at most 5 | 0.31989 | LSB | tt_1p20V_27C | 0.31989 | 0.31989 | met on the schematic |
+| Whole-circuit row conversion, CDS code against the row-line levels at the two comparator trips, every corner | at least -5, at most 5 | 1.72 | LSB | ss_1p08V_0C | 0.088683 | 1.72 | met on the schematic |
+| Whole-circuit row conversion at 1.0 V | at least -5, at most 5 | 0.62289 | LSB | tt_1p20V_27C vdd=1.0 | 0.62289 | 0.62289 | met on the schematic (stretch) |
+| Pixel FPN after CDS and trim, dark, sigma about the column mean | at most 1.5 | 0.51235 | LSB | ss_1p08V_0C sample 2 | 0.34157 | 0.51235 | met on the schematic |
+| Pixel FPN after CDS and trim, mid-scale, sigma about the column mean | at most 1.5 | 0.5 | LSB | ss_1p08V_0C sample 2 | 0.40311 | 0.5 | met on the schematic |
+| fpn_dark_stretch | at most 0.75 | 0.51235 | LSB | ss_1p08V_0C sample 2 | 0.34157 | 0.51235 | met on the schematic (stretch) |
+| fpn_mid_stretch | at most 0.75 | 0.5 | LSB | ss_1p08V_0C sample 2 | 0.40311 | 0.5 | met on the schematic (stretch) |
+| Pixel FPN before CDS, dark (printed) | no limit | 1.1475 | LSB | ss_1p08V_0C sample 1 | 0.57735 | 1.1475 | measured on the schematic (stretch) |
+| Pixel FPN before CDS, mid-scale (printed) | no limit | 1.0626 | LSB | ss_1p08V_0C sample 1 | 0.57735 | 1.0626 | measured on the schematic (stretch) |
+| Shift of the column mean CDS code, dark (printed) | no limit | 0.049107 | LSB | ss_1p08V_0C sample 1 | 0.018351 | 0.27624 | measured on the schematic (stretch) |
+| Shift of the column mean CDS code, mid-scale (printed) | no limit | 1.032 | LSB | ss_1p08V_0C sample 1 | 0.73406 | 1.2333 | measured on the schematic (stretch) |
 | Ramp full-scale gain error at the trim code that the model's search picks | at least -1.5, at most 1.5 | -1.025 | % | ff_1p32V_70C | -1.025 | 0.15214 | met on the schematic |
 | Untrimmed slope deficit that the trim can correct | at least 20 | 21.703 | % | ff_1p32V_70C | 21.703 | 21.814 | met on the schematic |
 | Untrimmed slope excess that the trim can correct | at least 20 | 21.243 | % | ff_1p32V_70C | 21.243 | 21.401 | met on the schematic |
 | Lowest bootstrapped rs and rr level above VDD over a row, at 1.08 V | at least 0.6 | 0.80494 | V | ff_1p32V_70C vdd=1.08 | 0.80494 | 0.84022 | met on the schematic |
 | Bootstrapped level droop over a 350 us row | at most 30 | 6.494 | mV | ff_1p32V_70C | 6.494 | 6.494 | met on the schematic |
-| Ramp difference from near to far end of a 128-pixel row line at peak M_AMP current | at most 0.5 | 0.21507 | LSB | ss_1p08V_0C | 0.20425 | 0.21507 | met on the schematic |
-| INL from photodiode voltage to CDS code about a best-fit line, all codes (model) | at most 2 | 3.849 | LSB | ff_1p32V_70C | 0.8197 | 3.849 | missed on the schematic |
-| Power of one analog column | at most 2 | 0.71013 | uW | tt_1p20V_27C | 0.71013 | 0.71013 | met on the schematic |
-| Power of the ramp generator, ramp buffer and bootstrap drivers together | at most 250 | 187.81 | uW | tt_1p20V_27C | 187.81 | 187.81 | met on the schematic |
-| Ramp buffer loop phase margin in unity gain on the row line, the lower of before and after the row crosses | at least 60 | 79.575 | deg | ff_1p32V_70C | 79.575 | 85.972 | met on the schematic |
-| Mid-scale CDS code, model minus transistors | at least -2, at most 2 | -6 | LSB | ff_1p32V_70C | -6 | 3 | missed on the schematic |
+| Ramp difference from near to far end of a 128-pixel row line at peak M_AMP current | at most 0.5 | 0.21504 | LSB | ss_1p08V_0C | 0.20425 | 0.21504 | met on the schematic |
+| INL from photodiode voltage to CDS code about a best-fit line, all codes (model) | at most 2 | 1.2902 | LSB | ff_1p32V_70C | 0.8599 | 1.2902 | met on the schematic |
+| Power of one analog column | at most 2 | 0.73101 | uW | tt_1p20V_27C | 0.73101 | 0.73101 | met on the schematic |
+| Power of the ramp generator, ramp buffer and bootstrap drivers together | at most 250 | 187.84 | uW | tt_1p20V_27C | 187.84 | 187.84 | met on the schematic |
+| Ramp buffer loop phase margin in unity gain on the row line, the lower of before and after the row crosses | at least 60 | 84.179 | deg | ff_1p32V_70C | 84.179 | 90.188 | met on the schematic |
+| Mid-scale CDS code, model minus transistors | at least -2, at most 2 | 1 | LSB | tt_1p20V_27C | -1 | 1 | met on the schematic |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.6855 | ns | tt_1p20V_27C | 9.6855 | 9.6855 | met |
@@ -79,20 +79,20 @@ The table is the one that `make check` leaves in build/signoff/nyacol/spec/table
 | Routing and DRC violations after the stock flow | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
 | M_SEL current over I_LOAD at the end of the pixel reset, rs = rr = VDD + 0.6 V | at least 0.95 | 0.99535 |  | ss_1p08V_0C | 0.99535 | 0.99535 | met on the schematic |
 | VSIG below VDD - 0.15 V at the end of the pixel reset, so the load stays saturated | at least 0 | 0.17512 | V | ss_1p08V_0C | 0.17512 | 0.17512 | met on the schematic |
-| Highest ramp buffer input within 1 LSB of follower error | at least 0.55 | 0.68321 | V | ss_1p08V_0C | 0.68321 | 0.68321 | met on the schematic |
+| Highest ramp buffer input within 1 LSB of follower error | at least 0.55 | 0.68848 | V | ss_1p08V_0C | 0.68848 | 0.68848 | met on the schematic |
 | Ramp generator drain-hold loop phase margin, the lowest of the ramp's top, middle and bottom | at least 60 | 77.833 | deg | ff_1p32V_70C | 77.833 | 79.39 | met on the schematic |
 | Spread of one pixel's CDS code with its crossings 2, 4, 8 and 12 codes into the window | at most 1 |  | LSB |  |  |  | not measured |
-| Reset code after a saturated photodiode minus the reset code after a dark one | at least -0.5, at most 0.5 | 0.0085 | LSB | ff_1p32V_70C | 7.1054e-14 | 0.0085 | met on the schematic |
-| One pixel's reset code with the other 127 columns saturated minus with them dark | at least -0.5, at most 0.5 | 0.49 | LSB | ff_1p32V_70C | -0.172 | 0.49 | met on the schematic |
-| One pixel's dark CDS code with the other 127 columns saturated minus with them dark | at least -0.5, at most 0.5 | -1.183 | LSB | ff_1p32V_70C | -1.183 | 0.0015 | missed on the schematic |
-| Trim's first conversion, reset and converted at VRAMP = 0.20 V: codes into the conversion where it trips | at least 2 | 56.663 |  | ff_1p32V_70C temp=27 vdd=1.2 | 56.663 | 61.822 | met on the schematic |
+| Reset code after a saturated photodiode minus the reset code after a dark one | at least -0.5, at most 0.5 | 0.0019 | LSB | ss_1p08V_0C | -0.00135 | 0.0019 | met on the schematic |
+| One pixel's reset code with the other 127 columns saturated minus with them dark | at least -0.5, at most 0.5 | -0.177 | LSB | ss_1p08V_0C | -0.177 | 0.0335 | met on the schematic |
+| One pixel's dark CDS code with the other 127 columns saturated minus with them dark | at least -0.5, at most 0.5 | -0.35 | LSB | ff_1p32V_70C | -0.35 | -0.004 | met on the schematic |
+| Trim's first conversion, pixel reset at VRAMP = 0.22 V and converted from 0.20 V: codes into the conversion where it trips | at least 2 | 24.68 |  | ff_1p32V_70C temp=27 vdd=1.2 | 24.68 | 28.379 | met on the schematic |
 | Level of the idle row lines | at least 0.45, at most 0.6 | 0.58853 | V | ff_1p32V_70C | 0.52834 | 0.58853 | met on the schematic |
-| Crossing of a pixel reselected after 5.25 ms idle minus after 20 us idle | at least -4, at most 4 | -3.8209 | LSB | tt_1p20V_27C | -3.8209 | -1.5889 | met on the schematic |
-| Ramp full-scale gain error with the slope DAC's own mismatch, three fixed-seed samples | at least -1.5, at most 1.5 | -1.5884 | % | ss_1p08V_0C sample 2 | -1.5884 | 0.5285 | missed on the schematic |
+| Crossing of a pixel reselected after 5.25 ms idle minus after 20 us idle | at least -4, at most 4 | -3.8274 | LSB | tt_1p20V_27C | -3.8274 | -1.5857 | met on the schematic |
+| Ramp full-scale gain error with the slope DAC's own mismatch, three fixed-seed samples | at least -1.5, at most 1.5 | -0.67314 | % | ff_1p32V_70C sample 1 | -0.67314 | 0.5285 | met on the schematic |
 
-The drawn column alone (signoff/column.toml, `make check`): zero DRC errors in the kit's deck, LVS match (62 devices, 70 ports), 10.0 um by 195.5 um, and column_fpn_dark 0.34 to 0.37 LSB at ss over three samples. Its planted layout fault (pixel 7's VSIG via left out) fails LVS.
+The drawn column alone (signoff/column.toml, `make check`) signs off with SIGNOFF PASS: zero DRC errors in the kit's deck, LVS match, 10.0 um by 195.5 um, and column_fpn_dark 0.25 to 0.34 LSB at ss over three samples. Its planted layout fault (pixel 7's VSIG via left out) fails LVS.
 
-Two own rows are open at one corner each and are listed as out of reach after three recorded attempts, with their figures in signoff/pending and their attempts in the rows' out_of_reach lists. window_spread is 0.96 LSB at tt and 0.71 LSB at ff, and has no value at ss, where the window that opens 2 codes above the scout's signal trip finds the comparator already set. banding_cds is 0.00 LSB at tt and -0.13 LSB at ss, and -1.18 LSB at ff, where the row driver's boosted rr level depends on the row's light. The ramp's gain error with the DAC's mismatch is met at every corner, -0.67 to +0.53 %. The model's INL is 0.89 LSB at tt and 0.82 LSB at ss but 3.85 LSB at ff, and the model agrees with the whole circuit within -1 LSB at tt but by +3 and -6 LSB at ss and ff. Both rows are open in signoff/pending, as is the planted circuit fault on the model.
+The macro's run ends SIGNOFF OPEN with one own row open, window_spread, listed in signoff/pending as out of reach after three recorded attempts (the row's out_of_reach list in signoff/nyacol.toml). It reads 0.33 LSB at ff, and at tt and ss the reset window that opens 2 codes above the crossing finds the comparator already set, so those runs give no value. Every locked row is met, among them the model's INL (0.86 to 1.29 LSB) and its agreement with the whole circuit (-1 to +1 LSB). The three planted faults in tests/faults (the row driver's well switch on VDD, the inverted trim bit 3 in the ramp generator and the synchroniser cleared low in the logic) each fail the row that guards them.
 
 ## Blocks
 
@@ -246,19 +246,23 @@ Each whole-circuit bench places its 16-code windows on the macro itself: pixel c
 
 ### Bench wall times
 
-From the sign-off run of this release on 8 cores, with up to 8 runs at once:
+From the sign-off run of `make check` in the working tree of this release, on 8 cores with up to 8 runs at once:
 
 | Bench | Runs | Wall time of one run |
 |---|---|---|
-| fpn_dark, fpn_mid | 3 samples each at ss | 15.7 to 17.3 min |
-| row | tt, ss, ff and tt at 1.0 V | 7.1 to 7.2 min |
-| window, history | tt, ss, ff | 6.4 to 7.6 min |
-| trim_start | tt and ff at 27 C, 1.2 V | 1.8 min |
+| fpn_dark, fpn_mid | 3 samples each at ss | 18.4 to 20.8 min |
+| row | tt, ss, ff and tt at 1.0 V | 7.8 to 8.4 min |
+| window | tt, ss, ff | 8.4 to 8.8 min |
+| history | tt, ss, ff | 7.1 to 7.2 min |
+| model_match | tt, ss, ff | 2.9 to 3.2 min |
 | power | tt | 2.4 min |
-| column_fpn (signoff/column.toml) | 3 samples at ss | 0.5 min |
-| ramp_trim | tt, ss, ff and 3 samples at each | 12 to 22 s |
-| idle, park, boost, boost_droop, ramp_loop, buffer_range, buffer_loop, rowline, pixel | their corners | 0 to 16 s |
+| trim_start | tt and ff at 27 C, 1.2 V | 2.2 to 2.3 min |
+| flow | one run on two threads | 2.1 min |
+| model_inl | tt, ss, ff | 1.2 min |
+| column_fpn (signoff/column.toml) | 3 samples at ss | 0.7 min |
+| ramp_trim | tt, ss, ff and 3 samples at each | 8 to 16 s (signoff sim runs) |
+| idle, park, boost, boost_droop, ramp_loop, buffer_range, buffer_loop, rowline, pixel, logic | their corners | 0 to 17 s |
 
-These wall times are from the release before this one, in which the whole of CI took 24.3 minutes on 8 cores. With the model, ramp trim, logic and flow benches added, the last CI run of this work took about 40 minutes, over the 30-minute aim, and its bench times were not tabled. signoff starts the runs in the order of the specification's rows, so the four row runs start with the first FPN samples and the last two fpn_mid samples start about 7 minutes later.
+The runs take 224 minutes of one core, so `make check` needs about 29 minutes on 8 cores whatever their order. signoff starts the runs in the order of the benches in signoff/nyacol.toml, the FPN samples first.
 
 doc/design_review.rst holds the reviews and where each finding is tested, doc/design_failures.md the failures met while designing, and doc/crossings.md the crossing-corner runs.

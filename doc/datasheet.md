@@ -12,7 +12,7 @@ The ramp buffer and the bootstrapped row drivers are sized for a row of 128 colu
  VRAMP, TRIM[4:0] ─────►  (20 pF, 5-bit slope DAC)                              │
  SEL[r], ROW_RESET ───► row_driver (bootstrapped rs[r], rr[r]) ──► pixel[r] ◄────┘
                                                                      │ VSIG
-                                          column_load ── column_comparator ──► column_digital
+                         column_load ── column_comparator (with VSIG clamp) ──► column_digital
  CLK, RST_N, START, ROW, MODE, WIN_* ──► nyacol_ctrl (sequencer, 9-bit counter)
                                           column_digital ──► SIGNAL, RESET, CDS, VALID
 ```
@@ -56,21 +56,22 @@ In window mode you drive VRAMP to V_START minus the window code in LSB during ea
 
 ## Electrical characteristics
 
-The figures come from the sign-off run of the CI run of this release (`make check`, `signoff run signoff/nyacol.toml`), at tt (1.2 V, 27 C), ss (1.08 V, 0 C, worst-case passives) and ff (1.32 V, 70 C, best-case passives). The source column says what was simulated: the whole-circuit benches simulate the drawn column from its capacitance-only extraction with the other blocks as schematics (extracted), the block benches simulate schematics, and the model rows run the real-number model on parameters from block runs at the same corner.
+The figures come from the sign-off run in the CI run of this release (`make check`, `signoff run signoff/nyacol.toml`), at tt (1.2 V, 27 C), ss (1.08 V, 0 C, worst-case passives) and ff (1.32 V, 70 C, best-case passives). The source column says what was simulated: the whole-circuit benches simulate the drawn column from its capacitance-only extraction with the other blocks as schematics (extracted), the block benches simulate schematics, and the model rows run the real-number model on parameters from block runs at the same corner.
 
 | Characteristic | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Row conversion, CDS code against the line levels at the two trips | 2.06 LSB | 0.55 LSB | -0.12 LSB | within 5 LSB | extracted |
-| Pixel FPN after CDS, dark and mid-scale, three samples | | 0.25 to 0.50 LSB | | 1.5 LSB | extracted |
-| INL, photodiode level to CDS code, all codes | 0.89 LSB | 0.82 LSB | 3.85 LSB (not met) | 2 LSB | model |
-| Model minus transistors, mid-scale CDS code | -1 LSB | +3 LSB (not met) | -6 LSB (not met) | within 2 LSB | model and extracted |
+| Row conversion, CDS code against the line levels at the two trips | 0.32 LSB | 1.72 LSB | 0.09 LSB | within 5 LSB | extracted |
+| Pixel FPN after CDS, dark and mid-scale, three samples | | 0.34 to 0.51 LSB | | 1.5 LSB | extracted |
+| INL, photodiode level to CDS code, all codes | 0.86 LSB | 0.86 LSB | 1.29 LSB | 2 LSB | model |
+| Model minus transistors, mid-scale CDS code | +1 LSB | 0 LSB | -1 LSB | within 2 LSB | model and extracted |
 | Ramp gain error after trim | -0.28 % | +0.15 % | -1.03 % | within 1.5 % | schematic |
+| Banding, dark CDS with the row's other columns saturated against dark | | | -0.35 LSB (worst) | within 0.5 LSB | extracted |
 | Trim cover, slope deficit and excess | 21.8 %, 21.4 % | | 21.7 %, 21.2 % (worst) | 20 % | schematic |
 | Bootstrapped rs and rr above VDD at 1.08 V | 0.84 V | 0.82 V | 0.80 V | at least 0.6 V | schematic |
 | Row line near-to-far drop | | 0.22 LSB (worst) | | 0.5 LSB | schematic |
-| Ramp buffer phase margin | | | 79.6 deg (worst) | at least 60 deg | schematic |
+| Ramp buffer phase margin | | | 84.2 deg (worst) | at least 60 deg | schematic |
 
-Each figure is from the last CI run of this work except the conversion row, which did not change. The columns left empty were not measured at that corner, or only the worst is given.
+The columns left empty were not measured at that corner, or only the worst is given.
 
 ## Trim procedure
 
@@ -98,10 +99,10 @@ These figures come from ramp_trim's signoff sim runs at each corner with three m
 
 | Part | Power at 1.2 V, tt | Limit | Source |
 |---|---|---|---|
-| One analog column | 0.71 uW | 2 uW | extracted |
+| One analog column | 0.73 uW | 2 uW | extracted |
 | Ramp generator, ramp buffer and row drivers | 188 uW | 250 uW | schematic |
 
-Both are from the power bench, a whole 350 us row at mid-scale, in the last CI run of this work.
+Both are from the power bench, a whole 350 us row at mid-scale, in the CI run of this release. The VSIG clamp takes I_LOAD to VSS while M_AMP is off, so each of the 128 columns draws its 0.15 uA through the whole row instead of only after its crossing.
 
 ## Temporal noise
 
@@ -118,12 +119,10 @@ These come from signoff sim runs of the noise bench in this work (no row uses it
 
 ## Known limits
 
-- INL at ff is 5.59 LSB in the model, against 2 LSB (signoff sim run of model_inl). At ff 70 C M_AMP's thin gate oxide leaks from its drain into the floating photodiode while M_AMP is off, at 137 to 204 V/s, so a darker or brighter pixel drifts for a different time before it crosses and the transfer bows. At tt the leak is about ten times smaller and the INL is 1.09 LSB.
-- The model agrees with the whole circuit within 2 LSB at tt and ss but misses by 3 LSB at ff (signoff sim runs of model_match). At ff 70 C a selected pixel's photodiode leaks up at about 140 V/s while M_AMP is off, which the model leaves out, so a window conversion crosses earlier in the model than in the circuit.
-- window_spread is out of reach at ss: a window that opens 2 codes above a crossing can find the comparator already set. Open windows 8 codes above the expected crossing, as the benches do.
-- banding_cds is out of reach at ff: a dark pixel's CDS moves by up to 1.2 LSB when the rest of its row is saturated.
+- window_spread is out of reach at tt and ss: a reset window that opens 2 codes above the crossing finds the comparator already set, because while the line is held at the window start VSIG settles to within 3 mV of VREF. Open windows 8 codes above the expected crossing, as the benches do. At ff the spread is 0.33 LSB.
+- At ff 70 C M_AMP's thin gate oxide still leaks from its drain into the floating photodiode, about six times less than with the drain at VDD. It bends the transfer at ff (INL 1.29 LSB against 0.86 LSB at tt), and a pixel left selected with M_AMP off drifts up.
 - Temporal noise is an estimate from .noise and is about 1.3 LSB rms in a CDS code.
-- The transfer and FPN plots below were drawn by `make signoff-plots` from the last CI run of this work.
+- The transfer and FPN plots below were drawn by `make signoff-plots` from the sign-off run of this release.
 
 ## Plots
 

@@ -109,7 +109,9 @@ The model's INL did not follow the range. With the line straight (the ramp_line 
 
 **Idle pixels drifted toward the park level.** With idle lines parked at 0.51 V (tt), a dark pixel reselected after 5.25 ms crossed 5.8 LSB (tt), 2.4 LSB (ss) and 10.0 LSB (ff) away from one idle for 20 us, through M_AMP's gate leakage towards its source and drain (idle bench, first cut of park_level). Four follower devices instead of one raise the park level by about 45 mV, nearer the dark photodiode, and the shift fell to 3.8, 1.6 and 2.8 LSB.
 
-**M_AMP's gate leaked into the photodiode at ff.** At ff 1.32 V 70 C a selected pixel's photodiode rose while M_AMP was off and its drain sat near VDD. In a plain run of the crossing sweep deck at ff with one more reading at V_START, it rose at 137 V/s for a photodiode at 0.48 V and at 204 V/s at 0.39 V, and at tt at 14.5 V/s and 16 V/s. With M_RST's source on the photodiode instead of the drain it was unchanged, and with M_AMP as a thick-oxide sg13_hv_nmos it was 0.1 V/s or less, so it was M_AMP's gate tunnelling from its drain. A plain run of one M_AMP at ff 70 C with its gate at 0.45 V and its source at 0.40 V read 0.12 pA with the drain at 0.7 V, 0.51 pA at 0.9 V and 3.36 pA at 1.3 V. A lower photodiode crossed later and leaked faster, which bent the crossing curve (a2 of 0.25 /V at ff against 0.07 /V at tt) and left the model's INL at 5.59 LSB at ff (signoff sim run of model_inl). A thick-oxide M_AMP never crossed before the ramp's end. The fix is a 0.5u/0.5u PMOS from VSIG to VSS with its gate on VREF, in the comparator cell and in the far columns. It holds VSIG about 0.4 V above VREF while M_AMP is off, so the drain sits near 0.9 V at ff instead of VDD, and it is off in the pixel reset (VSIG 50 mV above VREF) and at the trip. The INL then read 0.84, 0.86 and 1.31 LSB at tt, ss and ff, with a2 of 0.073 /V at ff (signoff sim runs of model_inl). It costs about 0.19 uW a column while M_AMP is off. The clamp also made the far columns' swing at their crossing smaller, and banding_cds at ff went from -1.21 to -0.35 LSB and banding_reset from 0.44 to 0.03 LSB (signoff sim run of the history bench at ff). The earlier clamp from a second replica (above) sat only 25 mV above the reset level. This one sits a PMOS threshold above VREF.
+**M_AMP's gate leaked into the photodiode at ff.** At ff 1.32 V 70 C a selected pixel's photodiode rose while M_AMP was off and its drain sat near VDD. In a plain run of the crossing sweep deck at ff with one more reading at V_START, it rose at 137 V/s for a photodiode at 0.48 V and at 204 V/s at 0.39 V, and at tt at 14.5 V/s and 16 V/s. With M_RST's source on the photodiode instead of the drain it was unchanged, and with M_AMP as a thick-oxide sg13_hv_nmos it was 0.1 V/s or less, so it was M_AMP's gate tunnelling from its drain. A plain run of one M_AMP at ff 70 C with its gate at 0.45 V and its source at 0.40 V read 0.12 pA with the drain at 0.7 V, 0.51 pA at 0.9 V and 3.36 pA at 1.3 V. A lower photodiode crossed later and leaked faster, which bent the crossing curve (a2 of 0.25 /V at ff against 0.07 /V at tt) and left the model's INL at 5.59 LSB at ff (signoff sim run of model_inl). A thick-oxide M_AMP never crossed before the ramp's end. The fix is a 0.5u/0.5u PMOS from VSIG to VSS with its gate on VREF, in the comparator cell and in the far columns. It holds VSIG about 0.4 V above VREF while M_AMP is off, so the drain sits near 0.9 V at ff instead of VDD, and it is off in the pixel reset (VSIG about 45 mV above VREF) and at the trip. The INL then read 0.84, 0.86 and 1.31 LSB at tt, ss and ff, with a2 of 0.073 /V at ff (signoff sim runs of model_inl). It costs about 0.19 uW a column while M_AMP is off. The clamp also made the far columns' swing at their crossing smaller, and banding_cds at ff went from -1.21 to -0.35 LSB and banding_reset from 0.44 to 0.03 LSB (signoff sim run of the history bench at ff). The earlier clamp from a second replica (above) sat only 25 mV above the reset level. This one sits a PMOS threshold above VREF.
+
+**Banding at ff.** Before the VSIG clamp, one pixel's dark CDS moved by -1.18 LSB at ff 1.32 V 70 C when the other 127 columns of its row were saturated instead of dark (CI run of the release before), against 0.5 LSB. Three attempts did not bring it in: VREF's replica on the sense node, the doubled buffer bias and the cascoded buffer load. Plain runs at ff traced the rest to the row driver's boosted rr level, which depended on the row's light (2.4255 V after dark far columns, 2.4214 V after saturated ones), and to the far columns' swing at their crossing. With the clamp, the far columns' VSIG lines swing from about 0.9 V instead of VDD at their crossing, and the row reads -0.35 LSB at ff and banding_reset 0.03 LSB (signoff sim run of the history bench at ff, and the sign-off run of `make check` in this release). The bench gives the far_dark row the same idle gap as the far_saturated row and starts the far columns' photodiodes at 0.5 V.
 
 ## Simulation
 
@@ -147,20 +149,9 @@ The model's INL did not follow the range. With the line straight (the ramp_line 
 
 
 
-**The 2-code window at ss.** In the first sign-off run the window bench's signal conversion at ss 1.08 V 0 C, with its window opening 2 codes above the crossing, found the comparator already set. Its previous row was the case before it, whose windows differ from the scout's previous row, so each case now follows a previous row like the scout's. With the bias and buffer of that moment all four signal conversions then converted at ss (signoff sim run of the window bench at ss), but the reset conversions of the 2 and 4-code cases found the comparator set as their windows opened. With the final ramp mirror and buffer the 2-code signal conversion at ss finds it set again (CI run). VSIG at the reset window's opening read 0.668, 0.679, 0.700 and 0.721 V for the 2, 4, 8 and 12-code cases, 5.2 mV a code, so VSIG had settled there, and it settles below VREF up to at least 4 codes above the code at which a running ramp trips. Near its crossing VSIG follows the ramp with a lag of several codes at ss. A precharge of VSIG would start each conversion cleared, but the three precharge and clamp attempts above each made the start worse, so window_spread is listed as out of reach at ss, with its figures at tt and ff.
+**The 2-code window at ss.** In the first sign-off run the window bench's signal conversion at ss 1.08 V 0 C, with its window opening 2 codes above the crossing, found the comparator already set. Its previous row was the case before it, whose windows differ from the scout's previous row, so each case now follows a previous row like the scout's. With the bias and buffer of that moment all four signal conversions then converted at ss (signoff sim run of the window bench at ss), but the reset conversions of the 2 and 4-code cases found the comparator set as their windows opened. With the final ramp mirror and buffer the 2-code signal conversion at ss finds it set again (CI run). VSIG at the reset window's opening read 0.668, 0.679, 0.700 and 0.721 V for the 2, 4, 8 and 12-code cases, 5.2 mV a code, so VSIG had settled there, and it settles below VREF up to at least 4 codes above the code at which a running ramp trips. Near its crossing VSIG follows the ramp with a lag of several codes at ss. A precharge of VSIG would start each conversion cleared, but the three precharge and clamp attempts above each made the start worse, so window_spread is listed as out of reach at ss, with its figures at tt and ff. With the later VSIG clamp on VREF (Column state and references), which holds VSIG about 0.4 V above VREF while M_AMP is off, the 2-code case's reset conversion found the comparator set as its window opened at ss and now also at tt, and the row read 0.33 LSB at ff (sign-off run of `make check` in this release). Plain runs of the window deck at tt on the same windows, with and without the clamp, show why the 2-code case sits on an edge. While the line is held at the window start for about 1.2 us, VSIG settles to 2.6 mV (clamp) and 3.0 mV (no clamp) above VREF, and the comparator rises 0.65 us and 0.45 us before the window opens. Without the clamp the same case converted at tt in the release before only because its own scout placed the window a fraction of a code higher.
 
-**Banding at ff.** The history bench now gives the far_dark row the same idle gap as the far_saturated row and starts the far columns' photodiodes at 0.5 V, as the plain runs below showed it should. With the cascoded buffer it then reads -1.135 LSB at ff (signoff sim run of the history bench at ff) and -1.18 LSB with the final ramp mirror (CI run), and the row is listed as out of reach after three attempts. The paragraphs below come from the bench before that change. One pixel's dark CDS moves by -0.84 LSB at ff 1.32 V 70 C when the other 127 columns of its row are saturated instead of dark, against 0.5 LSB (+0.16 and +0.15 LSB at tt and ss, signoff sim runs of the history bench with the cascoded buffer). Before the cascoded load it read -1.17, -0.13 and -0.15 LSB. Plain runs of the bench's own deck at ff, with the line, bus, ramp capacitor, VBP, VREF, sense node, rr and far-column current saved, show four parts of similar size. The copy with the cascoded buffer reads the same -0.84 LSB as the sign-off tool's run.
-
-| Part | Where it comes from | At ff |
-|---|---|---|
-| Buffer | In window mode the far columns already carry their 19.7 uA when the signal window opens, so nothing steps at the crossing. The line sits higher against the ramp while they flow. | 0.28 mV with the last buffer, 0.08 mV now |
-| Pixel reset level | The bootstrapped rr level depends on the far photodiodes when the row is reset (2.4255 V after dark, 2.4214 V after saturated far columns), and its fall leaves the pixel's reset level 0.1 mV apart. The reset conversion sees it in this row and the signal conversion through the previous row's reset. | +0.46 LSB of reset code |
-| Select transient | With no row selected the buffer's loop is open, its output rails near 0 V and VREF goes to VDD, so each select pulls the parked line down to 30 mV (far columns saturated) or 130 mV (dark) for 0.3 to 0.6 us. | partly offsets the others |
-| Photodiode coupling | The floating photodiode follows the line with k of about 0.65 near the crossing, so a photodiode offset moves the trip about three times as far on the line. | amplifies the reset part |
-
-VBP moved by 1 mV at the window start and 0.1 mV at the trip, but with VBP held by an ideal source the figure stayed at -1.17 LSB (last buffer). The ramp capacitor node was the same in both rows to within 1 uV at the window start. With the far columns' rr on a driver of its own, the reset code moved by -0.14 LSB instead of +0.35 LSB (plain run with four times the output current), so the reset part belongs to the row driver. Four times the output current gave -0.42 LSB in a plain run, but would take the drivers' power to about 460 uW against 250 uW. A resistor from OUT to FB that keeps the loop closed between rows removed the select dip but moved the figure to -1.21 LSB (cascoded buffer, plain run), because the dip had offset part of the rest, so it was left out. The bench also differs from a sensor in two ways. The far columns' photodiodes have no initial condition and start at 0 V, so the first row-9 reset, which the far_dark signal starts from, resets them as if saturated. And the far_dark row follows the previous row after one period, while the far_saturated row follows 12 us with no row selected. Giving the far_dark row the same idle gap moved the figure from -1.17 to -1.34 LSB with the last buffer and from -0.84 to -1.06 LSB with the cascoded one, and starting the far photodiodes at 0.5 V moved it to -0.96 LSB (cascoded buffer, plain runs). The three attempts so far are VREF's replica on the sense node, the doubled buffer bias and the cascoded load. What is left needs an rr level that does not depend on the row's light.
-
-**Window spread at tt near its limit.** With the 1u/16u discharge mirror, the cascoded buffer and each window case after its own previous row, window_spread at tt rose from 0.14 to 0.96 LSB, against 1 LSB (CI run), nearly all of it in the case that opens 2 codes above the crossing, whose reset code reads 0.8 to 1.1 codes earlier than the other three. A run with the 4u/4u mirror kept and the new bias read 0.13 LSB at tt, with the ramp's gain error after trim reaching -1.20 % at ff instead of -0.67 % (signoff sim runs of the window and ramp_trim benches). The discharge mirror's size so trades the ramp's gain drift against the window's spread, and this release keeps the 1u/16u mirror.
+**Window spread at tt.** With the 1u/16u discharge mirror, the cascoded buffer and each window case after its own previous row, window_spread at tt rose from 0.14 to 0.96 LSB, against 1 LSB (CI run), nearly all of it in the case that opens 2 codes above the crossing, whose reset code reads 0.8 to 1.1 codes earlier than the other three. A run with the 4u/4u mirror kept and the new bias read 0.13 LSB at tt, with the ramp's gain error after trim reaching -1.20 % at ff instead of -0.67 % (signoff sim runs of the window and ramp_trim benches). The discharge mirror's size so trades the ramp's gain drift against the window's spread, and this release keeps the 1u/16u mirror. With the VSIG clamp the 2-code case at tt finds the comparator set as its reset window opens, as the paragraph above describes.
 
 **Previous-row mode.** In `make full-row` at tt the window row after a full row crossed 7 codes later than the scout, whose previous row was a window row. A full reset-level conversion runs the line to 0.15 V with the row's pixels conducting for about 80 us, which moves their photodiodes. Both conversions of a row move alike, so the CDS of the two rows differed by only 0.77 LSB, but the benches place every window from a scout whose previous row is a window row.
 
