@@ -11,6 +11,7 @@ state trips at another level. Prints cds_error_lsb and the figures behind it.
 """
 
 import re
+import shutil
 
 import macro_deck
 import nyacol_measure as measure
@@ -42,8 +43,11 @@ def main():
     logic = ROOT / "build" / "logic" / "row_logic"
     if not logic.exists():
         raise measure.MeasureError(f"{logic} is missing; run make logic")
+    # Copy the logic into the run folder and name it relative to it
+    # ngspice lowers the case of sim_args with the rest of the deck, so a path with capitals would not open.
+    shutil.copyfile(logic, bench.folder / "row_logic")
     body = [f".param win_signal={win_signal}", f".param win_reset={win_reset}", *bits("ws", win_signal), *bits("wr", win_reset),
-            f'.model row_logic d_cosim simulation="ivlng" sim_args=["{logic}"]',
+            '.model row_logic d_cosim simulation="ivlng" sim_args=["./row_logic"]',
             ".include " + str(ROOT / "benches" / "row.sp")]
     text = bench.run("row", body, LEVELS)
     row = measure.parse_figures(text)

@@ -108,6 +108,12 @@ class Bench:
                     process.wait(timeout=PROGRESS_SECONDS)
                     break
                 except subprocess.TimeoutExpired:
+                    # Stop a run that has already complained, since some complaints leave ngspice waiting for ever
+                    problem = _PROBLEM.search(log.read_text(errors="replace"))
+                    if problem:
+                        process.kill()
+                        process.wait()
+                        raise MeasureError(f"ngspice reported '{problem[0].strip()}' in {part} and was stopped; see {log}")
                     reached = _simulated_time(log)
                     if reached is not None:
                         print(f"{self.name}: {part} has reached {reached * 1e6:.1f} us", flush=True)

@@ -244,6 +244,8 @@ signoff/nyacol.toml includes the locked limits (signoff/nyacol.limits.toml, neve
 
 Each whole-circuit bench places its 16-code windows on the macro itself: pixel copies give an estimate, the macro is run once with 64-code windows opening 32 codes above it, and each window then opens 8 codes above the crossing found there. Photodiodes are bench models, a photocurrent and 10 fF of n-well junction capacitance. Light is off during conversions. Whole-circuit runs start from zero with uic and ramp their supplies, because their operating point does not converge. ngspice's transient runs are noiseless, so no figure here includes temporal noise.
 
+The row bench copies the compiled logic into its run folder and gives d_cosim the file's name there, because ngspice lowers the case of the whole deck, d_cosim's file name too, and an absolute path with capitals does not open. ngspice 45 then waits for ever instead of stopping, so the bench runner stops any run whose log already shows a complaint and fails its bench.
+
 ### Bench wall times
 
 From the sign-off run of `make check` in the working tree of this release, on 8 cores with up to 8 runs at once:
