@@ -139,7 +139,7 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - The CI time of the FPN runs was not recomputed.
      - major
      - FPN samples only at ss. The column-alone bench drives its lines from the bench. The bench wall times are a table in the README.
-     - The bench-driven whole-circuit decks and the row bench limit the step to 100 ns instead of 40 and 20 ns, and the whole-circuit runs solve with KLU. The runs take 224 minutes of one core, and the six FPN samples take 18.4 to 20.8 minutes each, so `make check` in the working tree of this release took 29.8 minutes on 8 cores. The README's table gives each bench's wall time.
+     - The bench-driven whole-circuit decks and the row bench limit the step to 100 ns instead of 40 and 20 ns, and the whole-circuit runs solve with KLU. The runs take 197 minutes of one core, and the six FPN samples take 16.6 to 17.9 minutes each, so the CI run of this release took 26.4 minutes on 8 cores (CI). The README's table gives each bench's wall time.
    * - F19
      - buffer_range took its operating point from ngspice's transient fallback.
      - minor

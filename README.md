@@ -248,23 +248,23 @@ The row bench copies the compiled logic into its run folder and gives d_cosim th
 
 ### Bench wall times
 
-From the sign-off run of `make check` in the working tree of this release, on 8 cores with up to 8 runs at once:
+From the CI run of this release (`bash .ci/run` on a fresh clone, 8 cores with up to 8 runs at once, 26.4 minutes in all):
 
 | Bench | Runs | Wall time of one run |
 |---|---|---|
-| fpn_dark, fpn_mid | 3 samples each at ss | 18.4 to 20.8 min |
-| row | tt, ss, ff and tt at 1.0 V | 7.8 to 8.4 min |
-| window | tt, ss, ff | 8.4 to 8.8 min |
-| history | tt, ss, ff | 7.1 to 7.2 min |
-| model_match | tt, ss, ff | 2.9 to 3.2 min |
-| power | tt | 2.4 min |
-| trim_start | tt and ff at 27 C, 1.2 V | 2.2 to 2.3 min |
-| flow | one run on two threads | 2.1 min |
-| model_inl | tt, ss, ff | 1.2 min |
-| column_fpn (signoff/column.toml) | 3 samples at ss | 0.7 min |
-| ramp_trim | tt, ss, ff and 3 samples at each | 8 to 16 s (signoff sim runs) |
-| idle, park, boost, boost_droop, ramp_loop, buffer_range, buffer_loop, rowline, pixel, logic | their corners | 0 to 17 s |
+| fpn_dark, fpn_mid | 3 samples each at ss | 16.6 to 17.9 min |
+| window | tt, ss, ff | 7.7 to 8.1 min |
+| row | tt, ss, ff and tt at 1.0 V | 6.3 to 6.5 min |
+| history | tt, ss, ff | 6.2 to 6.4 min |
+| model_match | tt, ss, ff | 2.8 to 3.0 min |
+| power | tt | 2.3 min |
+| flow | one run on two threads | 1.9 min |
+| trim_start | tt and ff at 27 C, 1.2 V | 1.6 to 1.7 min |
+| model_inl | tt, ss, ff | 1.0 to 1.2 min |
+| column_fpn (signoff/column.toml) | 3 samples at ss | 0.5 min |
+| ramp_trim | tt, ss, ff and 3 samples at each | 26 to 32 s |
+| idle, park, boost, boost_droop, ramp_loop, buffer_range, buffer_loop, rowline, pixel, logic | their corners | 0 to 13 s |
 
-The runs take 224 minutes of one core, so `make check` needs about 29 minutes on 8 cores whatever their order. signoff starts the runs in the order of the benches in signoff/nyacol.toml, the FPN samples first.
+The runs take 197 minutes of one core (11846 s of simulation in signoff/nyacol.toml and 86 s in signoff/column.toml), so `make check` needs about 26 minutes on 8 cores. signoff starts the runs in the order of the benches in signoff/nyacol.toml, the FPN samples first.
 
 doc/design_review.rst holds the reviews and where each finding is tested, doc/design_failures.md the failures met while designing, and doc/crossings.md the crossing-corner runs.
