@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := pixel column_load column_comparator row_driver ramp_select ramp_generator ramp_buffer bias park_level
+CELLS := pixel column_load column_comparator row_driver ramp_select ramp_generator ramp_buffer bias park_level reference_follower
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := rtl/nyacol_ctrl.sv rtl/column_digital.sv rtl/nyacol_logic.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -35,7 +35,8 @@ rchannel channel_source channel 10k
 * Sweep: bias, its sense switch on the line
 ibias_sweep vdd ibias_sweep 1u
 rbias_sweep vdd ibias_sweep 100meg
-xbias_sweep vdd 0 ibias_sweep vbn_sweep vbp_sweep vref_sweep ibias_r_sweep sense_sweep bias
+xbias_sweep vdd 0 ibias_sweep vbn_sweep vbp_sweep replica_sweep ibias_r_sweep sense_sweep vbn_buffer_sweep bias
+xfollower_sweep vdd 0 replica_sweep vref_sweep vref_sweep vbn_buffer_sweep reference_follower
 rramp_reference_sweep vdd ibias_r_sweep 1meg
 xsense_switch_sweep line_sweep vdd sense_sweep 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cw_sense_sweep sense_sweep 0 20f

@@ -38,7 +38,8 @@ Idle bench: photodiode drift of a parked row
 vsupply vdd 0 pwl(0 0 1u {vdd})
 ibias vdd ibias pwl(0 0 1u 1u)
 rbias vdd ibias 100meg
-xbias vdd 0 ibias vbn vbp vref ibias_r bus bias
+xbias vdd 0 ibias vbn vbp replica ibias_r bus vbn_buffer bias
+xfollower vdd 0 replica vref vref vbn_buffer reference_follower
 rramp_reference vdd ibias_r 1meg
 
 * Drive the ramp bus
@@ -52,7 +53,7 @@ cw_sense sense 0 20f
 cw_park park 0 25f
 
 * Park level
-xpark vdd 0 vbn vbp park park_level
+xpark vdd 0 vbn_buffer vbp park park_level
 
 * Rest of each row
 * 127 gates on each row's RS and RR with their channels on a bench node, as in the row bench scout.

@@ -21,7 +21,8 @@ vsupply vdd 0 {vdd}
 * Reset copy: bias with its replica on the line, as in the macro
 ibias_reset vdd ibias_reset 1u
 rbias_reset vdd ibias_reset 100meg
-xbias_reset vdd 0 ibias_reset vbn_reset vbp_reset vref_reset ibias_r_reset line_reset bias
+xbias_reset vdd 0 ibias_reset vbn_reset vbp_reset replica_reset ibias_r_reset line_reset vbn_buffer_reset bias
+xfollower_reset vdd 0 replica_reset vref_reset vref_reset vbn_buffer_reset reference_follower
 rramp_reference_reset vdd ibias_r_reset 1meg
 
 * Reset copy: rs and rr boosted, line at the reset level
@@ -43,7 +44,8 @@ cw_out_reset out_reset 0 5f
 * Crossing copy: bias with its replica on the line
 ibias_cross vdd ibias_cross 1u
 rbias_cross vdd ibias_cross 100meg
-xbias_cross vdd 0 ibias_cross vbn_cross vbp_cross vref_cross ibias_r_cross line_cross bias
+xbias_cross vdd 0 ibias_cross vbn_cross vbp_cross replica_cross ibias_r_cross line_cross vbn_buffer_cross bias
+xfollower_cross vdd 0 replica_cross vref_cross vref_cross vbn_buffer_cross reference_follower
 rramp_reference_cross vdd ibias_r_cross 1meg
 
 * Crossing copy: load VREF and VBN with the row's other 127 comparators

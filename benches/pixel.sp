@@ -15,7 +15,8 @@ vload_supply vdd_load 0 {vdd}
 vreference_supply vdd_reference 0 {vdd}
 ibias vdd ibias 1u
 rbias vdd ibias 100meg
-xbias vdd 0 ibias vbn vbp vref ibias_r line bias
+xbias vdd 0 ibias vbn vbp replica ibias_r line vbn_buffer bias
+xfollower vdd 0 replica vref vref vbn_buffer reference_follower
 rramp_reference vdd ibias_r 1meg
 
 * Saturated load for reference

@@ -23,7 +23,8 @@ ibias vdd_bias ibias 1u
 rbias vdd_bias ibias 100meg
 
 * Bias, sinking IBIAS_R for the ramp generator
-xbias vdd_bias 0 ibias vbn vbp vref ibias_r sense bias
+xbias vdd_bias 0 ibias vbn vbp replica ibias_r sense vbn_buffer bias
+xfollower vdd_bias 0 replica vref vref vbn_buffer reference_follower
 
 * Load VBN with its gates in the macro
 * 128 comparator tails and output sinks, the ramp buffer's bias and the park

@@ -21,7 +21,8 @@ vcolumns vdd_columns 0 {vdd}
 * SENSE is the select switch's sense node, as in the macro, so VREF's replica current flows on the line.
 ibias vdd_bias ibias 1u
 rbias vdd_bias ibias 100meg
-xbias vdd_bias 0 ibias vbn vbp vref ibias_r sense bias
+xbias vdd_bias 0 ibias vbn vbp replica ibias_r sense vbn_buffer bias
+xfollower vdd_bias 0 replica vref vref vbn_buffer reference_follower
 cw_vref vref 0 150f
 
 * Load VBN with its gates in the macro
@@ -54,7 +55,7 @@ rtrim0 trim0_source trim0 1k
 
 * Ramp generator and buffer
 xramp vdd 0 ibias_r vramp trim4 trim3 trim2 trim1 trim0 reset hold ramp ramp_generator
-xbuffer vdd 0 ramp bus sense vbn ramp_buffer
+xbuffer vdd 0 ramp bus sense vbn_buffer ramp_buffer
 cw_bus bus 0 25f
 cw_sense sense 0 20f
 
@@ -62,7 +63,7 @@ cw_sense sense 0 20f
 vsel sel_source 0 {vdd}
 rsel sel_source sel 1k
 xselect vdd 0 sel bus sense park line ramp_select
-xpark vdd_bias 0 vbn vbp park park_level
+xpark vdd_bias 0 vbn_buffer vbp park park_level
 cw_park park 0 25f
 
 * Row select 0.6 V above VDD

@@ -32,7 +32,8 @@ vsupply vdd 0 pwl(0 0 1u {vdd})
 * Reset copy: bias
 ibias_reset vdd ibias_reset 1u
 rbias_reset vdd ibias_reset 100meg
-xbias_reset vdd 0 ibias_reset vbn_reset vbp_reset vref_reset ibias_r_reset sense_reset bias
+xbias_reset vdd 0 ibias_reset vbn_reset vbp_reset replica_reset ibias_r_reset sense_reset vbn_buffer_reset bias
+xfollower_reset vdd 0 replica_reset vref_reset vref_reset vbn_buffer_reset reference_follower
 rramp_reference_reset vdd ibias_r_reset 1meg
 cw_sense_reset sense_reset 0 20f
 
@@ -42,12 +43,12 @@ cw_sense_reset sense_reset 0 20f
 vramp_reset ramp_reset_source 0 pwl(0 {vrrst} 20.7u {vrrst} 20.8u {vstart} 22.7u {vstart} {22.7u + (vstart - vend) / slope} {vend})
 rramp_reset ramp_reset_source ramp_reset 1k
 cramp_reset ramp_reset 0 20p
-xbuffer_reset vdd 0 ramp_reset bus_reset sense_reset vbn_reset ramp_buffer
+xbuffer_reset vdd 0 ramp_reset bus_reset sense_reset vbn_buffer_reset ramp_buffer
 cw_bus_reset bus_reset 0 25f
 vsel_reset sel_reset_source 0 pwl(0 0 15.1u 0 15.101u {vdd})
 rsel_reset sel_reset_source sel_reset 1k
 xselect_reset vdd 0 sel_reset bus_reset sense_reset park_reset line_reset ramp_select
-xpark_reset vdd 0 vbn_reset vbp_reset park_reset park_level
+xpark_reset vdd 0 vbn_buffer_reset vbp_reset park_reset park_level
 cw_park_reset park_reset 0 25f
 cw_line_reset line_reset 0 90f
 
@@ -84,7 +85,8 @@ cw_out17 out17 0 5f
 * Trim copy: bias
 ibias_trim vdd ibias_trim 1u
 rbias_trim vdd ibias_trim 100meg
-xbias_trim vdd 0 ibias_trim vbn_trim vbp_trim vref_trim ibias_r_trim sense_trim bias
+xbias_trim vdd 0 ibias_trim vbn_trim vbp_trim replica_trim ibias_r_trim sense_trim vbn_buffer_trim bias
+xfollower_trim vdd 0 replica_trim vref_trim vref_trim vbn_buffer_trim reference_follower
 rramp_reference_trim vdd ibias_r_trim 1meg
 cw_sense_trim sense_trim 0 20f
 
@@ -94,12 +96,12 @@ cw_sense_trim sense_trim 0 20f
 vramp_trim ramp_trim_source 0 pwl(0 {vtrim_reset} 20.7u {vtrim_reset} 20.8u {vtrim} 22.7u {vtrim} {22.7u + (vtrim - vend) / slope} {vend})
 rramp_trim ramp_trim_source ramp_trim 1k
 cramp_trim ramp_trim 0 20p
-xbuffer_trim vdd 0 ramp_trim bus_trim sense_trim vbn_trim ramp_buffer
+xbuffer_trim vdd 0 ramp_trim bus_trim sense_trim vbn_buffer_trim ramp_buffer
 cw_bus_trim bus_trim 0 25f
 vsel_trim sel_trim_source 0 pwl(0 0 15.1u 0 15.101u {vdd})
 rsel_trim sel_trim_source sel_trim 1k
 xselect_trim vdd 0 sel_trim bus_trim sense_trim park_trim line_trim ramp_select
-xpark_trim vdd 0 vbn_trim vbp_trim park_trim park_level
+xpark_trim vdd 0 vbn_buffer_trim vbp_trim park_trim park_level
 cw_park_trim park_trim 0 25f
 cw_line_trim line_trim 0 90f
 

@@ -1,10 +1,11 @@
 * Row bench: one row converted by the whole circuit, logic co-simulated
 
 * Included by scripts/row_bench.py after the models, the cells, the project's SPICE levels and the
-* parameters win_signal, win_reset and the window code bits ws0..ws8 and wr0..wr8, and the model line
-* of the co-simulated logic, row_logic.
+* parameters win_signal, win_reset, the window code bits ws0..ws8 and wr0..wr8, the trim code bits t0..t4,
+* the bias's settling allowance shift, and the model line of the co-simulated logic, row_logic.
 * Row 5 is converted twice in window mode. The first row resets the pixel in the dark, light falls on it
-* between the rows, and the second row is the one measured.
+* between the rows, and the second row is the one measured. Every instant of the sequence is shift later
+* than the logic's own timing, so the bias has settled before the first row.
 
 * Solve with KLU, as the bench-driven whole-circuit decks do
 .option klu
@@ -17,6 +18,8 @@
 .param vreset = {vstart - win_reset * lsb}
 .param ilight = 240p
 .param edge = 1n
+.csparam period = {period}
+.csparam shift = {shift}
 
 * Supplies, ramped up over 1 us
 * The run starts from zero with uic, because the operating point of 1,500 devices with co-simulated logic
@@ -34,26 +37,29 @@ rbias vddb ibias 100meg
 * Ramp start pad, driven by the tester through 5 kOhm
 * The level changes only at the start of each ramp reset: the signal window, then V_START through the
 * pixel reset, then the reset window.
-vramp_pad vramp_source 0 pwl(0 {vsignal} 10.7u {vsignal} 10.75u {vstart} 24.1u {vstart} 24.15u {vreset}
-+ 42.1u {vreset} 42.15u {vsignal} 47.7u {vsignal} 47.75u {vstart} 61.1u {vstart} 61.15u {vreset})
+vramp_pad vramp_source 0 pwl(0 {vsignal} {shift + 10.7u} {vsignal} {shift + 10.75u} {vstart} {shift + 24.1u} {vstart} {shift + 24.15u} {vreset}
++ {shift + 42.1u} {vreset} {shift + 42.15u} {vsignal} {shift + 47.7u} {vsignal} {shift + 47.75u} {vstart} {shift + 61.1u} {vstart} {shift + 61.15u} {vreset})
 rramp_pad vramp_source vramp 5k
 
-* Trim pins at code 12 from the tester
-vtrim_high trim_high_source 0 pwl(0 0 1u {vdd})
-vtrim_low trim_low_source 0 0
-rtrim4 trim_low_source trim4 1k
-rtrim3 trim_high_source trim3 1k
-rtrim2 trim_high_source trim2 1k
-rtrim1 trim_low_source trim1 1k
-rtrim0 trim_low_source trim0 1k
+* Trim pins at the searched code, from the tester through 1 kOhm
+vtrim4 trim4_source 0 pwl(0 0 1u {t4 * vdd})
+vtrim3 trim3_source 0 pwl(0 0 1u {t3 * vdd})
+vtrim2 trim2_source 0 pwl(0 0 1u {t2 * vdd})
+vtrim1 trim1_source 0 pwl(0 0 1u {t1 * vdd})
+vtrim0 trim0_source 0 pwl(0 0 1u {t0 * vdd})
+rtrim4 trim4_source trim4 1k
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
 
 * Tester clock and controls
 vclock clock_source 0 pulse(0 {vdd} 100n {edge} {edge} {period / 2 - edge} {period})
 rclock clock_source clock 50
-vreset_n reset_n_source 0 pwl(0 0 4.55u 0 {4.55u + edge} {vdd})
+vreset_n reset_n_source 0 pwl(0 0 {shift + 4.55u} 0 {shift + 4.55u + edge} {vdd})
 rreset_n reset_n_source reset_n 1k
-vstart start_source 0 pwl(0 0 5.05u 0 {5.05u + edge} {vdd} 5.25u {vdd} {5.25u + edge} 0
-+ 42.05u 0 {42.05u + edge} {vdd} 42.25u {vdd} {42.25u + edge} 0)
+vstart start_source 0 pwl(0 0 {shift + 5.05u} 0 {shift + 5.05u + edge} {vdd} {shift + 5.25u} {vdd} {shift + 5.25u + edge} 0
++ {shift + 42.05u} 0 {shift + 42.05u + edge} {vdd} {shift + 42.25u} {vdd} {shift + 42.25u + edge} 0)
 rstart start_source start 1k
 vone one_source 0 pwl(0 0 1u {vdd})
 rone one_source one 1k
@@ -112,7 +118,7 @@ cphotodiode12 pd12 0 10f
 cphotodiode13 pd13 0 10f
 cphotodiode14 pd14 0 10f
 cphotodiode15 pd15 0 10f
-ilight pd5 0 pwl(0 0 31u 0 31.01u {ilight} 41u {ilight} 41.01u 0)
+ilight pd5 0 pwl(0 0 {shift + 31u} 0 {shift + 31.01u} {ilight} {shift + 41u} {ilight} {shift + 41.01u} 0)
 
 * Macro
 xmacro vdda vddb vddr vddo vddd 0 ibias vramp trim4 trim3 trim2 trim1 trim0 ramp_reset ramp_hold row_reset
@@ -122,33 +128,64 @@ xmacro vdda vddb vddr vddo vddd 0 ibias vramp trim4 trim3 trim2 trim1 trim0 ramp
 .ic v(pd5)=0.55
 
 .control
-save v(xmacro.xanalog.vbp) v(xmacro.xanalog.vref) v(xmacro.xanalog.xcolumn.vsig) v(pd5) v(comparator) v(xmacro.xanalog.line5) v(xmacro.xanalog.rs5) v(xmacro.xanalog.rr5) v(xmacro.xanalog.ramp) i(vdda) i(vddr)
+save v(xmacro.xanalog.vbp) v(xmacro.xanalog.vbn) v(xmacro.xanalog.vref) v(xmacro.xanalog.sense) v(xmacro.xanalog.xcolumn.vsig)
++ v(pd5) v(comparator) v(xmacro.xanalog.line5) v(xmacro.xanalog.rs5) v(xmacro.xanalog.rr5) v(xmacro.xanalog.ramp) i(vdda) i(vddr)
 * Limit the step to half a clock period, since the clock's edges set the step anyway
-tran 10n 68u 0 100n uic
+let stop = shift + 68u
+tran 10n $&stop 0 100n uic
+let vref_sense = v(xmacro.xanalog.vref) - v(xmacro.xanalog.sense)
+
+* Second row's instants
+let at_start = shift + 49.6u
+let at_settled = shift + 60.9u
+let at_signal = shift + 44.1u
+let at_reset = shift + 63.1u
+let at_select = shift + 42.1u
+let before_select = at_select - 50n
+let at_end = shift + 67u
+let signal_end = at_signal + 18 * period
+let reset_end = at_reset + 18 * period
+let rs_from = shift + 44u
+let rr_from = shift + 56u
+let rr_to = shift + 60u
 
 * Second row: photodiode with the line at V_START before the pixel reset, and after it
-meas tran pd_at_start find v(pd5) at=49.6u
-meas tran pd_after_reset find v(pd5) at=60.9u
-meas tran line_after_reset find v(xmacro.xanalog.line5) at=60.9u
+meas tran pd_at_start find v(pd5) at=$&at_start
+meas tran pd_after_reset find v(pd5) at=$&at_settled
+meas tran line_after_reset find v(xmacro.xanalog.line5) at=$&at_settled
 * Second row: levels at each window start
-meas tran pd_at_signal find v(pd5) at=44.1u
-meas tran line_at_signal find v(xmacro.xanalog.line5) at=44.1u
-meas tran pd_at_reset find v(pd5) at=63.1u
-meas tran line_at_reset find v(xmacro.xanalog.line5) at=63.1u
-meas tran trip_signal when v(comparator)=half rise=1 td=44.1u
-meas tran trip_reset when v(comparator)=half rise=1 td=63.1u
+meas tran pd_at_signal find v(pd5) at=$&at_signal
+meas tran line_at_signal find v(xmacro.xanalog.line5) at=$&at_signal
+meas tran pd_at_reset find v(pd5) at=$&at_reset
+meas tran line_at_reset find v(xmacro.xanalog.line5) at=$&at_reset
+meas tran trip_signal when v(comparator)=half rise=1 td=$&at_signal
+meas tran trip_reset when v(comparator)=half rise=1 td=$&at_reset
 * Crossing levels: the row line where the comparator trips, photodiode floating
-meas tran vx_signal find v(xmacro.xanalog.line5) when v(comparator)=half rise=1 td=44.1u
-meas tran vx_reset find v(xmacro.xanalog.line5) when v(comparator)=half rise=1 td=63.1u
+meas tran vx_signal find v(xmacro.xanalog.line5) when v(comparator)=half rise=1 td=$&at_signal
+meas tran vx_reset find v(xmacro.xanalog.line5) when v(comparator)=half rise=1 td=$&at_reset
 * Column state at each window start, and VBP over the second row
-meas tran vsig_at_signal find v(xmacro.xanalog.xcolumn.vsig) at=44.1u
-meas tran vref_at_signal find v(xmacro.xanalog.vref) at=44.1u
-meas tran vsig_at_reset find v(xmacro.xanalog.xcolumn.vsig) at=63.1u
-meas tran vref_at_reset find v(xmacro.xanalog.vref) at=63.1u
-meas tran vbp_high max v(xmacro.xanalog.vbp) from=42.1u to=67u
-meas tran vbp_low min v(xmacro.xanalog.vbp) from=42.1u to=67u
+meas tran vsig_at_signal find v(xmacro.xanalog.xcolumn.vsig) at=$&at_signal
+meas tran vref_at_signal find v(xmacro.xanalog.vref) at=$&at_signal
+meas tran vsig_at_reset find v(xmacro.xanalog.xcolumn.vsig) at=$&at_reset
+meas tran vref_at_reset find v(xmacro.xanalog.vref) at=$&at_reset
+meas tran vbp_high max v(xmacro.xanalog.vbp) from=$&at_select to=$&at_end
+meas tran vbp_low min v(xmacro.xanalog.vbp) from=$&at_select to=$&at_end
 let vbp_excursion_mv = (vbp_high - vbp_low) * 1000
 print vbp_excursion_mv
-meas tran rs_high_v max v(xmacro.xanalog.rs5) from=44u to=67u
-meas tran rr_high_v max v(xmacro.xanalog.rr5) from=56u to=60u
+* Shared references over the second row: VBP and VBN against their levels before it, and VREF minus the
+* sense node over each conversion against its value where the window opens
+meas tran vbp_before find v(xmacro.xanalog.vbp) at=$&before_select
+meas tran vbp_row_high max v(xmacro.xanalog.vbp) from=$&at_select to=$&at_end
+meas tran vbp_row_low min v(xmacro.xanalog.vbp) from=$&at_select to=$&at_end
+meas tran vbn_before find v(xmacro.xanalog.vbn) at=$&before_select
+meas tran vbn_row_high max v(xmacro.xanalog.vbn) from=$&at_select to=$&at_end
+meas tran vbn_row_low min v(xmacro.xanalog.vbn) from=$&at_select to=$&at_end
+meas tran vref_open_signal find vref_sense at=$&at_signal
+meas tran vref_high_signal max vref_sense from=$&at_signal to=$&signal_end
+meas tran vref_low_signal min vref_sense from=$&at_signal to=$&signal_end
+meas tran vref_open_reset find vref_sense at=$&at_reset
+meas tran vref_high_reset max vref_sense from=$&at_reset to=$&reset_end
+meas tran vref_low_reset min vref_sense from=$&at_reset to=$&reset_end
+meas tran rs_high_v max v(xmacro.xanalog.rs5) from=$&rs_from to=$&at_end
+meas tran rr_high_v max v(xmacro.xanalog.rr5) from=$&rr_from to=$&rr_to
 .endc

@@ -18,11 +18,13 @@
 vsupply vdd 0 {vdd}
 ibias_reset vdd ibias_reset 1u
 rbias_reset vdd ibias_reset 100meg
-xbias_reset vdd 0 ibias_reset vbn_reset vbp_reset vref_reset ibias_r_reset line_reset bias
+xbias_reset vdd 0 ibias_reset vbn_reset vbp_reset replica_reset ibias_r_reset line_reset vbn_buffer_reset bias
+xfollower_reset vdd 0 replica_reset vref_reset vref_reset vbn_buffer_reset reference_follower
 rramp_reference_reset vdd ibias_r_reset 1meg
 ibias_signal vdd ibias_signal 1u
 rbias_signal vdd ibias_signal 100meg
-xbias_signal vdd 0 ibias_signal vbn_signal vbp_signal vref_signal ibias_r_signal line bias
+xbias_signal vdd 0 ibias_signal vbn_signal vbp_signal replica_signal ibias_r_signal line vbn_buffer_signal bias
+xfollower_signal vdd 0 replica_signal vref_signal vref_signal vbn_buffer_signal reference_follower
 rramp_reference_signal vdd ibias_r_signal 1meg
 
 * Row lines from row drivers, as in the macro

@@ -6,12 +6,15 @@ S {}
 E {}
 T {Bias} 40 -760 0 0 0.5 0.5 {}
 T {Cascoded mirrors copy every bias of the macro from the 1 uA IBIAS input. No loop and no start-up circuit.
-VREF comes from a replica of the pixel held in reset on the selected row line's sense node, so it follows the pixel's reset level
+REPLICA comes from a replica of the pixel held in reset on the selected row line's sense node, so it follows the pixel's reset level
 and not VDD. The sense node carries no row current, so the force switch's drop, which moves with how many columns conduct,
-stays out of VREF.
+stays out of it. reference_follower copies it onto VREF.
 Every mirror uses the same 1u/2u NMOS unit (m copies), and each output has a cascode, because these long devices
 still show about 30% more current at 0.6 V than at the 0.2 V of the diode.
-VBN has its own diode behind a PMOS turnaround, so the pad's noise and capacitance stay off the VBN line.
+VBN has its own diode behind a PMOS turnaround, so the pad's noise and capacitance stay off the VBN line. VBN feeds only the
+128 comparators and is decoupled to VSS. The ramp buffer, the park level and the reference follower take VBN_BUFFER, a second
+diode on the same turnaround, because a row's comparators deciding together kick VBN by about 10 mV, and on VBN the buffer's
+bias moved the row line with them (3.9 LSB of banding at ff on the references bench).
 The ramp branch holds the drain of M_RAMP at BOTTOM with a small amplifier on its cascode gate. M_IN's own drain sits only
 4 to 7 U_T above ground, so a drain a few mV away changes the copy by up to 0.8% between 27 and 70 C, and IBIAS_R moves with VDD.} 40 -700 0 0 0.25 0.25 {}
 C {iopin.sym} 60 -600 0 0 {name=p1 lab=VDD}
@@ -19,9 +22,10 @@ C {iopin.sym} 60 -570 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 60 -540 0 0 {name=p3 lab=IBIAS}
 C {opin.sym} 60 -510 0 0 {name=p4 lab=VBN}
 C {opin.sym} 60 -480 0 0 {name=p5 lab=VBP}
-C {opin.sym} 60 -450 0 0 {name=p6 lab=VREF}
+C {opin.sym} 60 -450 0 0 {name=p6 lab=REPLICA}
 C {iopin.sym} 60 -420 0 0 {name=p7 lab=IBIAS_R}
 C {iopin.sym} 60 -390 0 0 {name=p8 lab=SENSE}
+C {opin.sym} 60 -360 0 0 {name=p9 lab=VBN_BUFFER}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -550 0 0 {name=M_IN_CASCODE
 l=2u
 w=1u
@@ -192,7 +196,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 950 -700 0 0 {name=M_TURN_OUT
 l=2u
 w=1u
 ng=1
-m=1
+m=10
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -205,12 +209,12 @@ C {lab_pin.sym} 970 -670 0 1 {name=l45 lab=VBN}
 C {lab_pin.sym} 930 -700 0 0 {name=l46 lab=TURN}
 C {lab_pin.sym} 970 -730 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 970 -700 0 1 {name=l48 lab=VDD}
-T {Turnaround output, 0.3 uA.} 1020 -720 0 0 0.2 0.2 {}
+T {Turnaround output, ten units: 3 uA for VBN.} 1020 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 950 -550 0 0 {name=M_VBN
 l=2u
 w=1u
 ng=1
-m=1
+m=10
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -223,8 +227,9 @@ C {lab_pin.sym} 970 -580 0 1 {name=l49 lab=VBN}
 C {lab_pin.sym} 930 -550 0 0 {name=l50 lab=VBN}
 C {lab_pin.sym} 970 -520 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 970 -550 0 1 {name=l52 lab=VSS}
-T {VBN diode, the 1u/2u unit at 0.3 uA that every
-NMOS source of the macro copies.} 1020 -570 0 0 0.2 0.2 {}
+T {VBN diode, ten 1u/2u units at 0.3 uA each, which every comparator
+tail and sink copies. Ten units charge VBN's 20 pF in about 2 us from
+power-up and hold it at ten times the conductance of one.} 1020 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -550 0 0 {name=M_LOAD
 l=8u
 w=0.5u
@@ -260,7 +265,7 @@ pd=1.68u
 }
 C {lab_pin.sym} 1320 -280 0 1 {name=l80 lab=VDD}
 C {lab_pin.sym} 1280 -250 0 0 {name=l81 lab=VBP}
-C {lab_pin.sym} 1320 -220 0 1 {name=l82 lab=VREF}
+C {lab_pin.sym} 1320 -220 0 1 {name=l82 lab=REPLICA}
 C {lab_pin.sym} 1320 -250 0 1 {name=l83 lab=VDD}
 T {Replica load, four column loads: 0.6 uA.} 1370 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=M_REPLICA
@@ -276,13 +281,14 @@ ad=0.68p
 ps=4.68u
 pd=4.68u
 }
-C {lab_pin.sym} 1320 -130 0 1 {name=l84 lab=VREF}
-C {lab_pin.sym} 1280 -100 0 0 {name=l85 lab=VREF}
+C {lab_pin.sym} 1320 -130 0 1 {name=l84 lab=REPLICA}
+C {lab_pin.sym} 1280 -100 0 0 {name=l85 lab=REPLICA}
 C {lab_pin.sym} 1320 -70 0 1 {name=l86 lab=SENSE}
 C {lab_pin.sym} 1320 -100 0 1 {name=l87 lab=VSS}
 T {Replica of M_AMP in reset, 16 copies at four times I_LOAD.
-Its V_GS is the pixel's less n U_T ln 4 (45 to 57 mV),
-so VREF sits that far below VSIG in reset, on the same row line.} 1370 -120 0 0 0.2 0.2 {}
+Its V_GS is the pixel's less n U_T ln 4 (45 to 57 mV), so REPLICA
+sits that far below VSIG in reset, on the same row line.
+reference_follower copies it onto VREF.} 1370 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -700 0 0 {name=C_VBP
 model=cap_cmim
 w=57.7e-6
@@ -398,3 +404,52 @@ C {lab_pin.sym} 2100 -130 0 1 {name=l110 lab=RAMP_GATE}
 C {lab_pin.sym} 2100 -70 0 1 {name=l111 lab=VSS}
 T {Compensation, 25.8u x 25.8u = 1 pF: the loop crosses near 0.23 MHz
 with 75 deg, below the mirror's pole, and still starts within 3 us.} 2170 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 -850 0 0 {name=M_TURN_BUFFER
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+}
+C {lab_pin.sym} 970 -880 0 1 {name=l500 lab=VDD}
+C {lab_pin.sym} 930 -850 0 0 {name=l501 lab=TURN}
+C {lab_pin.sym} 970 -820 0 1 {name=l502 lab=VBN_BUFFER}
+C {lab_pin.sym} 970 -850 0 1 {name=l503 lab=VDD}
+T {Turnaround output for VBN_BUFFER, 0.3 uA.} 1020 -870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -850 0 0 {name=M_VBN_BUFFER
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+}
+C {lab_pin.sym} 1670 -880 0 1 {name=l504 lab=VBN_BUFFER}
+C {lab_pin.sym} 1630 -850 0 0 {name=l505 lab=VBN_BUFFER}
+C {lab_pin.sym} 1670 -820 0 1 {name=l506 lab=VSS}
+C {lab_pin.sym} 1670 -850 0 1 {name=l507 lab=VSS}
+T {VBN_BUFFER diode, the same 1u/2u unit at 0.3 uA.
+It biases the ramp buffer, the park level and the reference follower.} 1720 -870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 -850 0 0 {name=C_VBN
+model=cap_cmim
+w=57.7e-6
+l=57.7e-6
+m=4
+spiceprefix=X
+}
+C {lab_pin.sym} 2400 -880 0 1 {name=l508 lab=VBN}
+C {lab_pin.sym} 2400 -820 0 1 {name=l509 lab=VSS}
+T {VBN decoupling, 4 x 57.7u x 57.7u = 20 pF to VSS. The 128 output sinks
+leave triode together as the row decides, and the kick on VBN falls
+from about 35 mV to about 10 mV.} 2470 -870 0 0 0.2 0.2 {}

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Column cases: window stand-in, reset lag and row banding on the whole circuit
 
-Each case runs the macro at the sequencer's timing, with the logic out of the run, as the FPN benches do.
+Each case runs the macro at the sequencer's timing, with the logic out of the run, as the FPN benches do, and
+every case but trim converts at the trim code that the model's search picks for the part.
 
 window   converts one mid-scale pixel four times, each after a previous row like the scout's, with its
          crossings 2, 4, 8 and 12 codes into the 16-code windows, and prints the spread of its CDS code with
@@ -11,13 +12,15 @@ history  converts one pixel after its photodiode was saturated and then again af
 full     converts one mid-scale pixel in a full 512-code row and then in a window row, and prints the
          difference of the two CDS codes (a make target outside CI, full-row).
 trim     runs the trim's first conversion: a dark pixel reset with VRAMP at 0.22 V and converted from 0.20 V, in a
-         128-code window from VRAMP, and prints the code where it trips.
+         128-code window from VRAMP, and prints the code where it trips. The search runs this conversion at
+         every code it tries, so the case keeps the default code 12.
 """
 
 import sys
 
 import macro_deck
 import nyacol_measure as measure
+import ramp_trim_bench
 from macro_deck import EXPOSURE, FIRST_EDGE, LIGHT, on_grid
 from row_sequence import Row, Sequence
 from spice_run import LEVELS, Bench
@@ -46,8 +49,10 @@ def fractional(figures, name, row, windows):
 
 def window_case(bench):
     """One pixel converted with its crossings at each offset into the window."""
+    code = ramp_trim_bench.trimmed_code(bench)
     estimate_signal, estimate_reset = macro_deck.estimate(bench)
-    _, _, code_signal, code_reset = macro_deck.scout(bench, estimate_signal, estimate_reset, LIGHT["mid"], 5, FIRST_EDGE)
+    _, _, code_signal, code_reset = macro_deck.scout(bench, estimate_signal, estimate_reset, LIGHT["mid"], 5, FIRST_EDGE,
+                                                     trim_code=code)
 
     # Lay out each offset's own previous row, then the exposed row
     # Give every previous row the scout's windows, so that each case starts from the scout's own history and
@@ -70,7 +75,9 @@ def window_case(bench):
         names.append(f"offset{offset}")
         windows.append(window)
         first = row.time(row.end + 1)
-    figures = measure.parse_figures(bench.run("windows", macro_deck.deck_body(sequence, rows, exposures, names=names), LEVELS))
+    body = macro_deck.deck_body(sequence, rows, exposures, names=names, trim_code=code)
+    figures = measure.parse_figures(bench.run("windows", body, LEVELS))
+    macro_deck.print_deviations(macro_deck.reference_deviations(figures, names, "window"))
 
     # Compare the conversions
     cds = []
@@ -85,8 +92,9 @@ def window_case(bench):
 
 def history_case(bench):
     """Reset lag after a saturated photodiode, and banding from the far columns of a row."""
+    code = ramp_trim_bench.trimmed_code(bench)
     estimate_signal, estimate_reset = macro_deck.estimate(bench)
-    _, _, _, code_reset = macro_deck.scout(bench, estimate_reset, estimate_reset, 0.0, 5, FIRST_EDGE)
+    _, _, _, code_reset = macro_deck.scout(bench, estimate_reset, estimate_reset, 0.0, 5, FIRST_EDGE, trim_code=code)
     window = {"signal": macro_deck.window_before(code_reset), "reset": macro_deck.window_before(code_reset)}
 
     # Lay out the rows
@@ -113,8 +121,9 @@ def history_case(bench):
         rows.append(row)
         names.append(name)
         first = row.time(row.end + 1)
-    body = macro_deck.deck_body(sequence, rows, exposures, far_exposures=far_exposures, names=names)
+    body = macro_deck.deck_body(sequence, rows, exposures, far_exposures=far_exposures, names=names, trim_code=code)
     figures = measure.parse_figures(bench.run("history", body, LEVELS))
+    macro_deck.print_deviations(macro_deck.reference_deviations(figures, names, "history"))
 
     # Lag: the reset conversion after a saturated photodiode against the one after a dark one
     reset_codes, cds_codes = {}, {}
@@ -135,8 +144,10 @@ def history_case(bench):
 
 def full_case(bench):
     """One pixel converted by a full 512-code row, then by a window row, each after the same exposure."""
+    code = ramp_trim_bench.trimmed_code(bench)
     estimate_signal, estimate_reset = macro_deck.estimate(bench)
-    _, _, code_signal, code_reset = macro_deck.scout(bench, estimate_signal, estimate_reset, LIGHT["mid"], 5, FIRST_EDGE)
+    _, _, code_signal, code_reset = macro_deck.scout(bench, estimate_signal, estimate_reset, LIGHT["mid"], 5, FIRST_EDGE,
+                                                     trim_code=code)
     window = {"signal": macro_deck.window_before(code_signal), "reset": macro_deck.window_before(code_reset)}
 
     # Lay out a previous row, then the full row and the window row, each after its exposure
@@ -154,7 +165,7 @@ def full_case(bench):
             sequence.row(row, window["signal"], window["reset"])
         rows.append(row)
         end = row.time(row.end)
-    body = macro_deck.deck_body(sequence, rows, exposures, names=["full", "window"])
+    body = macro_deck.deck_body(sequence, rows, exposures, names=["full", "window"], trim_code=code)
     figures = measure.parse_figures(bench.run("full", body, LEVELS))
 
     # Compare the two rows
@@ -176,6 +187,7 @@ def trim_case(bench):
     row = Row(previous.time(previous.end + 1), row=5, length=length)
     sequence.row(row, 0, 0, start, reset_level)
     figures = measure.parse_figures(bench.run("trim", macro_deck.deck_body(sequence, [row], []), LEVELS))
+    macro_deck.print_deviations(macro_deck.reference_deviations(figures, ["5"], "trim"))
     code = measure.fractional_code(figures.get("trip_reset5"), row.time(row.reset_start), 0, length)
     print(f"trim: the reset-level conversion from {start} V trips {code:.3f} codes in", flush=True)
     print(f"trim_reset_code = {code:.6g}")

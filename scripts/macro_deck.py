@@ -14,9 +14,10 @@ from spice_run import LEVELS
 LIGHT = {"dark": 0.0, "mid": 240e-12}
 EXPOSURE = 10e-6
 
-# The first clock edge after the supplies, bias and ramp have settled
-# VBP's 20 pF decoupling charges through the 1.2 uA load reference, which takes about 8 us from a cold start.
-FIRST_EDGE = 15.1e-6
+# The first clock edge after the supplies and bias have settled
+# VBP's and VBN's 20 pF decouplings charge in 4 to 6 us from a cold start (the row bench's settle run), and the
+# row bench fails where they take longer than this.
+FIRST_EDGE = 10.1e-6
 
 # Window start above the scout's crossing, in codes
 MARGIN = 8
@@ -32,6 +33,8 @@ PROBE_PERIODS = 10
 
 LINE = "v(xmacro.xanalog.line{})"
 VSIG = "v(xmacro.xanalog.xcolumn.vsig)"
+VBP, VBN = "v(xmacro.xanalog.vbp)", "v(xmacro.xanalog.vbn)"
+VREF, SENSE = "v(xmacro.xanalog.vref)", "v(xmacro.xanalog.sense)"
 
 
 def on_grid(time):
@@ -40,22 +43,32 @@ def on_grid(time):
     return 100e-9 + periods * PERIOD
 
 
-def deck_body(sequence, rows, exposures, probes=(), far_exposures=(), names=None):
+def trim_pins(code):
+    """The tester's TRIM[4:0] lines at a code, each pin through 1 kOhm."""
+    if not 0 <= code <= 31:
+        raise measure.MeasureError(f"trim code {code} is outside 0 to 31")
+    lines = [f"* Trim pins at code {code}", "vtrim_high trim_high_source 0 pwl(0 0 1u {vdd})", "vtrim_low trim_low_source 0 0"]
+    for bit in range(4, -1, -1):
+        lines.append(f"rtrim{bit} trim_{'high' if code >> bit & 1 else 'low'}_source trim{bit} 1k")
+    return lines
+
+
+def deck_body(sequence, rows, exposures, probes=(), far_exposures=(), names=None, trim_code=12, end=None):
     """The deck of the macro over the sequence, with meas lines for each converted row.
 
     exposures are (pixel, start, current) triples of light on a photodiode for EXPOSURE from start, and
     far_exposures the same for the far columns' lumped photodiode of a row. probes are (pixel, time) pairs at
-    which V_PD and VSIG are read. names label each row's meas lines (the row's index by default)."""
+    which V_PD and VSIG are read. names label each row's meas lines (the row's index by default). The trim pins
+    are set to trim_code. The run ends one period after the last row, or at end where given."""
     names = names or [str(row.row) for row in rows]
+    end = end or rows[-1].time(rows[-1].end + 1)
     # Solve with KLU, which gives the same trips in 12% less time on the whole circuit. The block benches keep
     # ngspice's default solver, because with KLU the ramp trim bench's operating point failed in one sample.
     body = [".option klu", ".csparam half = {vdd / 2}",
             "* Supplies, ramped up over 1 us for a start from zero with uic",
             *(f"v{name} {name} 0 pwl(0 0 1u {{vdd}})" for name in ("vdda", "vddb", "vddr", "vddo", "vddd")),
             "* Bias current, 1 uA from a high-impedance source", "ibias vddb ibias 1u", "rbias vddb ibias 100meg",
-            "* Trim pins at code 12", "vtrim_high trim_high_source 0 pwl(0 0 1u {vdd})", "vtrim_low trim_low_source 0 0",
-            "rtrim4 trim_low_source trim4 1k", "rtrim3 trim_high_source trim3 1k", "rtrim2 trim_high_source trim2 1k",
-            "rtrim1 trim_low_source trim1 1k", "rtrim0 trim_low_source trim0 1k",
+            *trim_pins(trim_code),
             "* Sequencer waveforms", *sequence.sources(),
             "* Photodiodes, lit only during their exposures"]
     body += [f"cphotodiode{index} pd{index} 0 10f" for index in range(16)]
@@ -72,11 +85,12 @@ def deck_body(sequence, rows, exposures, probes=(), far_exposures=(), names=None
              # Start the far columns' photodiodes dark too, not at 0 V, which a first reset would see as saturated
              *(f".ic v(xmacro.xanalog.xfar.pd{index})=0.5" for index in range(16)),
              ".control",
-             f"save v(comparator) {VSIG} v(xmacro.xanalog.vbp) " + " ".join(f"v(pd{index})" for index in range(16))
+             f"save v(comparator) {VSIG} {VBP} {VBN} {VREF} {SENSE} " + " ".join(f"v(pd{index})" for index in range(16))
              + " " + " ".join(sorted({LINE.format(row.row) for row in rows})),
              # Limit the step to half a clock period. Against 40 ns it moved the trips of a scout row by at most
              # 1.2 ns (0.006 LSB) and ran 15% faster, since the edges and the trips set the step, not the limit.
-             f"tran 10n {rows[-1].time(rows[-1].end + 1):.9g} 0 100n uic"]
+             f"tran 10n {end:.9g} 0 100n uic",
+             f"let vref_sense = {VREF} - {SENSE}"]
     for row, name in zip(rows, names):
         index = row.row
         line = LINE.format(index)
@@ -93,13 +107,95 @@ def deck_body(sequence, rows, exposures, probes=(), far_exposures=(), names=None
                  f"meas tran vsig_signal{name} find {VSIG} at={signal:.9g}",
                  f"meas tran vsig_reset{name} find {VSIG} at={reset:.9g}",
                  f"meas tran vsig_own_reset{name} find {VSIG} at={row.time(row.level_reset):.9g}",
-                 f"meas tran vbp_high{name} max v(xmacro.xanalog.vbp) from={row.time(0):.9g} to={row.time(row.end):.9g}",
-                 f"meas tran vbp_low{name} min v(xmacro.xanalog.vbp) from={row.time(0):.9g} to={row.time(row.end):.9g}"]
+                 f"meas tran vbp_high{name} max {VBP} from={row.time(0):.9g} to={row.time(row.end):.9g}",
+                 f"meas tran vbp_low{name} min {VBP} from={row.time(0):.9g} to={row.time(row.end):.9g}"]
+        body += _reference_meas(row, name)
     for index, when in probes:
         body += [f"meas tran pd_previous{index} find v(pd{index}) at={when:.9g}",
                  f"meas tran vsig_previous{index} find {VSIG} at={when:.9g}"]
     body.append(".endc")
     return body
+
+
+# Settling of the bias from power-up: each node within its tolerance of its level at SETTLE_END, in V
+# VREF is taken against the replica's level, which it follows. The held ramp has no defined level before the
+# first row's ramp reset and drifts with leakage, and VREF minus the sense node moves with the line's level.
+SETTLE_END = 60e-6
+REPLICA = "v(xmacro.xanalog.replica)"
+SETTLE_TOLERANCE = {"vbn": (VBN, 1e-3), "vbp": (VBP, 1e-3), "vref": ("vref_follow", 0.3e-3)}
+
+
+def settle_body():
+    """The idle macro from power-up to SETTLE_END, with no row selected, and meas lines for the last instant at
+    which each shared reference leaves its tolerance about its final level."""
+    body = deck_body(Sequence(), [], [], end=SETTLE_END)
+    save = body.index(".control") + 1
+    body[save] += f" {REPLICA}"
+    body.insert(save + 2, f"let vref_follow = {VREF} - {REPLICA}")
+    control = body.index(".endc")
+    lines = []
+    for label, (node, tolerance) in SETTLE_TOLERANCE.items():
+        lines += [f"meas tran {label}_final find {node} at={SETTLE_END - 0.1e-6:.9g}",
+                  f"let {label}_error = abs({node} - {label}_final)",
+                  # Preset a marker, since a failed meas keeps the old value
+                  f"let {label}_settled = 0",
+                  f"meas tran {label}_settled when {label}_error={tolerance:g} fall=last",
+                  f"print {label}_settled"]
+    return body[:control] + lines + body[control:]
+
+
+def settle_time(figures, where):
+    """The time in s after which VBN, VBP and VREF minus the sense node all stay within their tolerances."""
+    times = measure.require(figures, [f"{label}_settled" for label in SETTLE_TOLERANCE], where)
+    if min(times) <= 0:
+        raise measure.MeasureError(f"{where}: a reference never crossed its tolerance, so its settling was not found")
+    for label, value in zip(SETTLE_TOLERANCE, times):
+        print(f"{where}: {label} settles at {value * 1e6:.2f} us", flush=True)
+    return max(times)
+
+
+def _reference_meas(row, name):
+    """meas lines for the shared references over one row: VBP and VBN against their levels just before the row,
+    and VREF minus the sense node over each conversion against its value where the window opens."""
+    before, start, end = row.time(0) - 50e-9, row.time(0), row.time(row.end)
+    lines = []
+    for node, label in ((VBP, "vbp"), (VBN, "vbn")):
+        lines += [f"meas tran {label}_before{name} find {node} at={before:.9g}",
+                  f"meas tran {label}_row_high{name} max {node} from={start:.9g} to={end:.9g}",
+                  f"meas tran {label}_row_low{name} min {node} from={start:.9g} to={end:.9g}"]
+    for kind, first in (("signal", row.signal_start), ("reset", row.reset_start)):
+        opens, closes = row.time(first), row.time(first + row.length)
+        lines += [f"meas tran vref_open_{kind}{name} find vref_sense at={opens:.9g}",
+                  f"meas tran vref_high_{kind}{name} max vref_sense from={opens:.9g} to={closes:.9g}",
+                  f"meas tran vref_low_{kind}{name} min vref_sense from={opens:.9g} to={closes:.9g}"]
+    return lines
+
+
+def reference_deviations(figures, names, where):
+    """The largest deviations in mV over the named rows: VBP and VBN from their levels before the row, and VREF
+    minus the sense node from its value where each window opens. Prints one line a row and returns the three."""
+    worst = {"vbp": 0.0, "vbn": 0.0, "vref": 0.0}
+    for name in names:
+        found = {}
+        for label in ("vbp", "vbn"):
+            before, high, low = measure.require(figures, [f"{label}_{part}{name}" for part in ("before", "row_high", "row_low")], where)
+            found[label] = max(high - before, before - low) * 1e3
+        deviations = []
+        for kind in ("signal", "reset"):
+            opens, high, low = measure.require(figures, [f"vref_{part}_{kind}{name}" for part in ("open", "high", "low")], where)
+            deviations.append(max(high - opens, opens - low) * 1e3)
+        found["vref"] = max(deviations)
+        print(f"{where}: row {name}: VBP within {found['vbp']:.3f} mV and VBN within {found['vbn']:.3f} mV of their levels "
+              f"before the row, VREF minus the sense node within {found['vref']:.3f} mV of its value at each window start", flush=True)
+        for label in worst:
+            worst[label] = max(worst[label], found[label])
+    return worst
+
+
+def print_deviations(worst):
+    """The 'name = value' lines of reference_deviations' result."""
+    for label in ("vbp", "vbn", "vref"):
+        print(f"{label}_deviation_mv = {worst[label]:.6g}")
 
 
 def _light_sources(prefix, node, exposures):
@@ -118,7 +214,7 @@ def _light_sources(prefix, node, exposures):
 
 
 def scout_run(bench, estimate_signal, estimate_reset, light, row_index, previous_edge, codes=SCOUT_CODES, above=SCOUT_ABOVE,
-              probe=False):
+              probe=False, trim_code=12):
     """One row of the macro converted with windows of `codes` codes opening `above` codes above the estimates.
 
     The row runs once as the previous frame's row from previous_edge, its photodiode is exposed, and the row is
@@ -138,16 +234,18 @@ def scout_run(bench, estimate_signal, estimate_reset, light, row_index, previous
     row = Row(first_edge, row=row_index, length=length)
     starts = {name: measure.window_for(level, above) for name, level in (("signal", estimate_signal), ("reset", estimate_reset))}
     sequence.row(row, starts["signal"], starts["reset"])
-    body = deck_body(sequence, [row], [(row_index, exposure_start, light)], probes)
+    body = deck_body(sequence, [row], [(row_index, exposure_start, light)], probes, trim_code=trim_code)
     return row, starts, measure.parse_figures(bench.run("scout_macro", body, LEVELS))
 
 
-def scout(bench, estimate_signal, estimate_reset, light, row_index, previous_edge, codes=SCOUT_CODES, above=SCOUT_ABOVE):
+def scout(bench, estimate_signal, estimate_reset, light, row_index, previous_edge, codes=SCOUT_CODES, above=SCOUT_ABOVE,
+          trim_code=12):
     """Crossing levels of one pixel on the macro itself, each found in a 64-code window.
 
     Returns the row line's levels at the signal and reset trips, then the codes at which they fall, with their
     fractions."""
-    row, starts, figures = scout_run(bench, estimate_signal, estimate_reset, light, row_index, previous_edge, codes, above)
+    row, starts, figures = scout_run(bench, estimate_signal, estimate_reset, light, row_index, previous_edge, codes, above,
+                                     trim_code=trim_code)
 
     # Accept only trips inside the scout's windows
     levels, found = [], []

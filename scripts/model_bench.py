@@ -6,7 +6,9 @@ Both first run the block simulations that give the model its parameters at the b
 prints inl_lsb about a best-fit line through the code transitions. 'match' converts one mid-scale row with the
 whole circuit (the pixel exposed as in the row bench, 64-code windows placed by pixel copies), reads the pixel's
 photodiode with the line at V_START just before its row, converts that level in the model in window mode, and
-prints midscale_error_lsb, the model's CDS code minus the transistors', both in the transistors' windows.
+prints midscale_error_lsb, the model's CDS code minus the transistors', both in the transistors' windows. 'match'
+runs the ramp and the whole circuit at the trim code that the model's search picks for the part, and 'inl' at the
+default code 12.
 """
 
 import csv
@@ -16,6 +18,7 @@ import macro_deck
 import model_parameters
 import model_run
 import nyacol_measure as measure
+import ramp_trim_bench
 from macro_deck import FIRST_EDGE, LIGHT
 from nyacol_measure import PERIOD, V_START
 from spice_run import Bench
@@ -67,14 +70,15 @@ def inl(bench, parameters):
     return 0
 
 
-def match(bench, parameters):
+def match(bench, parameters, code):
     # Convert the row bench's mid-scale pixel with the whole circuit
     # Its photodiode is read just before the row, selected with the line at V_START. After the signal conversion
     # it would read several millivolts off, because a conducting M_AMP moves its photodiode.
     estimate_signal, estimate_reset = macro_deck.estimate(bench)
     row_index = 5
     row, starts, figures = macro_deck.scout_run(bench, estimate_signal, estimate_reset, LIGHT["mid"], row_index,
-                                                FIRST_EDGE, probe=True)
+                                                FIRST_EDGE, probe=True, trim_code=code)
+    macro_deck.print_deviations(macro_deck.reference_deviations(figures, [str(row_index)], "model_match"))
     codes = {}
     for name, start in (("signal", row.signal_start), ("reset", row.reset_start)):
         trip = figures.get(f"trip_{name}{row_index}")
@@ -138,8 +142,11 @@ def main():
     if kind not in ("inl", "match"):
         raise measure.MeasureError(f"say inl or match, not '{kind}'")
     bench = Bench(f"model_{kind}")
-    parameters = model_parameters.measure(bench)
-    return inl(bench, parameters) if kind == "inl" else match(bench, parameters)
+    if kind == "inl":
+        return inl(bench, model_parameters.measure(bench))
+    # Take the model's ramp at the code that the transistors convert at
+    code = ramp_trim_bench.trimmed_code(bench)
+    return match(bench, model_parameters.measure(bench, code), code)
 
 
 if __name__ == "__main__":

@@ -105,6 +105,28 @@ def column_codes(signal_codes, reset_codes):
     return [signal - reset for signal, reset in zip(signal_codes, reset_codes)]
 
 
+def fine_cds(conversions):
+    """The CDS of each pixel from its trip instants as fractional codes, for a spread below the code grid.
+
+    conversions holds one (signal trip, signal start, signal window, reset trip, reset start, reset window)
+    tuple a pixel. A trip outside its window leaves the pixel without a fine code, so MeasureError names it."""
+    if not conversions:
+        raise MeasureError("a column needs at least one pixel's trips")
+    codes, missed = [], []
+    for index, conversion in enumerate(conversions):
+        if len(conversion) != 6:
+            raise MeasureError(f"pixel {index}: expected six values, found {len(conversion)}")
+        signal_trip, signal_start, signal_window, reset_trip, reset_start, reset_window = conversion
+        try:
+            codes.append(fractional_code(signal_trip, signal_start, signal_window)
+                         - fractional_code(reset_trip, reset_start, reset_window))
+        except (MeasureError, TypeError):
+            missed.append(index)
+    if missed:
+        raise MeasureError(f"{len(missed)} of {len(conversions)} pixels have no fine code (pixels {missed})")
+    return codes
+
+
 def run_script(main, name):
     """Run a bench script's main and exit with its status; a MeasureError prints why and exits 1."""
     try:

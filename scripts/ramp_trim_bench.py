@@ -19,24 +19,35 @@ from spice_run import ROOT, Bench
 TRIM_BENCH = model_run.MODEL + ["benches/trim_procedure_tb.sv"]
 
 
-def search(bench, slopes, residues):
-    """The model's trim search over the given (S0, S1) of each code and reset residues; returns its figures."""
+def search(bench, slopes, residues, sweep=True):
+    """The model's trim search over the given (S0, S1) of each code and reset residues; returns its figures.
+    With sweep, the bench also sweeps the untrimmed slope and reports the worst gain error after trim."""
     parameters = {"reset_residue": residues["reset_residue_v"], "reset_residue_trim": residues["reset_residue_trim_v"]}
     for code, (slope, bend) in enumerate(slopes):
         parameters[f"code_slope_{code}"] = slope
         parameters[f"code_bend_{code}"] = bend
     binary = model_run.compile_bench(TRIM_BENCH, bench.folder, "trim_procedure_tb")
-    output = model_run.run_bench(binary, parameters, ["+sweep=1"])
+    output = model_run.run_bench(binary, parameters, ["+sweep=1"] if sweep else [])
     for line in output.splitlines():
         if line.startswith("trim: code") or line.startswith("trim: worst"):
             print(line, flush=True)
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (-?[\d.]+)$", output, re.M)}
-    found = measure.require(figures, ["trim_code", "d_code_diff", "d_next_diff", "model_gain_error_pct",
-                                      "swept_gain_error_worst_pct", "trim_failures"], "trim search")
+    names = ["trim_code", "d_code_diff", "d_next_diff", "model_gain_error_pct"] + (["swept_gain_error_worst_pct"] if sweep else [])
+    found = measure.require(figures, names + ["trim_failures"], "trim search")
     if found[-1] != 0:
         raise measure.MeasureError(f"{int(found[-1])} trim measurements on the model failed")
-    return dict(zip(["trim_code", "d_code_diff", "d_next_diff", "model_gain_error_pct", "swept_gain_error_worst_pct"],
-                    found))
+    return dict(zip(names, found))
+
+
+def trimmed_code(bench):
+    """The code that the production trim picks for the bench's process and mismatch sample: the ramp generator's
+    code slopes and the reset residues at 27 C and 1.2 V, then the model's search, as ramp_trim runs them.
+    Prints the code as trim_code."""
+    found = search(bench, model_parameters.code_slopes(bench), model_parameters.trim_residues(bench), sweep=False)
+    code = int(found["trim_code"])
+    print(f"{bench.name}: the model's search picked trim code {code}", flush=True)
+    print(f"trim_code = {code}")
+    return code
 
 
 def main():

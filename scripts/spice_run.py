@@ -14,7 +14,7 @@ from nyacol_measure import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEVELS = ["spice/column.spice", "spice/far_columns.spice", "spice/nyacol_analog.spice", "spice/nyacol.spice"]
-CELLS = ["pixel", "column_load", "column_comparator", "row_driver", "ramp_select", "ramp_generator", "ramp_buffer", "bias", "park_level"]
+CELLS = ["pixel", "column_load", "column_comparator", "row_driver", "ramp_select", "ramp_generator", "ramp_buffer", "bias", "park_level", "reference_follower"]
 # ngspice's batch progress lines, read while a long run goes on
 _PROGRESS = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
 PROGRESS_SECONDS = 30

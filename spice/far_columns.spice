@@ -1,10 +1,11 @@
 * nyacol far columns
 
 * The other 127 columns of every row, lumped with m = 127 on the kit devices, so that the row drivers,
-* the row lines and the ramp buffer carry the load of a whole 128-column row. The lumped photodiodes
-* are dark, so a selected row's 127 far pixels all cross at the reset level, the worst load step.
+* the row lines, the ramp buffer and the shared references VBP, VBN and VREF carry the load and the
+* kickback of a whole 128-column row deciding at once. The lumped photodiodes are dark, so a selected
+* row's 127 far pixels all cross at the reset level, the worst load step.
 
-.subckt far_columns VDD VSS VBP VREF RAMP0 RAMP1 RAMP2 RAMP3 RAMP4 RAMP5 RAMP6 RAMP7 RAMP8 RAMP9 RAMP10 RAMP11 RAMP12 RAMP13 RAMP14 RAMP15 RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 RS8 RS9 RS10 RS11 RS12 RS13 RS14 RS15 RR0 RR1 RR2 RR3 RR4 RR5 RR6 RR7 RR8 RR9 RR10 RR11 RR12 RR13 RR14 RR15
+.subckt far_columns VDD VSS VBN VBP VREF RAMP0 RAMP1 RAMP2 RAMP3 RAMP4 RAMP5 RAMP6 RAMP7 RAMP8 RAMP9 RAMP10 RAMP11 RAMP12 RAMP13 RAMP14 RAMP15 RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 RS8 RS9 RS10 RS11 RS12 RS13 RS14 RS15 RR0 RR1 RR2 RR3 RR4 RR5 RR6 RR7 RR8 RR9 RR10 RR11 RR12 RR13 RR14 RR15
 
 * Pixels, one lumped copy a row
 xamp0 drain0 pd0 RAMP0 VSS sg13_lv_nmos w=2u l=1u ng=1 m=127 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -75,6 +76,19 @@ cphotodiode15 pd15 VSS 1.27p
 * Loads, and clamps on the macro's VREF
 xload vsig VBP VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 m=127 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xclamp VSS VREF vsig VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=127 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Comparators, every device of column_comparator
+xpair_signal mirror vsig tail VSS sg13_lv_nmos w=2u l=1u ng=1 m=127 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpair_reference stage VREF tail VSS sg13_lv_nmos w=2u l=1u ng=1 m=127 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmirror mirror mirror VDD VDD sg13_lv_pmos w=1u l=2u ng=1 m=127 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmirror_out stage mirror VDD VDD sg13_lv_pmos w=1u l=2u ng=1 m=127 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtail tail VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=127 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgain out stage VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 m=127 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink out VBN VSS VSS sg13_lv_nmos w=1u l=8u ng=1 m=127 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Comparator outputs' load
+* 127 synchroniser inputs and their wires, 5 fF each.
+cin_logic out VSS 0.64p
 
 * Wire estimates
 * 127 column lines of 30 fF each.

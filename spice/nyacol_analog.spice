@@ -5,17 +5,22 @@
 * measure each part: VDDA the column, VDDB the bias, VDDR the ramp, buffer and drivers, VDDO the far columns.
 * cw_* capacitors are estimated wire loads.
 
-.subckt nyacol_analog VDDA VDDB VDDR VDDO VSS IBIAS VRAMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RAMP_RESET RAMP_HOLD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 ROW_RESET0 ROW_RESET1 ROW_RESET2 ROW_RESET3 ROW_RESET4 ROW_RESET5 ROW_RESET6 ROW_RESET7 ROW_RESET8 ROW_RESET9 ROW_RESET10 ROW_RESET11 ROW_RESET12 ROW_RESET13 ROW_RESET14 ROW_RESET15 PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 OUT
+.subckt nyacol_analog VDDA VDDB VDDR VDDO VSS IBIAS VRAMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RAMP_RESET RAMP_HOLD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 ROW_RESET0 ROW_RESET1 ROW_RESET2 ROW_RESET3 ROW_RESET4 ROW_RESET5 ROW_RESET6 ROW_RESET7 ROW_RESET8 ROW_RESET9 ROW_RESET10 ROW_RESET11 ROW_RESET12 ROW_RESET13 ROW_RESET14 ROW_RESET15 IDLE PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 OUT
 
 * Bias and ramp
-xbias VDDB VSS IBIAS VBN VBP VREF IBIAS_R SENSE bias
+xbias VDDB VSS IBIAS VBN VBP REPLICA IBIAS_R SENSE VBN_BUFFER bias
+xfollower VDDB VSS REPLICA VREF VREF VBN_BUFFER reference_follower
 xramp VDDR VSS IBIAS_R VRAMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RAMP_RESET RAMP_HOLD RAMP ramp_generator
-xbuffer VDDR VSS RAMP BUS SENSE VBN ramp_buffer
+xbuffer VDDR VSS RAMP BUS SENSE VBN_BUFFER ramp_buffer
 
 * Idle row-line level
-xpark VDDB VSS VBN VBP PARK park_level
+xpark VDDB VSS VBN_BUFFER VBP PARK park_level
 
 * Row selects and drivers
+* xselect_idle closes the ramp buffer's loop while no row is selected. Without it the replica's current
+* charges the floating sense node, the buffer's output rails low, and the next select pulls the parked
+* line toward 0 V.
+xselect_idle VDDR VSS IDLE BUS SENSE PARK LINE_IDLE ramp_select
 xselect0 VDDR VSS SEL0 BUS SENSE PARK LINE0 ramp_select
 xrow_select0 VDDR VSS SEL0 RS0 row_driver
 xrow_reset0 VDDR VSS ROW_RESET0 RR0 row_driver
@@ -67,7 +72,7 @@ xrow_reset15 VDDR VSS ROW_RESET15 RR15 row_driver
 
 * Column and far columns
 xcolumn VDDA VSS VREF VBN VBP OUT PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 LINE0 LINE1 LINE2 LINE3 LINE4 LINE5 LINE6 LINE7 LINE8 LINE9 LINE10 LINE11 LINE12 LINE13 LINE14 LINE15 RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 RS8 RS9 RS10 RS11 RS12 RS13 RS14 RS15 RR0 RR1 RR2 RR3 RR4 RR5 RR6 RR7 RR8 RR9 RR10 RR11 RR12 RR13 RR14 RR15 column
-xfar VDDO VSS VBP VREF LINE0 LINE1 LINE2 LINE3 LINE4 LINE5 LINE6 LINE7 LINE8 LINE9 LINE10 LINE11 LINE12 LINE13 LINE14 LINE15 RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 RS8 RS9 RS10 RS11 RS12 RS13 RS14 RS15 RR0 RR1 RR2 RR3 RR4 RR5 RR6 RR7 RR8 RR9 RR10 RR11 RR12 RR13 RR14 RR15 far_columns
+xfar VDDO VSS VBN VBP VREF LINE0 LINE1 LINE2 LINE3 LINE4 LINE5 LINE6 LINE7 LINE8 LINE9 LINE10 LINE11 LINE12 LINE13 LINE14 LINE15 RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 RS8 RS9 RS10 RS11 RS12 RS13 RS14 RS15 RR0 RR1 RR2 RR3 RR4 RR5 RR6 RR7 RR8 RR9 RR10 RR11 RR12 RR13 RR14 RR15 far_columns
 
 * Wire estimates
 * Ramp bus and sense bus along 16 rows, 160 um of Metal3 each.
@@ -75,6 +80,8 @@ cw_bus BUS VSS 25f
 cw_sense SENSE VSS 20f
 * Park line along 16 rows
 cw_park PARK VSS 25f
+* Idle select's line stub beside the bus
+cw_line_idle LINE_IDLE VSS 5f
 * Row ramp lines, TopMetal1 3 um wide and 1.28 mm long.
 * Row select and reset lines, Metal2 0.2 um wide and 1.28 mm long.
 cw_line0 LINE0 VSS 90f

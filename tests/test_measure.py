@@ -28,6 +28,37 @@ class FractionalCode(unittest.TestCase):
             measure.fractional_code(10e-6 - T, 10e-6, 100)
 
 
+class FineCds(unittest.TestCase):
+
+    def test_known_sigma(self):
+        # Two pixels whose fine CDS codes are 100.25 and 100.75 about a mean of 100.5
+        start = 10e-6
+        pixels = [(start + 3.25 * T, start, 120, start + 3.0 * T, start, 20),
+                  (start + 3.75 * T, start, 120, start + 3.0 * T, start, 20)]
+        codes = measure.fine_cds(pixels)
+        self.assertAlmostEqual(codes[0], 100.25)
+        self.assertAlmostEqual(codes[1], 100.75)
+        self.assertAlmostEqual(measure.sigma(codes), 0.5 / 2 ** 0.5)
+
+    def test_sign_and_swapped_edges(self):
+        start = 10e-6
+        later_reset = measure.fine_cds([(start + 3.0 * T, start, 120, start + 5.5 * T, start, 20)])
+        self.assertAlmostEqual(later_reset[0], 97.5)
+        swapped = measure.fine_cds([(start + 5.5 * T, start, 20, start + 3.0 * T, start, 120)])
+        self.assertAlmostEqual(swapped[0], -97.5)
+
+    def test_garbled_input_fails(self):
+        start = 10e-6
+        with self.assertRaises(measure.MeasureError):
+            measure.fine_cds([(None, start, 120, start + 3.0 * T, start, 20)])
+        with self.assertRaises(measure.MeasureError):
+            measure.fine_cds([("garbled", start, 120, start + 3.0 * T, start, 20)])
+        with self.assertRaises(measure.MeasureError):
+            measure.fine_cds([(start + 3.0 * T, start, 120)])
+        with self.assertRaises(measure.MeasureError):
+            measure.fine_cds([])
+
+
 class CodeFromTrip(unittest.TestCase):
 
     def test_known_code(self):

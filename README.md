@@ -8,11 +8,13 @@ Every block is transistors on the kit. The whole column converts a row at every 
 
 ```
  IBIAS ──► bias ──VBN, VBP──────────────────────────────────────────────┐
-   │          ├─VREF (replica of M_AMP in reset on SENSE)──────────────┐ │
+   │          ├─REPLICA (M_AMP in reset on SENSE)─► reference_follower ─VREF┐
+   │          ├─VBN_BUFFER─► ramp_buffer, park_level, reference_follower │ │
    │          └─IBIAS_R─► ramp_generator ─RAMP─► ramp_buffer ─BUS──┐    │ │
    │  VRAMP ───────────►  (20 pF, 5-bit slope DAC)    ▲            │    │ │
    │  TRIM[4:0] ───────►                         SENSE│            ▼    │ │
    └─► park_level ─PARK─────────────────────────► ramp_select[r] ─LINE[r]
+ no SEL ──► ramp_select (idle) closes BUS to SENSE between rows     │    │ │
  SEL[r] ──► row_driver ─rs[r]─┐                                    │    │ │
  ROW_RESET & SEL[r] ► row_driver ─rr[r]─┐                          │    │ │
                                 ▼       ▼                          ▼    ▼ ▼
@@ -23,7 +25,7 @@ Every block is transistors on the kit. The whole column converts a row at every 
                                                                 column_digital ──► SIGNAL, RESET, CDS, VALID
 ```
 
-The 127 other columns of each row are a lumped load (spice/far_columns.spice), so the row drivers, row lines and ramp buffer carry a whole 128-column row in every whole-circuit run.
+The 127 other columns of each row are one lumped copy of every device of a column (spice/far_columns.spice), pixels, loads, clamps and comparators, each kit device with m = 127. The row drivers, row lines, ramp buffer and the shared references VBN, VBP and VREF so carry the load and the kickback of a whole 128-column row deciding at once in every whole-circuit run.
 
 ## Column state
 
@@ -31,8 +33,11 @@ Two conversions read the same code only if they start from the same column state
 
 | Node | How it is set |
 |---|---|
-| VREF | a replica of M_AMP in reset (16 copies at four times I_LOAD) on the selected line's sense node, so it sits n U_T ln 4 (45 to 57 mV) below the pixel's reset level and follows the line, the process and the temperature |
-| VBP | the load reference at 4.8 uA (32 load copies) with 20 pF of cap_cmim to VDD, so a row's swing moves it by about 15 mV and it recovers in about 0.15 us |
+| VREF | a replica of M_AMP in reset (16 copies at four times I_LOAD) on the selected line's sense node, so it sits n U_T ln 4 (45 to 57 mV) below the pixel's reset level and follows the line, the process and the temperature. reference_follower, a two-stage follower at 6.6 uA, copies the replica's level onto VREF, so the 128 comparators' pairs and clamps no longer pull it while they swing and decide together. The replica's own current through the sense switch stays 0.6 uA |
+| VBN | ten 1u/2u diode units at 3 uA with 20 pF of cap_cmim to VSS, for the 128 comparators' tails and sinks alone. A row deciding together kicks it by about 10 mV |
+| VBN_BUFFER | a diode of its own on the same turnaround, for the ramp buffer, park_level and the reference follower, so a row's decisions do not move the ramp buffer's bias and the row line with it |
+| VBP | the load reference at 4.8 uA (32 load copies) with 20 pF of cap_cmim to VDD, so a row's swing moves it by about 1 mV and it recovers in about 0.15 us |
+| ramp bus between rows | a seventeenth ramp select, on while no SEL is (a NOR of the 16 selects in standard cells), ties BUS to SENSE, so the ramp buffer's loop stays closed between rows and a select no longer pulls the parked line toward 0 V |
 | idle row lines | park_level, a follower on a diode stack at 0.53 to 0.59 V, 0.17 uA, independent of VRAMP |
 | VSIG | no precharge. A 0.5u/0.5u PMOS from VSIG to VSS with its gate on VREF clamps it about 0.4 V above VREF while M_AMP is off, so M_AMP's drain stays near 0.9 V at ff and its thin gate oxide leaks six times less into the photodiode. The clamp is off in the pixel reset and at the trip |
 

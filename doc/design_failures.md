@@ -113,6 +113,18 @@ The model's INL did not follow the range. With the line straight (the ramp_line 
 
 **Banding at ff.** Before the VSIG clamp, one pixel's dark CDS moved by -1.18 LSB at ff 1.32 V 70 C when the other 127 columns of its row were saturated instead of dark (CI run of the release before), against 0.5 LSB. Three attempts did not bring it in: VREF's replica on the sense node, the doubled buffer bias and the cascoded buffer load. Plain runs at ff traced the rest to the row driver's boosted rr level, which depended on the row's light (2.4255 V after dark far columns, 2.4214 V after saturated ones), and to the far columns' swing at their crossing. With the clamp, the far columns' VSIG lines swing from about 0.9 V instead of VDD at their crossing, and the row reads -0.35 LSB at ff and banding_reset 0.03 LSB (signoff sim run of the history bench at ff, and the sign-off run of `make check` in this release). The bench gives the far_dark row the same idle gap as the far_saturated row and starts the far columns' photodiodes at 0.5 V.
 
+## Shared references
+
+**A bench line from an ideal source.** The references bench (one column deciding with the row's other 127, their comparators lumped with m = 127) first drove the row line's bus from a 100 Ohm source in place of the ramp buffer. The 127 dark far pixels' current then lifted the line by 8 mV against a row of saturated pixels, and the bench read 13.7 LSB of banding at ff that the buffer's loop never lets the macro see (plain run of the bench). The bench now drives the line through the ramp buffer and a ramp select, as the macro does.
+
+**The ramp buffer on the comparators' VBN.** With the far comparators in and the buffer in the bench, the references bench read 3.9 LSB of banding at ff (plain run). As the 127 far comparators decided together, their output sinks left triode and kicked VBN by about 36 mV, and the ramp buffer, biased from VBN, moved the row line with it while the measured pixel was still deciding. With 20 pF of cap_cmim on VBN and the reference follower below, the bench still read 2.17, 1.70 and 1.91 LSB at tt, ss and ff, and with the buffer on a bias of its own -0.15, -0.16 and +0.10 LSB (plain runs). The buffer and park_level now take VBN_BUFFER, a second diode on the bias cell's turnaround. VBN keeps only the 128 comparators, with 20 pF to VSS and a diode of ten units, so its kick is about 10 mV and it charges in about 4 us from power-up.
+
+**VREF pulled by the row's pairs and clamps.** With the buffer on its own bias and 20 pF on VBN, VREF from the replica alone still read 1.07, 1.05 and 1.42 LSB of banding at tt, ss and ff on the references bench (plain runs). While the far column lines fall toward VREF, the 127 pairs' VREF halves turn on and the 127 clamps turn off, and together they pulled VREF 6 to 8 mV below its value at the window start, against a replica that holds it with about 18 uS. More replica current would have dropped more voltage across the sense switch, so reference_follower, a two-stage follower on VBN_BUFFER, now drives VREF from the replica's level. The bench then read -0.12, -0.17 and +0.21 LSB.
+
+**The follower's first margin.** The first follower had a 3 uA output stage and a 1.2 pF Miller capacitor, and reference_loop read 53 deg of phase margin at tt with the row's pairs conducting, against 60. A 2.4 pF capacitor gave 63 to 66 deg but halved the loop's bandwidth, and the references bench's banding at ff rose from 0.09 to 0.18 LSB. The output stage now carries 6 uA with the 1.2 pF capacitor, and the margin reads 64 to 68 deg at tt, ss and ff (signoff sim runs of reference_loop).
+
+**Bias settling judged on the held line.** The row bench's first settling run took VREF minus the sense node, which settled only after 25 to 30 us at ff. Before the first row the ramp holds whatever level power-up left (about 55 mV) and leaks upward, and VREF minus the sense node moves with the line's level. The settling run now takes VREF against the replica's level, which it follows.
+
 ## Simulation
 
 **Reset levels depended on the time step.** In the column_fpn bench at tt, two of 16 identical pixels read their reset 1 and 5 codes late, and the column's mean moved by 2 codes between a 10 ns and a 5 ns step limit. ngspice's charge tolerance (chgtol) defaults to 1e-14 C, which is 1 mV on a 10 fF photodiode, so the charge injected by M_RST was integrated loosely. Every configuration and the plain runs now set chgtol=1e-15, with device bypass on. With it every pixel reads alike, and the column's CDS is within 0.17 LSB of a run with 5 ns steps. chgtol=1e-17 agreed within 0.01 LSB but doubled the whole-circuit run time.
