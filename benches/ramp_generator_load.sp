@@ -26,12 +26,12 @@ rbias vdd_bias ibias 100meg
 xbias vdd_bias 0 ibias vbn vbp replica ibias_r sense vbn_buffer bias
 xfollower vdd_bias 0 replica vref vref vbn_buffer reference_follower
 
-* Load VBN with its gates in the macro
-* 128 comparator tails and output sinks, the ramp buffer's bias and the park
-* level's three sinks, drains on the load supply.
+* Load VBN and VBN_BUFFER with their gates in the macro
+* VBN: 128 comparator tails and output sinks. VBN_BUFFER: the ramp buffer's
+* bias and the park level's three sinks. Drains on the load supply.
 xvbn_tails comparator_tail vbn 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=128 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xvbn_outputs vdd_load vbn 0 0 sg13_lv_nmos w=1u l=8u ng=1 m=128 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xvbn_others vdd_load vbn 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=11 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xvbn_others vdd_load vbn_buffer 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=11 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cw_vbn vbn 0 150f
 
 * Load VBP with the 128 column loads and the park level's source

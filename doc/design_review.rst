@@ -118,7 +118,7 @@ this release. ``CI`` is again the sign-off run of ``make check``.
    * - F14
      - VBP was kicked by 50 to 70 mV whenever the row's column lines swung together, and was still settling 13 us after the start.
      - blocker
-     - 20 pF of cap_cmim from VBP to VDD, and the load reference at 4.8 uA (32 load copies), so VBP recovers with a time constant near 0.15 us. Benches start their first row at 15 us.
+     - 20 pF of cap_cmim from VBP to VDD, and the load reference at 4.8 uA (32 load copies), so VBP recovers with a time constant near 0.15 us. Benches start their first row at 10.1 us, after the bias has settled (row bench, row S20).
      - VBP's largest excursion during a row, vbp_excursion_mv 15.6 mV in the row bench at tt (18.1 mV at ff), CI. Banding with the other 127 columns dark against saturated, every measured row after the same idle gap: reset -0.18 to 0.03 LSB and dark CDS 0.00 (tt), -0.03 (ss) and -0.35 (ff) LSB (rows banding_reset and banding_cds, at most 0.5 LSB), CI. The dark CDS at ff read -1.18 LSB before the VSIG clamp, which now keeps the far columns' lines about 0.4 V above VREF before their crossing instead of at VDD.
    * - F15
      - Idle lines at VDD charged the floating photodiodes through M_AMP's gate overlap.
@@ -129,7 +129,7 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - Window mode was assumed, not shown, to stand in for full-ramp conversions.
      - major
      - Shown on the whole circuit.
-     - window, each case after a previous row like the scout's: window_spread_lsb 0.33 LSB (ff) for crossings 2, 4, 8 and 12 codes into the window, and no value at tt and ss, where the 2-code case's reset window finds the comparator set (row window_spread, at most 1 LSB, out of reach after three precharge and clamp attempts, listed in signoff/pending), CI. ``make full-row`` at tt: full_minus_window_lsb 0.77 LSB (a plain run with the column's schematic, outside CI).
+     - window, each case after a previous row like the scout's: window_spread_lsb 0.19 (tt), 0.21 (ss) and 0.37 LSB (ff) for crossings 2, 4, 8 and 12 codes into the window (row window_spread, at most 1 LSB), signoff sim runs. In the release before, the 2-code case's reset window found the comparator set at tt and ss, and the row was listed as out of reach after three precharge and clamp attempts (doc/design_failures.md). ``make full-row`` at tt: full_minus_window_lsb 0.77 LSB (a plain run with the column's schematic in the release before, outside CI, not rerun).
    * - F17
      - The ramp generator's drain-hold amplifier is a feedback loop with no stability run.
      - major
@@ -145,3 +145,74 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - minor
      - The input is swept as a slow transient from a start at zero with uic.
      - buffer_range at ss: input_top_v 0.688 V (row buffer_input_top), and no fallback note in the sign-off run, CI.
+
+Review of the drawn column, the model, the logic and the shared references
+--------------------------------------------------------------------------
+
+The release with the drawn column, the model, the trim procedure and the logic flow was reviewed by rerunning
+its CI, by reading its netlists and sign-off logs, and by runs of the project's own benches on changed copies
+of the far columns and of the light level. The revised plan (shared references, the trimmed code, the ramp
+chain's layout) was then read against the specification. This table keeps those cases with the fix of this
+release and its figure. ``CI`` is again the sign-off run of ``make check``. ``Before`` figures come from the
+review's runs, which carried the far comparators in copies of the benches, or from review copies of this
+release named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and figure
+   * - S20
+     - The far columns carried no comparators, so VBN and VREF, each shared by 128 comparators, never carried a whole row's gates or kickback. With them added, the row read 0.77 (tt), 2.58 (ss) and 1.07 LSB (ff), 2.79 LSB at 1.0 V, and the dark CDS banded by -3.63 LSB at ff (+9.3 LSB with only VBN loaded).
+     - blocker
+     - spice/far_columns.spice carries every device of a column, the comparator included, as one lumped copy with m = 127, its output on 0.64 pF. VBN feeds only the comparators, from ten diode units with 20 pF of cap_cmim to VSS. The ramp buffer, park_level and the new reference_follower take VBN_BUFFER, a diode of their own, because on VBN the buffer's bias moved the row line while the row decided. reference_follower, a two-stage follower at 6.6 uA, drives VREF from the replica's level (doc/design_failures.md, section Shared references).
+     - history: banding_cds -0.03 (tt), +0.22 (ss), -0.47 LSB (ff), banding_reset -0.06, -0.14 and +0.08 LSB (rows banding_cds and banding_reset, at most 0.5 LSB); row: cds_error_lsb -0.86 (tt), 0.51 (ss), 0.14 LSB (ff), 1.75 LSB at 1.0 V (signoff sim runs). The references bench, one column deciding with the row's other 127 and its own bias, reads -0.12, -0.17 and +0.21 LSB against 3.9 LSB at ff with the replica alone and the buffer on VBN (plain runs). The row bench prints the bias's settling from power-up, bias_settle_us 5.6 (tt), 6.1 (ss) and 4.7 us (ff), and fails where it passes the first row at 10.1 us.
+   * - S21
+     - Every whole-circuit bench converted at code 12, while the search picks 15 (tt), 22 (ss) and 8 (ff), so the FPN rows were not after trim and at ss every code spanned 13% less voltage.
+     - major
+     - Each whole-circuit bench (fpn_dark, fpn_mid, row, row_gap, window, history, model_match, power) runs the trim search for its process and mismatch sample itself, as ramp_trim does (about 25 s), and converts at the code it picks. trim_start keeps code 12, because the search runs that conversion at every code it tries.
+     - Every such bench prints trim_code: 15 (tt), 22 (ss), 8 (ff) in the runs above.
+   * - S22
+     - The crossing corners, the full-row comparison and the plots come from an earlier design.
+     - major
+     - Rerun on the release's design.
+     - Not rerun in this release. doc/crossings.md, ``make full-row`` and the ramp and row-line plots still come from the earlier design, as the datasheet says.
+   * - S23
+     - sigma_lsb is taken from integer codes, so quantisation alone gives 0.29 to 0.41 LSB and a pixel FPN below the grid is invisible.
+     - minor
+     - fpn_dark and fpn_mid also print sigma_fine_lsb, the sigma of the CDS taken from the trip instants as fractional codes.
+     - sigma_fine_lsb in fpn_dark and fpn_mid. The measurement has tests with a known answer, with swapped edges and with garbled input (tests/test_measure.py, FineCds).
+   * - S24
+     - The model agrees at mid-scale and is checked only there. Two held-out light levels read +1, +1 (tt) and -2 LSB (ff).
+     - minor
+     - None in the plan. The datasheet states that the model is compared with the transistors at mid-scale.
+     - Not rerun in this release. model_match at mid-scale: 0 LSB at tt and ff (signoff sim runs).
+   * - S25
+     - The buffer's loop closed only through the selected row's sense switch, so between rows the replica charged the floating sense node, the bus railed low and a select pulled the parked line toward 0 V.
+     - major
+     - A seventeenth ramp select, on while no SEL is (a NOR of the 16 selects in standard cells), ties BUS to SENSE between rows.
+     - row_gap at tt, the row bench's pixel after a 12 us gap and after a normal row's 127 us gap: at each select the line falls from the park level only to the window start (0.244 V), the sense node starts at 0.393 V, VBP stays within 1.2 mV, and gap_cds_lsb is 0.16 LSB (row gap_cds, at most 0.5 LSB). A review copy without the idle select read the sense node at 1.21 V before the select, the line at 8.5 mV after it, VBP within 14.9 mV, and gap_cds_lsb 0.17 LSB (signoff sim runs).
+   * - S26
+     - banding_cds already read -0.35 LSB at ff without the far comparators, so a VREF allowance of 0.25 LSB alone would not fit, and VREF's excursion follows the line.
+     - major
+     - VREF, VBN and VBP together may add 0.15 LSB at ff. Every whole-circuit bench prints VREF minus the sense node over each conversion against its value at the window start, and VBN's and VBP's deviations from their levels before the row.
+     - vref_deviation_mv 0.79 to 0.91 mV (the replica's own level dependence over a 16-code window is about 1.1 mV), vbn_deviation_mv 8.4 to 11.6 mV, vbp_deviation_mv 0.7 to 1.7 mV at tt and ff and 8 to 10 mV at 1.08 and 1.0 V, where the loads leave triode at the row's crossings. banding_cds at ff reads -0.47 LSB, 0.12 LSB beyond the -0.35 LSB before the far comparators (signoff sim runs).
+   * - S27
+     - More replica current through the sense switch would lower VREF's impedance but put the line up to 15 mV below the ramp at its top, about 3% of gain at ss.
+     - major
+     - The replica keeps 0.6 uA on the sense node. The follower, on its own bias branch, gives the low impedance.
+     - ramp_trim carries the replica's current on the line: ramp_gain -1.03 to +0.15 % over the corners, and -0.81 to +0.11 % with the DAC's mismatch (rows ramp_gain and ramp_gain_mismatch), signoff sim runs. reference_loop: phase_margin_deg 66.0 (tt), 68.1 (ss), 63.9 deg (ff) (row reference_loop_phase_margin, at least 60 deg).
+   * - S28
+     - The trim's conversion from 0.20 V runs the ramp past its discharge mirror's range, so the MODE = 1 conversion may start late and the search keep a code up to 0.5% fast. The search runs only on the model.
+     - blocker
+     - The ramp is held past every possible crossing or the next ramp reset lets the loop recover, and the procedure's two rows run on the transistors.
+     - Not built in this release, listed in signoff/pending (trim_rows_transistors).
+   * - S29
+     - Drawn unit arrays in the ramp chain would push CI past its time.
+     - major
+     - Whole-circuit benches may simulate an extraction with parallel units merged back into instances with m.
+     - Not built in this release: the ramp generator and the ramp buffer are not drawn yet, and their layouts and own rows are listed in signoff/pending.

@@ -140,7 +140,7 @@ layout/column.py places the kit's PCells and draws every wire by coordinates. `m
 | VDDD, VSS | supply | standard cells, ground |
 | IBIAS | input | 1 uA into the macro |
 | VRAMP | analog input | ramp start level, 0.45 V, source below 10 kOhm |
-| TRIM[4:0] | input | slope DAC code, 12 by default |
+| TRIM[4:0] | input | slope DAC code, set by the trim procedure; every whole-circuit bench runs the search for its part and converts at the code it picks |
 | CLK, RST_N, START, ROW[3:0], MODE | logic inputs | clock (5 MHz), reset, start of a row, row address, 1 for one conversion without pixel reset |
 | WIN_EN, WIN_SIGNAL[8:0], WIN_RESET[8:0] | logic inputs | window mode: each conversion counts 16 codes from its window code |
 | SIGNAL[8:0], RESET[8:0], CDS[9:0], VALID | logic outputs | raw counts (511 where no crossing was seen), signal minus reset, valid for one clock |
@@ -149,7 +149,7 @@ A signal conversion that sees no crossing is brighter than full scale, so CDS re
 
 ## Row sequence
 
-A row takes select and ramp reset (10 clocks), the signal conversion (512 clocks plus 2 for the synchroniser, or 16 plus 2 in window mode), a ramp reset and 32 counts to the pixel reset level (42), the rr pulse and settling (25), a ramp reset (10), the reset-level conversion, and CDS (2). That is 1117 clocks (223 us) in normal mode, inside the 350 us row. In window mode the tester drives VRAMP to V_START minus the window code during each conversion's ramp reset and holds it at V_START through the pixel reset. Wait about 15 us after power-up before the first row, while VBP's decoupling charges.
+A row takes select and ramp reset (10 clocks), the signal conversion (512 clocks plus 2 for the synchroniser, or 16 plus 2 in window mode), a ramp reset and 32 counts to the pixel reset level (42), the rr pulse and settling (25), a ramp reset (10), the reset-level conversion, and CDS (2). That is 1117 clocks (223 us) in normal mode, inside the 350 us row. In window mode the tester drives VRAMP to V_START minus the window code during each conversion's ramp reset and holds it at V_START through the pixel reset. Wait 10 us after power-up before the first row, while the decouplings of VBN and VBP charge. The row bench prints when the shared references have settled (bias_settle_us) and fails where that is later than the benches' first row at 10.1 us.
 
 ## Logic flow
 
@@ -225,8 +225,9 @@ signoff/nyacol.toml includes the locked limits (signoff/nyacol.limits.toml, neve
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| row | whole circuit, logic co-simulated in Icarus, window mode, mid-scale pixel (scripts/row_bench.py) | cds_error_lsb, logic codes against trip-instant codes, reset level, VSIG and VREF at each window start, VBP's excursion |
-| fpn_dark, fpn_mid | whole circuit driven at the sequencer's timing, 16 whole previous rows then 16 converted rows (scripts/fpn_bench.py) | sigma_lsb, sigma_raw_lsb, mean_shift_lsb, each pixel's V_PD and VSIG |
+| row | the idle macro from power-up, then the whole circuit with the logic co-simulated in Icarus, window mode, mid-scale pixel (scripts/row_bench.py) | bias_settle_us, cds_error_lsb, logic codes against trip-instant codes, reset level, VSIG and VREF at each window start, VBP's excursion |
+| row_gap | the row bench's pixel after a 12 us gap and after a normal row's 127 us gap, no row selected in between, logic out of the run (scripts/row_bench.py gap) | gap_cds_lsb, the bus, the sense node and the line at each select |
+| fpn_dark, fpn_mid | whole circuit driven at the sequencer's timing, 16 whole previous rows then 16 converted rows (scripts/fpn_bench.py) | sigma_lsb, sigma_fine_lsb (from the trip instants as fractional codes), sigma_raw_lsb, mean_shift_lsb, each pixel's V_PD and VSIG |
 | window | one pixel with its crossings 2, 4, 8 and 12 codes into its windows, each row after a previous row like the scout's (scripts/column_cases.py) | window_spread_lsb |
 | history | reset after a saturated photodiode, and a pixel with its row's far columns dark and then saturated | lag_lsb, banding_reset_lsb, banding_cds_lsb |
 | trim_start | the trim's first conversion, pixel reset at VRAMP = 0.22 V and converted from 0.20 V | trim_reset_code |
@@ -238,6 +239,8 @@ signoff/nyacol.toml includes the locked limits (signoff/nyacol.limits.toml, neve
 | logic | the product logic inside the model, every case checked against the model's equations (benches/logic_tb.sv), and the reset test (benches/logic_reset_tb.sv), in Icarus | failures, reset_unknowns |
 | noise | .noise of the pixel in reset and of the pixel, load and comparator at the crossing (no row uses it, so `signoff run` skips it; run it with `signoff sim`) | reset_noise_lsb, trip_noise_lsb, temporal_noise_lsb |
 | ramp_loop | the ramp generator's drain-hold loop broken in ac at three ramp levels | phase_margin_deg |
+| reference_loop | the reference follower's loop broken at FB in ac, on one comparator and the far columns' 127, with the row line at three levels, before and after the row crosses | phase_margin_deg |
+| references | two copies of one row, each with its own bias, ramp buffer, measured column and lumped far columns; the far comparators decide with the measured one in one copy and never in the other (printed only, as the history bench holds the banding rows) | banding_lsb, VBN, VBP and VREF at the trip |
 | boost, boost_droop | row driver on a 128-pixel line | margin_v, droop_mv, static_current_na, forward_bias_v |
 | rowline | buffer on the 16-segment line with pixel-and-load copies | drop_lsb, load_step_lsb |
 | buffer_loop | buffer loop broken in ac, before and after the row crosses | phase_margin_deg |
@@ -246,6 +249,8 @@ signoff/nyacol.toml includes the locked limits (signoff/nyacol.limits.toml, neve
 | pixel | one pixel with load and comparator | sel_current_ratio, vsig_margin_v, coupling_k |
 | flow | the logic through the stock OpenROAD flow at the slow and fast Liberty corners (scripts/flow_bench.py) | setup_slack_ns, hold_slack_ns, route_violations |
 | column_fpn | the drawn column alone, lines from bench sources, dark (scripts/column_fpn.py) | sigma_lsb |
+
+Every whole-circuit bench except trim_start first runs the trim search for its part (the ramp generator's code slopes and the reset residues at 27 C and 1.2 V of its process and mismatch sample, then the model's search, as ramp_trim does), converts at the code that the search picks and prints it as trim_code. trim_start keeps code 12, because the search runs that conversion at every code it tries. Every whole-circuit bench also prints vbp_deviation_mv and vbn_deviation_mv, the largest deviations of VBP and VBN during a row from their levels just before it, and vref_deviation_mv, the largest deviation of VREF minus the sense node during a conversion from its value where the window opens.
 
 Each whole-circuit bench places its 16-code windows on the macro itself: pixel copies give an estimate, the macro is run once with 64-code windows opening 32 codes above it, and each window then opens 8 codes above the crossing found there. Photodiodes are bench models, a photocurrent and 10 fF of n-well junction capacitance. Light is off during conversions. Whole-circuit runs start from zero with uic and ramp their supplies, because their operating point does not converge. ngspice's transient runs are noiseless, so no figure here includes temporal noise.
 

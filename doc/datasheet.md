@@ -2,7 +2,7 @@
 
 nyacol is a 9-bit pulse-width-modulation readout for one 16-pixel column of a 1.2 V always-on vision sensor on IHP SG13G2. Each pixel has three transistors and compares its own photodiode with a falling ramp on the source of its amplifier. The column counts the clock periods until the comparator trips, converts the pixel's signal level and then its freshly reset level, and subtracts the two counts in logic (digital CDS). One LSB is 0.586 mV of ramp, the clock is 5 MHz, and the macro works from 1.08 to 1.32 V and from 0 to 70 C.
 
-The ramp buffer and the bootstrapped row drivers are sized for a row of 128 columns. This release holds one column, drawn and extracted, with the other 127 columns as a lumped load in every whole-circuit simulation.
+The ramp buffer, the bootstrapped row drivers and the shared column references (VBN, VBP and VREF) are sized for a row of 128 columns. This release holds one column, drawn and extracted, with the other 127 columns as one lumped copy of every device of a column, comparators included, in every whole-circuit simulation, so the references carry the load and the kickback of a whole row deciding at once.
 
 ## Block diagram
 
@@ -25,7 +25,7 @@ The ramp buffer and the bootstrapped row drivers are sized for a row of 128 colu
 | VSS | supply | ground |
 | IBIAS | input | 1 uA into the macro |
 | VRAMP | analog input | ramp start level, 0.45 V in use, from a source below 10 kOhm |
-| TRIM[4:0] | input | slope DAC code, set by the trim procedure |
+| TRIM[4:0] | input | slope DAC code, set by the trim procedure (the search picks 15, 22 and 8 on tt, ss and ff parts) |
 | CLK | input | 5 MHz |
 | RST_N | input | asynchronous reset, active low |
 | START | input | starts one row on the next rising CLK edge; ignored while a row runs |
@@ -38,7 +38,7 @@ The ramp buffer and the bootstrapped row drivers are sized for a row of 128 colu
 
 ## Row timing
 
-Wait about 15 us after power-up before the first row, while VBP's decoupling charges. A row runs these phases, each a whole number of CLK periods (T = 200 ns):
+Wait 10 us after power-up before the first row, while the bias's decouplings charge. The shared references settle within 4.7 to 6.1 us at the three corners (bias_settle_us of the row bench, the last instant at which VBN or VBP leaves 1 mV of its final level or VREF leaves 0.3 mV of the replica's level). A row runs these phases, each a whole number of CLK periods (T = 200 ns):
 
 | Phase | Periods | What happens |
 |---|---|---|
