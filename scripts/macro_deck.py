@@ -145,7 +145,7 @@ def settle_body():
 
 
 def settle_time(figures, where):
-    """The time in s after which VBN, VBP and VREF minus the sense node all stay within their tolerances."""
+    """The time in s after which VBN, VBP and VREF against the replica all stay within their tolerances."""
     times = measure.require(figures, [f"{label}_settled" for label in SETTLE_TOLERANCE], where)
     if min(times) <= 0:
         raise measure.MeasureError(f"{where}: a reference never crossed its tolerance, so its settling was not found")

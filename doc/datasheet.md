@@ -119,7 +119,6 @@ These come from signoff sim runs of the noise bench in this work (no row uses it
 
 ## Known limits
 
-- window_spread is out of reach at tt and ss: a reset window that opens 2 codes above the crossing finds the comparator already set, because while the line is held at the window start VSIG settles to within 3 mV of VREF. Open windows 8 codes above the expected crossing, as the benches do. At ff the spread is 0.33 LSB.
 - At ff 70 C M_AMP's thin gate oxide still leaks from its drain into the floating photodiode, about six times less than with the drain at VDD. It bends the transfer at ff (INL 1.29 LSB against 0.86 LSB at tt), and a pixel left selected with M_AMP off drifts up.
 - Temporal noise is an estimate from .noise and is about 1.3 LSB rms in a CDS code.
 - The transfer and FPN plots below were drawn by `make signoff-plots` from the sign-off run of this release.
