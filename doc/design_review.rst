@@ -35,17 +35,17 @@ in this release's CI run (``build/signoff/nyacol/spec/table.md``), and the other
      - The 5-step MSB-first trim search truncates by up to one DAC step, 1.58% of gain error with drift.
      - blocker
      - Sixth measurement at c + 1, the nearer difference kept; cascoded DAC units and bias mirrors.
-     - ramp_trim prints trim_code, d_code_diff, d_next_diff and gain_error_pct -0.28 % (tt), +0.15 % (ss), -1.03 % (ff), CI. ramp_trim now searches on the model (benches/trim_procedure_tb.sv) with each code's slope from transistor runs at 27 C and 1.2 V, and sweeps the untrimmed slope from 0.8 to 1.2 of nominal: worst gain error after trim -0.69 % at tt, ss and ff, and with three mismatch samples -0.40 to +0.53 % (tt), -0.27 to +0.46 % (ss) and -0.67 to +0.34 % (ff) at the corner (row ramp_gain_mismatch), CI.
+     - ramp_trim prints trim_code, d_code_diff, d_next_diff and gain_error_pct -0.28 % (tt), +0.15 % (ss), -1.03 % (ff), CI. ramp_trim now searches on the model (benches/trim_procedure_tb.sv) with each code's slope from transistor runs at 27 C and 1.2 V, and sweeps the untrimmed slope from 0.8 to 1.2 of nominal: worst gain error after trim +0.90 % (tt), +0.89 % (ss) and -0.69 % (ff), and with three mismatch samples -0.67 to -0.20 % (tt), -0.70 to +0.11 % (ss) and -0.81 to -0.33 % (ff) at the corner (row ramp_gain_mismatch), CI.
    * - R5
      - Trim conversions starting at 0.40 and 0.65 V leave the buffer's input range and can need more than 511 counts.
      - major
      - Trim starts at 0.20 and 0.45 V; a count saturated at 511 reads as a slow slope. The pixel is reset at 0.22 V, because after a reset at 0.20 V a slow part's reset count of 85 left the right code's signal count at 511 or past it.
-     - ramp_trim searches with those starts and reads a saturated count as 511, and its model bench sweeps the untrimmed slope from 0.8 to 1.2 of nominal; cover_low_pct 21.7 % and cover_high_pct 21.2 % at worst, CI. With the pixel reset at 0.20 V a mismatch sample at ss read -1.59 % (CI), and with it at 0.22 V the reset counts are 51 to 54 at ss and the three samples read -0.27 to +0.46 % (signoff sim run).
+     - ramp_trim searches with those starts and reads a saturated count as 511, and its model bench sweeps the untrimmed slope from 0.8 to 1.2 of nominal; cover_low_pct 21.7 % and cover_high_pct 21.2 % at worst, CI. With the pixel reset at 0.20 V a mismatch sample at ss read -1.59 % (CI run of an earlier release), and with it at 0.22 V the reset counts are 51 to 54 at ss and the three samples read -0.27 to +0.46 % (signoff sim run).
    * - R6
      - Window mode moved the pixel reset level with VRAMP, so one window code could not cover both conversions.
      - blocker
      - VRAMP held at V_START through the pixel reset; separate WIN_SIGNAL and WIN_RESET; VRAMP source below 10 kOhm.
-     - row bench at tt: reset_level_v 0.4315 V against 0.431 V, reset_above_window 9 (4 to 12 expected), CI.
+     - row bench at tt: reset_level_v 0.4307 V against 0.431 V, reset_above_window 11 (4 to 12 expected), CI.
    * - R7
      - The buffer's phase margin was judged on the light load only; after the row crosses the line carries about 4.5 pF.
      - major
@@ -60,12 +60,12 @@ in this release's CI run (``build/signoff/nyacol/spec/table.md``), and the other
      - With the ramp ending at 0.10 V the weak-inversion discharge mirror bends the last codes, which a constant-slope model hides.
      - major
      - Ramp end at 0.15 V; mirror drain held at RAMP by a small amplifier.
-     - ramp_trim: linearity_lsb 0.026 LSB (tt), 0.121 LSB (ff), CI. The model takes S0 and S1 from the ramp generator and buffer on the row line. model_inl: 0.86 LSB (tt), 0.86 LSB (ss), 1.29 LSB (ff), CI. Before the VSIG clamp, M_AMP's gate leak from a drain at VDD bent the crossing at ff and the INL read 5.59 LSB (doc/design_failures.md, Column state and references).
+     - ramp_trim: linearity_lsb 0.026 LSB (tt), 0.121 LSB (ff), CI. The model takes S0 and S1 from the ramp generator and buffer on the row line. model_inl: 0.87 LSB (tt), 0.86 LSB (ss), 1.30 LSB (ff), CI. Before the VSIG clamp, M_AMP's gate leak from a drain at VDD bent the crossing at ff and the INL read 5.59 LSB (doc/design_failures.md, Column state and references).
    * - R10
      - The ramp line couples into the floating photodiode (k about 3%), so a DC-forced V_X sweep misses 23 to 29 mV.
      - major
      - V_X is taken with the photodiode floating. The row bench reads it as the line's level at the comparator's trip in the run.
-     - pixel bench: coupling_k 0.091 at ss (M_AMP off, line from 0.6 V to VDD); row bench at tt: pd_signal_v, pd_reset_v and cds_error_lsb 0.32 LSB, CI.
+     - pixel bench: coupling_k 0.091 at ss (M_AMP off, line from 0.6 V to VDD); row bench at tt: pd_signal_v, pd_reset_v and cds_error_lsb -0.96 LSB, CI.
    * - R11
      - A short-channel PMOS input pair tops out at 0.41 to 0.49 V at ss 1.08 V 0 C.
      - major
@@ -84,8 +84,9 @@ in this release's CI run (``build/signoff/nyacol/spec/table.md``), and the other
 
 The reviewers also found sound, and this release did not contradict: the code order and sign (CDS positive
 for light), the cancellation of M_AMP's threshold in CDS, the slope and timing arithmetic, the row-line drop,
-column power (0.73 uW in CI against 0.8 uW planned, the VSIG clamp included) and ramp, buffer and driver power (188 uW in CI against
-80 uW planned, after the buffer's current was raised and its load cascoded for the banding case). The buffer's load step is printed by
+column power (0.80 uW in the CI run of the shared references' release against 0.8 uW planned, the VSIG clamp included) and ramp,
+buffer and driver power (203 uW in that run against 80 uW planned, after the buffer's current was raised and its load cascoded for
+the banding case, and with the reference follower and the buffer's own bias branch). The buffer's load step is printed by
 rowline as load_step_lsb (0.18 LSB at tt and 0.27 LSB at ff, CI), above the plan's 0.24 mV, and has no limit.
 
 Review of the first cut
@@ -109,7 +110,7 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - VREF followed VDD while VSIG after a pixel reset sits at V_PD, so at ff 1.32 V 70 C the reset conversion never tripped, and at ss a window opened with VSIG only 10 to 50 mV above VREF.
      - blocker
      - VREF from a replica of M_AMP held in reset on the selected line's sense node, 16 copies at four times I_LOAD, so it sits n U_T ln 4 below the pixel's reset level at every corner and follows the line.
-     - row: cds_error_lsb 0.32 (tt), 1.72 (ss), 0.09 (ff), 0.62 at 1.0 V, rows conversion_typical and conversion_corners, CI. The trim's first conversion, with the pixel reset at VRAMP = 0.22 V and converted from 0.20 V, trips 28.4 codes in at tt and 24.7 codes in at ff, 27 C 1.2 V (row trim_start_trip), CI.
+     - row: cds_error_lsb -0.96 (tt), 0.49 (ss), 0.14 (ff), 1.65 at 1.0 V, rows conversion_typical and conversion_corners, CI. The trim's first conversion, with the pixel reset at VRAMP = 0.22 V and converted from 0.20 V, trips 27.8 codes in at tt and 24.2 codes in at ff, 27 C 1.2 V (row trim_start_trip), CI.
    * - F13
      - A conversion's trip depended on where VSIG started, and the FPN pre-reset left rows in different states, so 15 of 16 dark signal conversions at ss missed their windows.
      - blocker
@@ -119,17 +120,17 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - VBP was kicked by 50 to 70 mV whenever the row's column lines swung together, and was still settling 13 us after the start.
      - blocker
      - 20 pF of cap_cmim from VBP to VDD, and the load reference at 4.8 uA (32 load copies), so VBP recovers with a time constant near 0.15 us. Benches start their first row at 10.1 us, after the bias has settled (row bench, row S20).
-     - VBP's largest excursion during a row, vbp_excursion_mv 15.6 mV in the row bench at tt (18.1 mV at ff), CI. Banding with the other 127 columns dark against saturated, every measured row after the same idle gap: reset -0.18 to 0.03 LSB and dark CDS 0.00 (tt), -0.03 (ss) and -0.35 (ff) LSB (rows banding_reset and banding_cds, at most 0.5 LSB), CI. The dark CDS at ff read -1.18 LSB before the VSIG clamp, which now keeps the far columns' lines about 0.4 V above VREF before their crossing instead of at VDD.
+     - VBP's largest excursion during a row, vbp_excursion_mv 1.9 mV in the row bench at tt, 12.0 mV at ss and 1.1 mV at ff, CI. Banding with the other 127 columns dark against saturated, every measured row after the same idle gap: reset -0.14 to +0.08 LSB and dark CDS -0.03 (tt), +0.22 (ss) and -0.47 (ff) LSB (rows banding_reset and banding_cds, at most 0.5 LSB), CI. The dark CDS at ff read -1.18 LSB before the VSIG clamp, which now keeps the far columns' lines about 0.4 V above VREF before their crossing instead of at VDD.
    * - F15
      - Idle lines at VDD charged the floating photodiodes through M_AMP's gate overlap.
      - blocker
      - park_level holds idle lines at a fixed level from a follower on a diode stack (0.17 uA), which does not follow VRAMP. The follower is four 4/1 um devices so the level sits near the dark photodiode.
-     - idle: idle_shift_lsb -3.83 (tt), -1.59 (ss), -2.80 LSB (ff) after 5.25 ms against 20 us, drift -0.40 mV/ms at tt (row idle_shift, at most 4 LSB); park_v 0.547 V at tt (row park_level), CI.
+     - idle: idle_shift_lsb -3.82 (tt), -1.58 (ss), -2.81 LSB (ff) after 5.25 ms against 20 us, drift -0.40 mV/ms at tt (row idle_shift, at most 4 LSB); park_v 0.547 V at tt (row park_level), CI.
    * - F16
      - Window mode was assumed, not shown, to stand in for full-ramp conversions.
      - major
      - Shown on the whole circuit.
-     - window, each case after a previous row like the scout's: window_spread_lsb 0.19 (tt), 0.21 (ss) and 0.37 LSB (ff) for crossings 2, 4, 8 and 12 codes into the window (row window_spread, at most 1 LSB), signoff sim runs. In the release before, the 2-code case's reset window found the comparator set at tt and ss, and the row was listed as out of reach after three precharge and clamp attempts (doc/design_failures.md). ``make full-row`` at tt: full_minus_window_lsb 0.77 LSB (a plain run with the column's schematic in the release before, outside CI, not rerun).
+     - window, each case after a previous row like the scout's: window_spread_lsb 0.19 (tt), 0.21 (ss) and 0.37 LSB (ff) for crossings 2, 4, 8 and 12 codes into the window (row window_spread, at most 1 LSB), CI. In the release before, the 2-code case's reset window found the comparator set at tt and ss, and the row was listed as out of reach after three precharge and clamp attempts (doc/design_failures.md). ``make full-row`` at tt: full_minus_window_lsb 0.77 LSB (a plain run with the column's schematic in the release before, outside CI, not rerun).
    * - F17
      - The ramp generator's drain-hold amplifier is a feedback loop with no stability run.
      - major
@@ -170,12 +171,12 @@ release named in the row.
      - The far columns carried no comparators, so VBN and VREF, each shared by 128 comparators, never carried a whole row's gates or kickback. With them added, the row read 0.77 (tt), 2.58 (ss) and 1.07 LSB (ff), 2.79 LSB at 1.0 V, and the dark CDS banded by -3.63 LSB at ff (+9.3 LSB with only VBN loaded).
      - blocker
      - spice/far_columns.spice carries every device of a column, the comparator included, as one lumped copy with m = 127, its output on 0.64 pF. VBN feeds only the comparators, from ten diode units with 20 pF of cap_cmim to VSS. The ramp buffer, park_level and the new reference_follower take VBN_BUFFER, a diode of their own, because on VBN the buffer's bias moved the row line while the row decided. reference_follower, a two-stage follower at 6.6 uA, drives VREF from the replica's level (doc/design_failures.md, section Shared references).
-     - history: banding_cds -0.03 (tt), +0.22 (ss), -0.47 LSB (ff), banding_reset -0.06, -0.14 and +0.08 LSB (rows banding_cds and banding_reset, at most 0.5 LSB); row: cds_error_lsb -0.86 (tt), 0.51 (ss), 0.14 LSB (ff), 1.75 LSB at 1.0 V (signoff sim runs). The references bench, one column deciding with the row's other 127 and its own bias, reads -0.12, -0.17 and +0.21 LSB against 3.9 LSB at ff with the replica alone and the buffer on VBN (plain runs). The row bench prints the bias's settling from power-up, bias_settle_us 5.6 (tt), 6.1 (ss) and 4.7 us (ff), and fails where it passes the first row at 10.1 us.
+     - history: banding_cds -0.03 (tt), +0.22 (ss), -0.47 LSB (ff), banding_reset -0.06, -0.14 and +0.08 LSB (rows banding_cds and banding_reset, at most 0.5 LSB); row: cds_error_lsb -0.96 (tt), 0.49 (ss), 0.14 LSB (ff), 1.65 LSB at 1.0 V, CI. The references bench, one column deciding with the row's other 127 and its own bias, reads -0.12, -0.17 and +0.21 LSB against 3.9 LSB at ff with the replica alone and the buffer on VBN (plain runs, not part of CI). The row bench prints the bias's settling from power-up, bias_settle_us 5.3 (tt), 5.9 (ss) and 4.6 us (ff), CI, and fails where it passes the first row at 10.1 us.
    * - S21
      - Every whole-circuit bench converted at code 12, while the search picks 15 (tt), 22 (ss) and 8 (ff), so the FPN rows were not after trim and at ss every code spanned 13% less voltage.
      - major
      - Each whole-circuit bench (fpn_dark, fpn_mid, row, row_gap, window, history, model_match, power) runs the trim search for its process and mismatch sample itself, as ramp_trim does (about 25 s), and converts at the code it picks. trim_start keeps code 12, because the search runs that conversion at every code it tries.
-     - Every such bench prints trim_code: 15 (tt), 22 (ss), 8 (ff) in the runs above.
+     - Every such bench prints trim_code: 15 (tt), 22 (ss) and 8 (ff), and 22, 20 and 23 in the three FPN samples at ss, CI.
    * - S22
      - The crossing corners, the full-row comparison and the plots come from an earlier design.
      - major
@@ -195,17 +196,17 @@ release named in the row.
      - The buffer's loop closed only through the selected row's sense switch, so between rows the replica charged the floating sense node, the bus railed low and a select pulled the parked line toward 0 V.
      - major
      - A seventeenth ramp select, on while no SEL is (a NOR of the 16 selects in standard cells), ties BUS to SENSE between rows.
-     - row_gap at tt, the row bench's pixel after a 12 us gap and after a normal row's 127 us gap: at each select the line falls from the park level only to the window start (0.244 V), the sense node starts at 0.393 V, VBP stays within 1.2 mV, and gap_cds_lsb is 0.16 LSB (row gap_cds, at most 0.5 LSB). A review copy without the idle select read the sense node at 1.21 V before the select, the line at 8.5 mV after it, VBP within 14.9 mV, and gap_cds_lsb 0.17 LSB (signoff sim runs).
+     - row_gap at tt, the row bench's pixel after a 12 us gap and after a normal row's 127 us gap: at each select the line falls from the park level (0.549 V) only to the window start (0.2425 V), the bus from 0.378 to 0.237 V and the sense node from 0.378 to 0.243 V, VBP stays within 1.1 mV, and gap_cds_lsb is 0.06 LSB (row gap_cds, at most 0.5 LSB), CI. A review copy without the idle select read the sense node at 1.21 V before the select, the line at 8.5 mV after it, VBP within 14.9 mV, and gap_cds_lsb 0.17 LSB (signoff sim run).
    * - S26
      - banding_cds already read -0.35 LSB at ff without the far comparators, so a VREF allowance of 0.25 LSB alone would not fit, and VREF's excursion follows the line.
      - major
      - VREF, VBN and VBP together may add 0.15 LSB at ff. Every whole-circuit bench prints VREF minus the sense node over each conversion against its value at the window start, and VBN's and VBP's deviations from their levels before the row.
-     - vref_deviation_mv 0.79 to 0.91 mV (the replica's own level dependence over a 16-code window is about 1.1 mV), vbn_deviation_mv 8.4 to 11.6 mV, vbp_deviation_mv 0.7 to 1.7 mV at tt and ff and 8 to 10 mV at 1.08 and 1.0 V, where the loads leave triode at the row's crossings. banding_cds at ff reads -0.47 LSB, 0.12 LSB beyond the -0.35 LSB before the far comparators (signoff sim runs).
+     - In the 16-code windows of the row, window, history and FPN benches, vref_deviation_mv reads 0.74 to 0.93 mV, vbn_deviation_mv 8.4 to 11.6 mV (15.1 to 15.7 mV in the FPN runs), and vbp_deviation_mv 0.4 to 1.7 mV at tt and ff and 7.9 to 10.3 mV at 1.08 and 1.0 V, where the loads leave triode at the row's crossings, CI. VREF minus the sense node moves in proportion to the window's length, about 0.07 mV a code of ramp, so it reads 4.1 to 4.4 mV over the 64-code windows of row_gap and model_match and 34.4 mV over the power bench's full conversion. banding_cds at ff reads -0.47 LSB, 0.12 LSB beyond the -0.35 LSB before the far comparators, CI.
    * - S27
      - More replica current through the sense switch would lower VREF's impedance but put the line up to 15 mV below the ramp at its top, about 3% of gain at ss.
      - major
      - The replica keeps 0.6 uA on the sense node. The follower, on its own bias branch, gives the low impedance.
-     - ramp_trim carries the replica's current on the line: ramp_gain -1.03 to +0.15 % over the corners, and -0.81 to +0.11 % with the DAC's mismatch (rows ramp_gain and ramp_gain_mismatch), signoff sim runs. reference_loop: phase_margin_deg 66.0 (tt), 68.1 (ss), 63.9 deg (ff) (row reference_loop_phase_margin, at least 60 deg).
+     - ramp_trim carries the replica's current on the line: ramp_gain -1.03 to +0.15 % over the corners, and -0.81 to +0.11 % with the DAC's mismatch (rows ramp_gain and ramp_gain_mismatch), CI. reference_loop: phase_margin_deg 66.0 (tt), 68.1 (ss), 63.9 deg (ff) (row reference_loop_phase_margin, at least 60 deg), CI.
    * - S28
      - The trim's conversion from 0.20 V runs the ramp past its discharge mirror's range, so the MODE = 1 conversion may start late and the search keep a code up to 0.5% fast. The search runs only on the model.
      - blocker

@@ -20,8 +20,9 @@ from row_sequence import Row, Sequence
 from spice_run import LEVELS, Bench
 
 # Window start above row 0's crossing, in codes
-# The 16 pixels of a sample cross up to 6 codes apart, and row 0 is any one of them.
-MARGIN = 12
+# Centre the window on the scout's crossing. In a CI run at ss the 16 pixels of each sample crossed from 3.1
+# codes before to 3.7 codes after it, and a margin of 12 left only 4 codes after it.
+MARGIN = 8
 
 
 def main():

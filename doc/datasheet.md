@@ -38,7 +38,7 @@ The ramp buffer, the bootstrapped row drivers and the shared column references (
 
 ## Row timing
 
-Wait 10 us after power-up before the first row, while the bias's decouplings charge. The shared references settle within 4.7 to 6.1 us at the three corners (bias_settle_us of the row bench, the last instant at which VBN or VBP leaves 1 mV of its final level or VREF leaves 0.3 mV of the replica's level). A row runs these phases, each a whole number of CLK periods (T = 200 ns):
+Wait 10 us after power-up before the first row, while the bias's decouplings charge. The shared references settle within 4.6 to 5.9 us at the three corners (bias_settle_us of the row bench in the CI run of this release, the last instant at which VBN or VBP leaves 1 mV of its final level or VREF leaves 0.3 mV of the replica's level). A row runs these phases, each a whole number of CLK periods (T = 200 ns):
 
 | Phase | Periods | What happens |
 |---|---|---|
@@ -60,12 +60,14 @@ The figures come from the sign-off run in the CI run of this release (`make chec
 
 | Characteristic | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Row conversion, CDS code against the line levels at the two trips | 0.32 LSB | 1.72 LSB | 0.09 LSB | within 5 LSB | extracted |
+| Row conversion, CDS code against the line levels at the two trips | -0.96 LSB | 0.49 LSB | 0.14 LSB | within 5 LSB | extracted |
 | Pixel FPN after CDS, dark and mid-scale, three samples | | 0.34 to 0.51 LSB | | 1.5 LSB | extracted |
-| INL, photodiode level to CDS code, all codes | 0.86 LSB | 0.86 LSB | 1.29 LSB | 2 LSB | model |
-| Model minus transistors, mid-scale CDS code | +1 LSB | 0 LSB | -1 LSB | within 2 LSB | model and extracted |
+| INL, photodiode level to CDS code, all codes | 0.87 LSB | 0.86 LSB | 1.30 LSB | 2 LSB | model |
+| Model minus transistors, mid-scale CDS code | 0 LSB | +2 LSB | 0 LSB | within 2 LSB | model and extracted |
 | Ramp gain error after trim | -0.28 % | +0.15 % | -1.03 % | within 1.5 % | schematic |
-| Banding, dark CDS with the row's other columns saturated against dark | | | -0.35 LSB (worst) | within 0.5 LSB | extracted |
+| Banding, dark CDS with the row's other columns saturated against dark | -0.03 LSB | +0.22 LSB | -0.47 LSB | within 0.5 LSB | extracted |
+| Banding, reset code with the row's other columns saturated against dark | -0.06 LSB | -0.14 LSB | +0.08 LSB | within 0.5 LSB | extracted |
+| Window spread, crossings 2 to 12 codes into the window | 0.19 LSB | 0.21 LSB | 0.37 LSB | 1 LSB | extracted |
 | Trim cover, slope deficit and excess | 21.8 %, 21.4 % | | 21.7 %, 21.2 % (worst) | 20 % | schematic |
 | Bootstrapped rs and rr above VDD at 1.08 V | 0.84 V | 0.82 V | 0.80 V | at least 0.6 V | schematic |
 | Row line near-to-far drop | | 0.22 LSB (worst) | | 0.5 LSB | schematic |
@@ -90,17 +92,19 @@ Hold the pixel reset 20 mV above the first start. A reset at 0.20 V leaves a slo
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Code picked by the model's search | 15 | 22 | 8 |
-| Worst gain error after trim, untrimmed slope 0.8 to 1.2 of nominal (model) | -0.69 % | -0.69 % | -0.69 % |
-| Gain error at the corner, three mismatch samples | -0.40 to +0.53 % | -0.27 to +0.46 % | -0.67 to +0.34 % |
+| Worst gain error after trim, untrimmed slope 0.8 to 1.2 of nominal (model) | +0.90 % | +0.89 % | -0.69 % |
+| Gain error at the corner with the picked code | -0.28 % | +0.15 % | -1.03 % |
+| Codes picked in three mismatch samples | 15, 13, 16 | 22, 20, 23 | 8, 6, 8 |
+| Gain error at the corner, three mismatch samples | -0.67 to -0.20 % | -0.70 to +0.11 % | -0.81 to -0.33 % |
 
-These figures come from ramp_trim's signoff sim runs at each corner with three mismatch samples in this work.
+These figures come from ramp_trim's runs at each corner, nominal and with three mismatch samples, in the CI run of this release. Every whole-circuit bench runs the same search for its part and converts at the code it picks.
 
 ## Power
 
 | Part | Power at 1.2 V, tt | Limit | Source |
 |---|---|---|---|
-| One analog column | 0.73 uW | 2 uW | extracted |
-| Ramp generator, ramp buffer and row drivers | 188 uW | 250 uW | schematic |
+| One analog column | 0.80 uW | 2 uW | extracted |
+| Ramp generator, ramp buffer and row drivers | 203 uW | 250 uW | schematic |
 
 Both are from the power bench, a whole 350 us row at mid-scale, in the CI run of this release. The VSIG clamp takes I_LOAD to VSS while M_AMP is off, so each of the 128 columns draws its 0.15 uA through the whole row instead of only after its crossing.
 
@@ -119,9 +123,10 @@ These come from signoff sim runs of the noise bench in this work (no row uses it
 
 ## Known limits
 
-- At ff 70 C M_AMP's thin gate oxide still leaks from its drain into the floating photodiode, about six times less than with the drain at VDD. It bends the transfer at ff (INL 1.29 LSB against 0.86 LSB at tt), and a pixel left selected with M_AMP off drifts up.
+- At ff 70 C M_AMP's thin gate oxide still leaks from its drain into the floating photodiode, about six times less than with the drain at VDD. It bends the transfer at ff (INL 1.30 LSB against 0.87 LSB at tt), and a pixel left selected with M_AMP off drifts up.
 - Temporal noise is an estimate from .noise and is about 1.3 LSB rms in a CDS code.
 - The transfer and FPN plots below were drawn by `make signoff-plots` from the sign-off run of this release.
+- The ramp and row-line plots below were drawn by `make plots` on the design of the release before, with the ramp at code 12, and were not redrawn for the shared references of this release. The crossing corners in doc/crossings.md also come from that design.
 
 ## Plots
 

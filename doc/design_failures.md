@@ -91,6 +91,8 @@ The model's INL did not follow the range. With the line straight (the ramp_line 
 
 **A column with missed windows reported no spread.** In the first sign-off run one FPN sample missed all 32 windows, every code read 511, and the bench printed sigma_lsb = 0, which met the limit. The bench now stops with an error whenever a pixel misses a window, because such a column has no spread to report.
 
+**FPN windows closed before the crossing.** In the first CI run with the shared references, the third mismatch sample at ss missed windows. 2 of 16 dark pixels and 4 of 16 mid-scale pixels crossed after their reset window had closed, so fpn_dark and fpn_mid gave no value. Each window opened 12 codes before row 0's crossing on the scout, which leaves about 4 codes after it. Across the three samples row 0 crossed in the column run from 1.7 codes before to 2.4 codes after its scout, at the same line level within 0.2 mV, and the 16 pixels of a sample spread over 3.1 codes, so the crossings ran from 3.1 codes before to 3.7 codes after the scout's. The FPN windows now open 8 codes before the scout's crossing, as in the other whole-circuit benches. A signoff sim run of fpn_mid at ss then converted all 16 pixels of all three samples, with sigma_lsb 0.58, 0.50 and 0.25 LSB.
+
 ## Column state and references
 
 **VREF followed VDD.** The first VREF was a PMOS V_SG below VDD, while VSIG after a pixel reset sits at V_PD, so at ff 1.32 V 70 C the reset conversion never tripped and at ss a window opened with VSIG only 10 to 50 mV above VREF. VREF now comes from a replica of M_AMP held in reset on the ramp bus (16 copies at four times I_LOAD, so it sits n U_T ln 4 below the pixel's reset level) and follows the line, the process and the temperature.
