@@ -115,7 +115,7 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - A conversion's trip depended on where VSIG started, and the FPN pre-reset left rows in different states, so 15 of 16 dark signal conversions at ss missed their windows.
      - blocker
      - Every row is reset by a whole previous row (reset conversion included), with the same interval and exposure for every row. A precharge or clamp of VSIG near the reset level was tried three ways and each made the start worse (doc/design_failures.md, section Column state and references). The clamp now in the comparator cell sits a PMOS threshold above VREF, for M_AMP's gate leak, and is off near the crossing. With VREF from the replica and VBP stiff, VSIG reaches its own equilibrium within each ramp reset, and the window bench shows that the code does not depend on where the window opens.
-     - fpn_dark sigma_lsb 0.34 to 0.51 LSB and fpn_mid 0.40 to 0.50 LSB at ss over three samples (CI), with each pixel's V_PD and VSIG printed after its previous row, after its own reset and at each window start. The drawn column alone: column_fpn_dark 0.25 to 0.34 LSB, CI. Reset lag after a saturated photodiode 0.00 LSB at every corner (row reset_lag, at most 0.5 LSB), CI.
+     - fpn_dark sigma_lsb 0.34 to 0.45 LSB and fpn_mid 0.25 to 0.58 LSB at ss over three samples (CI), with each pixel's V_PD and VSIG printed after its previous row, after its own reset and at each window start. The drawn column alone: column_fpn_dark 0.25 to 0.34 LSB, CI. Reset lag after a saturated photodiode 0.00 LSB at every corner (row reset_lag, at most 0.5 LSB), CI.
    * - F14
      - VBP was kicked by 50 to 70 mV whenever the row's column lines swung together, and was still settling 13 us after the start.
      - blocker
@@ -140,7 +140,7 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - The CI time of the FPN runs was not recomputed.
      - major
      - FPN samples only at ss. The column-alone bench drives its lines from the bench. The bench wall times are a table in the README.
-     - The bench-driven whole-circuit decks and the row bench limit the step to 100 ns instead of 40 and 20 ns, and the whole-circuit runs solve with KLU. The runs take 197 minutes of one core, and the six FPN samples take 16.6 to 17.9 minutes each, so the CI run of this release took 26.4 minutes on 8 cores (CI). The README's table gives each bench's wall time.
+     - The bench-driven whole-circuit decks and the row bench limit the step to 100 ns instead of 40 and 20 ns, and the whole-circuit runs solve with KLU. The runs took 197 minutes of one core and CI 26.4 minutes on 8 cores in the release before. With the far comparators, the trim search in every whole-circuit run and row_gap, they take 224 minutes of one core, the six FPN samples 18.7 to 20.3 minutes each, and the CI run of this release took 30.3 minutes on 8 cores (CI), above the 200 minutes and 30 minutes that CI is held to. CI's time stands in signoff/pending as not met. The README's table gives each bench's wall time.
    * - F19
      - buffer_range took its operating point from ngspice's transient fallback.
      - minor
@@ -186,7 +186,7 @@ release named in the row.
      - sigma_lsb is taken from integer codes, so quantisation alone gives 0.29 to 0.41 LSB and a pixel FPN below the grid is invisible.
      - minor
      - fpn_dark and fpn_mid also print sigma_fine_lsb, the sigma of the CDS taken from the trip instants as fractional codes.
-     - sigma_fine_lsb in fpn_dark and fpn_mid. The measurement has tests with a known answer, with swapped edges and with garbled input (tests/test_measure.py, FineCds).
+     - sigma_fine_lsb 0.025 to 0.033 LSB in fpn_dark and 0.14 to 0.16 LSB in fpn_mid at ss over three samples, against sigma_lsb 0.25 to 0.58 LSB from the integer codes, CI. The measurement has tests with a known answer, with swapped edges and with garbled input (tests/test_measure.py, FineCds).
    * - S24
      - The model agrees at mid-scale and is checked only there. Two held-out light levels read +1, +1 (tt) and -2 LSB (ff).
      - minor
@@ -201,7 +201,7 @@ release named in the row.
      - banding_cds already read -0.35 LSB at ff without the far comparators, so a VREF allowance of 0.25 LSB alone would not fit, and VREF's excursion follows the line.
      - major
      - VREF, VBN and VBP together may add 0.15 LSB at ff. Every whole-circuit bench prints VREF minus the sense node over each conversion against its value at the window start, and VBN's and VBP's deviations from their levels before the row.
-     - In the 16-code windows of the row, window, history and FPN benches, vref_deviation_mv reads 0.74 to 0.93 mV, vbn_deviation_mv 8.4 to 11.6 mV (15.1 to 15.7 mV in the FPN runs), and vbp_deviation_mv 0.4 to 1.7 mV at tt and ff and 7.9 to 10.3 mV at 1.08 and 1.0 V, where the loads leave triode at the row's crossings, CI. VREF minus the sense node moves in proportion to the window's length, about 0.07 mV a code of ramp, so it reads 4.1 to 4.4 mV over the 64-code windows of row_gap and model_match and 34.4 mV over the power bench's full conversion. banding_cds at ff reads -0.47 LSB, 0.12 LSB beyond the -0.35 LSB before the far comparators, CI.
+     - In the 16-code windows of the row, window, history and FPN benches, vref_deviation_mv reads 0.72 to 0.93 mV, vbn_deviation_mv 8.4 to 11.6 mV (15.6 to 16.5 mV in the FPN runs), and vbp_deviation_mv 0.4 to 1.7 mV at tt and ff and 7.2 to 10.3 mV at 1.08 and 1.0 V, where the loads leave triode at the row's crossings, CI. VREF minus the sense node moves in proportion to the window's length, about 0.07 mV a code of ramp, so it reads 4.1 to 4.4 mV over the 64-code windows of row_gap and model_match and 34.4 mV over the power bench's full conversion. banding_cds at ff reads -0.47 LSB, 0.12 LSB beyond the -0.35 LSB before the far comparators, CI.
    * - S27
      - More replica current through the sense switch would lower VREF's impedance but put the line up to 15 mV below the ramp at its top, about 3% of gain at ss.
      - major

@@ -51,32 +51,32 @@ Two conversions read the same code only if they start from the same column state
 
 ## Results
 
-The table is the one that `make check` leaves in build/signoff/nyacol/spec/table.md, from the CI run of this release (`bash .ci/run` on a fresh clone with an empty HOME), at the corners tt, ss and ff. Every whole-circuit bench (row, fpn_dark, fpn_mid, window, history, trim_start, power) simulates the drawn column from its capacitance-only extraction with the other blocks as schematics. signoff labels such a mixed netlist "schematic" in its Status column. The block benches are schematics, and the model rows run the real-number model on parameters from block runs at the same corner.
+The table is the one that `make check` leaves in build/signoff/nyacol/spec/table.md, from the CI run of this release (`bash .ci/run` on a fresh clone with an empty HOME), at the corners tt, ss and ff. Every whole-circuit bench (row, row_gap, fpn_dark, fpn_mid, window, history, trim_start, model_match, power) simulates the drawn column from its capacitance-only extraction with the other blocks as schematics. signoff labels such a mixed netlist "schematic" in its Status column. The block benches are schematics, and the model rows run the real-number model on parameters from block runs at the same corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole-circuit row conversion, CDS code against the row-line levels at the two comparator trips, typical | at least -5, at most 5 | 0.31989 | LSB | tt_1p20V_27C | 0.31989 | 0.31989 | met on the schematic |
-| Whole-circuit row conversion, CDS code against the row-line levels at the two comparator trips, every corner | at least -5, at most 5 | 1.72 | LSB | ss_1p08V_0C | 0.088683 | 1.72 | met on the schematic |
-| Whole-circuit row conversion at 1.0 V | at least -5, at most 5 | 0.62289 | LSB | tt_1p20V_27C vdd=1.0 | 0.62289 | 0.62289 | met on the schematic (stretch) |
-| Pixel FPN after CDS and trim, dark, sigma about the column mean | at most 1.5 | 0.51235 | LSB | ss_1p08V_0C sample 2 | 0.34157 | 0.51235 | met on the schematic |
-| Pixel FPN after CDS and trim, mid-scale, sigma about the column mean | at most 1.5 | 0.5 | LSB | ss_1p08V_0C sample 2 | 0.40311 | 0.5 | met on the schematic |
-| fpn_dark_stretch | at most 0.75 | 0.51235 | LSB | ss_1p08V_0C sample 2 | 0.34157 | 0.51235 | met on the schematic (stretch) |
-| fpn_mid_stretch | at most 0.75 | 0.5 | LSB | ss_1p08V_0C sample 2 | 0.40311 | 0.5 | met on the schematic (stretch) |
-| Pixel FPN before CDS, dark (printed) | no limit | 1.1475 | LSB | ss_1p08V_0C sample 1 | 0.57735 | 1.1475 | measured on the schematic (stretch) |
-| Pixel FPN before CDS, mid-scale (printed) | no limit | 1.0626 | LSB | ss_1p08V_0C sample 1 | 0.57735 | 1.0626 | measured on the schematic (stretch) |
-| Shift of the column mean CDS code, dark (printed) | no limit | 0.049107 | LSB | ss_1p08V_0C sample 1 | 0.018351 | 0.27624 | measured on the schematic (stretch) |
-| Shift of the column mean CDS code, mid-scale (printed) | no limit | 1.032 | LSB | ss_1p08V_0C sample 1 | 0.73406 | 1.2333 | measured on the schematic (stretch) |
+| Whole-circuit row conversion, CDS code against the row-line levels at the two comparator trips, typical | at least -5, at most 5 | -0.95761 | LSB | tt_1p20V_27C | -0.95761 | -0.95761 | met on the schematic |
+| Whole-circuit row conversion, CDS code against the row-line levels at the two comparator trips, every corner | at least -5, at most 5 | -0.95761 | LSB | tt_1p20V_27C | -0.95761 | 0.48597 | met on the schematic |
+| Whole-circuit row conversion at 1.0 V | at least -5, at most 5 | 1.6546 | LSB | tt_1p20V_27C vdd=1.0 | 1.6546 | 1.6546 | met on the schematic (stretch) |
+| Pixel FPN after CDS and trim, dark, sigma about the column mean | at most 1.5 | 0.44721 | LSB | ss_1p08V_0C sample 2 | 0.34157 | 0.44721 | met on the schematic |
+| Pixel FPN after CDS and trim, mid-scale, sigma about the column mean | at most 1.5 | 0.57735 | LSB | ss_1p08V_0C sample 1 | 0.25 | 0.57735 | met on the schematic |
+| fpn_dark_stretch | at most 0.75 | 0.44721 | LSB | ss_1p08V_0C sample 2 | 0.34157 | 0.44721 | met on the schematic (stretch) |
+| fpn_mid_stretch | at most 0.75 | 0.57735 | LSB | ss_1p08V_0C sample 1 | 0.25 | 0.57735 | met on the schematic (stretch) |
+| Pixel FPN before CDS, dark (printed) | no limit | 0.80623 | LSB | ss_1p08V_0C sample 1 | 0.80623 | 0.92871 | measured on the schematic (stretch) |
+| Pixel FPN before CDS, mid-scale (printed) | no limit | 0.85635 | LSB | ss_1p08V_0C sample 1 | 0.68007 | 0.85635 | measured on the schematic (stretch) |
+| Shift of the column mean CDS code, dark (printed) | no limit | -0.013213 | LSB | ss_1p08V_0C sample 1 | -0.14402 | -0.013213 | measured on the schematic (stretch) |
+| Shift of the column mean CDS code, mid-scale (printed) | no limit | 0.73142 | LSB | ss_1p08V_0C sample 1 | 0.5893 | 0.73142 | measured on the schematic (stretch) |
 | Ramp full-scale gain error at the trim code that the model's search picks | at least -1.5, at most 1.5 | -1.025 | % | ff_1p32V_70C | -1.025 | 0.15214 | met on the schematic |
 | Untrimmed slope deficit that the trim can correct | at least 20 | 21.703 | % | ff_1p32V_70C | 21.703 | 21.814 | met on the schematic |
 | Untrimmed slope excess that the trim can correct | at least 20 | 21.243 | % | ff_1p32V_70C | 21.243 | 21.401 | met on the schematic |
 | Lowest bootstrapped rs and rr level above VDD over a row, at 1.08 V | at least 0.6 | 0.80494 | V | ff_1p32V_70C vdd=1.08 | 0.80494 | 0.84022 | met on the schematic |
 | Bootstrapped level droop over a 350 us row | at most 30 | 6.494 | mV | ff_1p32V_70C | 6.494 | 6.494 | met on the schematic |
 | Ramp difference from near to far end of a 128-pixel row line at peak M_AMP current | at most 0.5 | 0.21504 | LSB | ss_1p08V_0C | 0.20425 | 0.21504 | met on the schematic |
-| INL from photodiode voltage to CDS code about a best-fit line, all codes (model) | at most 2 | 1.2902 | LSB | ff_1p32V_70C | 0.8599 | 1.2902 | met on the schematic |
-| Power of one analog column | at most 2 | 0.73101 | uW | tt_1p20V_27C | 0.73101 | 0.73101 | met on the schematic |
-| Power of the ramp generator, ramp buffer and bootstrap drivers together | at most 250 | 187.84 | uW | tt_1p20V_27C | 187.84 | 187.84 | met on the schematic |
+| INL from photodiode voltage to CDS code about a best-fit line, all codes (model) | at most 2 | 1.3005 | LSB | ff_1p32V_70C | 0.8637 | 1.3005 | met on the schematic |
+| Power of one analog column | at most 2 | 0.79829 | uW | tt_1p20V_27C | 0.79829 | 0.79829 | met on the schematic |
+| Power of the ramp generator, ramp buffer and bootstrap drivers together | at most 250 | 203.28 | uW | tt_1p20V_27C | 203.28 | 203.28 | met on the schematic |
 | Ramp buffer loop phase margin in unity gain on the row line, the lower of before and after the row crosses | at least 60 | 84.179 | deg | ff_1p32V_70C | 84.179 | 90.188 | met on the schematic |
-| Mid-scale CDS code, model minus transistors | at least -2, at most 2 | 1 | LSB | tt_1p20V_27C | -1 | 1 | met on the schematic |
+| Mid-scale CDS code, model minus transistors | at least -2, at most 2 | 2 | LSB | ss_1p08V_0C | 0 | 2 | met on the schematic |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.6855 | ns | tt_1p20V_27C | 9.6855 | 9.6855 | met |
@@ -86,18 +86,20 @@ The table is the one that `make check` leaves in build/signoff/nyacol/spec/table
 | VSIG below VDD - 0.15 V at the end of the pixel reset, so the load stays saturated | at least 0 | 0.17512 | V | ss_1p08V_0C | 0.17512 | 0.17512 | met on the schematic |
 | Highest ramp buffer input within 1 LSB of follower error | at least 0.55 | 0.68848 | V | ss_1p08V_0C | 0.68848 | 0.68848 | met on the schematic |
 | Ramp generator drain-hold loop phase margin, the lowest of the ramp's top, middle and bottom | at least 60 | 77.833 | deg | ff_1p32V_70C | 77.833 | 79.39 | met on the schematic |
-| Spread of one pixel's CDS code with its crossings 2, 4, 8 and 12 codes into the window | at most 1 |  | LSB |  |  |  | not measured |
-| Reset code after a saturated photodiode minus the reset code after a dark one | at least -0.5, at most 0.5 | 0.0019 | LSB | ss_1p08V_0C | -0.00135 | 0.0019 | met on the schematic |
-| One pixel's reset code with the other 127 columns saturated minus with them dark | at least -0.5, at most 0.5 | -0.177 | LSB | ss_1p08V_0C | -0.177 | 0.0335 | met on the schematic |
-| One pixel's dark CDS code with the other 127 columns saturated minus with them dark | at least -0.5, at most 0.5 | -0.35 | LSB | ff_1p32V_70C | -0.35 | -0.004 | met on the schematic |
-| Trim's first conversion, pixel reset at VRAMP = 0.22 V and converted from 0.20 V: codes into the conversion where it trips | at least 2 | 24.68 |  | ff_1p32V_70C temp=27 vdd=1.2 | 24.68 | 28.379 | met on the schematic |
+| Reference follower loop phase margin on the row's 128 comparator inputs, the lowest of the ramp's top, middle and bottom, before and after the row crosses | at least 60 | 63.899 | deg | ff_1p32V_70C | 63.899 | 68.109 | met on the schematic |
+| Spread of one pixel's CDS code with its crossings 2, 4, 8 and 12 codes into the window | at most 1 | 0.37305 | LSB | ff_1p32V_70C | 0.19165 | 0.37305 | met on the schematic |
+| Reset code after a saturated photodiode minus the reset code after a dark one | at least -0.5, at most 0.5 | -0.0011 | LSB | ss_1p08V_0C | -0.0011 | -0.00075 | met on the schematic |
+| One pixel's reset code with the other 127 columns saturated minus with them dark | at least -0.5, at most 0.5 | -0.1395 | LSB | ss_1p08V_0C | -0.1395 | 0.083 | met on the schematic |
+| One pixel's dark CDS code with the other 127 columns saturated minus with them dark | at least -0.5, at most 0.5 | -0.4725 | LSB | ff_1p32V_70C | -0.4725 | 0.2185 | met on the schematic |
+| One pixel's CDS code after a normal row's 127 us gap minus after a 12 us gap | at least -0.5, at most 0.5 | 0.0648 | LSB | tt_1p20V_27C | 0.0648 | 0.0648 | met on the schematic |
+| Trim's first conversion, pixel reset at VRAMP = 0.22 V and converted from 0.20 V: codes into the conversion where it trips | at least 2 | 24.175 |  | ff_1p32V_70C temp=27 vdd=1.2 | 24.175 | 27.756 | met on the schematic |
 | Level of the idle row lines | at least 0.45, at most 0.6 | 0.58853 | V | ff_1p32V_70C | 0.52834 | 0.58853 | met on the schematic |
-| Crossing of a pixel reselected after 5.25 ms idle minus after 20 us idle | at least -4, at most 4 | -3.8274 | LSB | tt_1p20V_27C | -3.8274 | -1.5857 | met on the schematic |
-| Ramp full-scale gain error with the slope DAC's own mismatch, three fixed-seed samples | at least -1.5, at most 1.5 | -0.67314 | % | ff_1p32V_70C sample 1 | -0.67314 | 0.5285 | met on the schematic |
+| Crossing of a pixel reselected after 5.25 ms idle minus after 20 us idle | at least -4, at most 4 | -3.8153 | LSB | tt_1p20V_27C | -3.8153 | -1.5845 | met on the schematic |
+| Ramp full-scale gain error with the slope DAC's own mismatch, three fixed-seed samples | at least -1.5, at most 1.5 | -0.80822 | % | ff_1p32V_70C sample 1 | -0.80822 | 0.10849 | met on the schematic |
 
 The drawn column alone (signoff/column.toml, `make check`) signs off with SIGNOFF PASS: zero DRC errors in the kit's deck, LVS match, 10.0 um by 195.5 um, and column_fpn_dark 0.25 to 0.34 LSB at ss over three samples. Its planted layout fault (pixel 7's VSIG via left out) fails LVS.
 
-The macro's run ends SIGNOFF OPEN with one own row open, window_spread, listed in signoff/pending as out of reach after three recorded attempts (the row's out_of_reach list in signoff/nyacol.toml). It reads 0.33 LSB at ff, and at tt and ss the reset window that opens 2 codes above the crossing finds the comparator already set, so those runs give no value. Every locked row is met, among them the model's INL (0.86 to 1.29 LSB) and its agreement with the whole circuit (-1 to +1 LSB). The three planted faults in tests/faults (the row driver's well switch on VDD, the inverted trim bit 3 in the ramp generator and the synchroniser cleared low in the logic) each fail the row that guards them.
+The macro's run ends SIGNOFF PASS, with every row met with the far comparators in, among them the model's INL (0.86 to 1.30 LSB), its agreement with the whole circuit (0 to +2 LSB), banding_reset (-0.14 to +0.08 LSB) and banding_cds (-0.47 to +0.22 LSB). The three planted faults in tests/faults (the row driver's well switch on VDD, the inverted trim bit 3 in the ramp generator and the synchroniser cleared low in the logic) each fail the row that guards them. signoff/ramp_generator.toml and signoff/ramp_buffer.toml end SIGNOFF OPEN, because those two blocks are not drawn yet and their own rows and layouts stand in signoff/pending as not built. signoff/pending also lists two items of the project's own, the trim procedure's two rows on the transistors (not built) and CI's time (not met, see Bench wall times).
 
 ## Blocks
 
@@ -258,23 +260,24 @@ The row bench copies the compiled logic into its run folder and gives d_cosim th
 
 ### Bench wall times
 
-From the CI run of this release (`bash .ci/run` on a fresh clone, 8 cores with up to 8 runs at once, 26.4 minutes in all):
+From the CI run of this release (`bash .ci/run` on a fresh clone, 8 cores with up to 8 runs at once, 30.3 minutes in all):
 
 | Bench | Runs | Wall time of one run |
 |---|---|---|
-| fpn_dark, fpn_mid | 3 samples each at ss | 16.6 to 17.9 min |
-| window | tt, ss, ff | 7.7 to 8.1 min |
-| row | tt, ss, ff and tt at 1.0 V | 6.3 to 6.5 min |
-| history | tt, ss, ff | 6.2 to 6.4 min |
-| model_match | tt, ss, ff | 2.8 to 3.0 min |
+| fpn_dark, fpn_mid | 3 samples each at ss | 18.7 to 20.3 min |
+| row | tt, ss, ff and tt at 1.0 V | 7.8 to 8.2 min |
+| window | tt, ss, ff | 7.6 to 8.3 min |
+| history | tt, ss, ff | 6.0 to 6.3 min |
+| model_match | tt, ss, ff | 3.1 to 3.2 min |
+| row_gap | tt | 2.9 min |
 | power | tt | 2.3 min |
-| flow | one run on two threads | 1.9 min |
-| trim_start | tt and ff at 27 C, 1.2 V | 1.6 to 1.7 min |
-| model_inl | tt, ss, ff | 1.0 to 1.2 min |
+| flow | one run on two threads | 1.8 min |
+| trim_start | tt and ff at 27 C, 1.2 V | 1.7 to 1.8 min |
+| model_inl | tt, ss, ff | 1.0 min |
 | column_fpn (signoff/column.toml) | 3 samples at ss | 0.5 min |
-| ramp_trim | tt, ss, ff and 3 samples at each | 26 to 32 s |
-| idle, park, boost, boost_droop, ramp_loop, buffer_range, buffer_loop, rowline, pixel, logic | their corners | 0 to 13 s |
+| ramp_trim | tt, ss, ff and 3 samples at each | 26 to 35 s |
+| idle, park, boost, boost_droop, ramp_loop, reference_loop, buffer_range, buffer_loop, rowline, pixel, logic | their corners | 0 to 13 s |
 
-The runs take 197 minutes of one core (11846 s of simulation in signoff/nyacol.toml and 86 s in signoff/column.toml), so `make check` needs about 26 minutes on 8 cores. signoff starts the runs in the order of the benches in signoff/nyacol.toml, the FPN samples first.
+The runs take 224 minutes of one core (13368 s of simulation in signoff/nyacol.toml and 89 s in signoff/column.toml), and CI took 30.3 minutes on 8 cores. Both are above the project's targets of 200 minutes of one core, so that CI also finishes on a 2-core machine, and 30 minutes on 8 cores, and CI's time stands in signoff/pending as not met. An earlier CI run of the same benches on this machine took 45 minutes and 275 minutes of one core, so the wall time moves with the machine's load. Against the CI run of the release before (197 minutes of one core, 26.4 minutes), the FPN samples take 18.7 to 20.3 minutes instead of 16.6 to 17.9 with the far comparators in, the row bench 7.8 to 8.2 minutes instead of 6.3 to 6.5 with its settling run and trim search, each of the 21 whole-circuit runs repeats the trim search for its part, 19 of them run a macro scout (93 to 130 s), and row_gap is new. signoff starts the runs in the order of the benches in signoff/nyacol.toml, the FPN samples first.
 
 doc/design_review.rst holds the reviews and where each finding is tested, doc/design_failures.md the failures met while designing, and doc/crossings.md the crossing-corner runs.

@@ -61,7 +61,9 @@ The figures come from the sign-off run in the CI run of this release (`make chec
 | Characteristic | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | Row conversion, CDS code against the line levels at the two trips | -0.96 LSB | 0.49 LSB | 0.14 LSB | within 5 LSB | extracted |
-| Pixel FPN after CDS, dark and mid-scale, three samples | | 0.34 to 0.51 LSB | | 1.5 LSB | extracted |
+| Pixel FPN after CDS, dark, three samples | | 0.34 to 0.45 LSB | | 1.5 LSB | extracted |
+| Pixel FPN after CDS, mid-scale, three samples | | 0.25 to 0.58 LSB | | 1.5 LSB | extracted |
+| Pixel FPN from the trip instants as fractional codes, dark and mid-scale | | 0.03 LSB, 0.14 to 0.16 LSB | | no limit | extracted |
 | INL, photodiode level to CDS code, all codes | 0.87 LSB | 0.86 LSB | 1.30 LSB | 2 LSB | model |
 | Model minus transistors, mid-scale CDS code | 0 LSB | +2 LSB | 0 LSB | within 2 LSB | model and extracted |
 | Ramp gain error after trim | -0.28 % | +0.15 % | -1.03 % | within 1.5 % | schematic |

@@ -91,7 +91,7 @@ The model's INL did not follow the range. With the line straight (the ramp_line 
 
 **A column with missed windows reported no spread.** In the first sign-off run one FPN sample missed all 32 windows, every code read 511, and the bench printed sigma_lsb = 0, which met the limit. The bench now stops with an error whenever a pixel misses a window, because such a column has no spread to report.
 
-**FPN windows closed before the crossing.** In the first CI run with the shared references, the third mismatch sample at ss missed windows. 2 of 16 dark pixels and 4 of 16 mid-scale pixels crossed after their reset window had closed, so fpn_dark and fpn_mid gave no value. Each window opened 12 codes before row 0's crossing on the scout, which leaves about 4 codes after it. Across the three samples row 0 crossed in the column run from 1.7 codes before to 2.4 codes after its scout, at the same line level within 0.2 mV, and the 16 pixels of a sample spread over 3.1 codes, so the crossings ran from 3.1 codes before to 3.7 codes after the scout's. The FPN windows now open 8 codes before the scout's crossing, as in the other whole-circuit benches. A signoff sim run of fpn_mid at ss then converted all 16 pixels of all three samples, with sigma_lsb 0.58, 0.50 and 0.25 LSB.
+**FPN windows closed before the crossing.** In the first CI run with the shared references, the third mismatch sample at ss missed windows. 2 of 16 dark pixels and 4 of 16 mid-scale pixels crossed after their reset window had closed, so fpn_dark and fpn_mid gave no value. Each window opened 12 codes before row 0's crossing on the scout, which leaves about 4 codes after it. Across the three samples row 0 crossed in the column run from 1.7 codes before to 2.4 codes after its scout, at the same line level within 0.2 mV, and the 16 pixels of a sample spread over 3.1 codes, so the crossings ran from 3.1 codes before to 3.7 codes after the scout's. The FPN windows now open 8 codes before the scout's crossing, as in the other whole-circuit benches. A signoff sim run of fpn_mid at ss then converted all 16 pixels of all three samples, with sigma_lsb 0.58, 0.50 and 0.25 LSB, and the CI run of this release converted every pixel of both benches and gave the same three mid-scale figures.
 
 ## Column state and references
 
@@ -164,6 +164,8 @@ The model's INL did not follow the range. With the line straight (the ramp_line 
 **The reset residue came from a stiff line.** With the leak gone, model_match read +3 LSB at ff, and the whole circuit's reset conversion crossed 4 codes later than the model's (signoff sim run). Plain runs of the model_match and reset_residue decks at ff with the line, photodiode and VSIG saved showed the same gate voltage at the trip in both, but a photodiode left 1 mV lower against the line after rr fell in the whole circuit. The rr edge of the whole row pulls the line down by 1.5 mV through the buffer while M_AMP is still diode-connected, and the residue bench drove its line from a source through 100 Ohm. Each copy of the residue bench now drives its line through the ramp buffer and select switch with the row's other 127 pixels lumped on it, and R is taken against the line as held through the reset. The crossing then sat 24.6 mV below the held line against 24.8 mV in the whole circuit (plain runs), and model_match read +1, 0 and -1 LSB at tt, ss and ff (signoff sim runs).
 
 ## Open
+
+**CI's time with a whole row.** With the far comparators in every whole-circuit run, the trim search in each of the 21 whole-circuit runs and the new row_gap bench, CI took 30.3 minutes on 8 cores and 224 minutes of one core (CI run of this release), against 30 minutes and 200 minutes. The release before took 26.4 and 197. An earlier run of the same benches took 45 minutes and 275 minutes, so the wall time also moves with the machine's load. The six FPN samples alone take 18.7 to 20.3 minutes each. Their 16 whole previous rows before the 16 converted rows are what makes each converted row start from a rolling frame's state, and no window, sample or row was cut. The 21 repeated trim searches and the 19 macro scouts (93 to 130 s each) are where a later release can save time. CI's time stands in signoff/pending as not met.
 
 **Solver tolerance on floating photodiodes.** In the model's crossing sweep at reltol=1e-4 one copy's crossing moved by 6 mV when only the other copies' start levels changed, and at 1e-5 to 1e-7 it agreed within 0.3 uV, so the model's pixel decks run at 1e-5. The whole-circuit benches run at 1e-4 (3e-4 in the FPN decks) and were not rerun at 1e-5.
 
