@@ -165,7 +165,7 @@ The model's INL did not follow the range. With the line straight (the ramp_line 
 
 ## Open
 
-**CI's time with a whole row.** With the far comparators in every whole-circuit run, the trim search in each of the 21 whole-circuit runs and the new row_gap bench, CI took 30.3 minutes on 8 cores and 224 minutes of one core (CI run of this release), against 30 minutes and 200 minutes. The release before took 26.4 and 197. An earlier run of the same benches took 45 minutes and 275 minutes, so the wall time also moves with the machine's load. The six FPN samples alone take 18.7 to 20.3 minutes each. Their 16 whole previous rows before the 16 converted rows are what makes each converted row start from a rolling frame's state, and no window, sample or row was cut. The 21 repeated trim searches and the 19 macro scouts (93 to 130 s each) are where a later release can save time. CI's time stands in signoff/pending as not met.
+**CI's time with a whole row.** With the far comparators in every whole-circuit run, the trim search in each of the 21 whole-circuit runs and the new row_gap bench, CI took 30.3 minutes on 8 cores and 224 minutes of one core (CI run of this release), against 30 minutes and 200 minutes. The release before took 26.4 and 197. An earlier CI run of this change, whose FPN windows opened 12 codes before the crossing, took 45 minutes and 275 minutes with every bench 20 to 30% slower, so the time also varies from run to run. The six FPN samples alone take 18.7 to 20.3 minutes each. Their 16 whole previous rows before the 16 converted rows are what makes each converted row start from a rolling frame's state, and no window, sample or row was cut. The 21 repeated trim searches and the 19 macro scouts (93 to 130 s each) are where a later release can save time. CI's time stands in signoff/pending as not met.
 
 **Solver tolerance on floating photodiodes.** In the model's crossing sweep at reltol=1e-4 one copy's crossing moved by 6 mV when only the other copies' start levels changed, and at 1e-5 to 1e-7 it agreed within 0.3 uV, so the model's pixel decks run at 1e-5. The whole-circuit benches run at 1e-4 (3e-4 in the FPN decks) and were not rerun at 1e-5.
 
