@@ -127,7 +127,7 @@ The model's INL did not follow the range. With the line straight (the ramp_line 
 
 **Bias settling judged on the held line.** The row bench's first settling run took VREF minus the sense node, which settled only after 25 to 30 us at ff. Before the first row the ramp holds whatever level power-up left (about 55 mV) and leaks upward, and VREF minus the sense node moves with the line's level. The settling run now takes VREF against the replica's level, which it follows.
 
-**The 2-code window at ss.** In the first sign-off run the window bench's signal conversion at ss 1.08 V 0 C, with its window opening 2 codes above the crossing, found the comparator already set. Its previous row was the case before it, whose windows differ from the scout's previous row, so each case now follows a previous row like the scout's. With the bias and buffer of that moment all four signal conversions then converted at ss (signoff sim run of the window bench at ss), but the reset conversions of the 2 and 4-code cases found the comparator set as their windows opened. With the final ramp mirror and buffer the 2-code signal conversion at ss finds it set again (CI run). VSIG at the reset window's opening read 0.668, 0.679, 0.700 and 0.721 V for the 2, 4, 8 and 12-code cases, 5.2 mV a code, so VSIG had settled there, and it settles below VREF up to at least 4 codes above the code at which a running ramp trips. Near its crossing VSIG follows the ramp with a lag of several codes at ss. A precharge of VSIG would start each conversion cleared, but the three precharge and clamp attempts above each made the start worse, so window_spread was listed as out of reach at ss, with its figures at tt and ff. With the later VSIG clamp on VREF (Column state and references), which holds VSIG about 0.4 V above VREF while M_AMP is off, the 2-code case's reset conversion found the comparator set as its window opened at ss and now also at tt, and the row read 0.33 LSB at ff (sign-off run of `make check` in this release). Plain runs of the window deck at tt on the same windows, with and without the clamp, show why the 2-code case sits on an edge. While the line is held at the window start for about 1.2 us, VSIG settles to 2.6 mV (clamp) and 3.0 mV (no clamp) above VREF, and the comparator rises 0.65 us and 0.45 us before the window opens. Without the clamp the same case converted at tt in the release before only because its own scout placed the window a fraction of a code higher.
+**The 2-code window at ss.** In the first sign-off run the window bench's signal conversion at ss 1.08 V 0 C, with its window opening 2 codes above the crossing, found the comparator already set. Its previous row was the case before it, whose windows differ from the scout's previous row, so each case now follows a previous row like the scout's. With the bias and buffer of that moment all four signal conversions then converted at ss (signoff sim run of the window bench at ss), but the reset conversions of the 2 and 4-code cases found the comparator set as their windows opened. With the final ramp mirror and buffer the 2-code signal conversion at ss finds it set again (CI run). VSIG at the reset window's opening read 0.668, 0.679, 0.700 and 0.721 V for the 2, 4, 8 and 12-code cases, 5.2 mV a code, so VSIG had settled there, and it settles below VREF up to at least 4 codes above the code at which a running ramp trips. Near its crossing VSIG follows the ramp with a lag of several codes at ss. A precharge of VSIG would start each conversion cleared, but the three precharge and clamp attempts above each made the start worse, so window_spread was listed as out of reach at ss, with its figures at tt and ff. With the later VSIG clamp on VREF (Column state and references), which holds VSIG about 0.4 V above VREF while M_AMP is off, the 2-code case's reset conversion found the comparator set as its window opened at ss and now also at tt, and the row read 0.33 LSB at ff (sign-off run of `make check` in the release before). Plain runs of the window deck at tt on the same windows, with and without the clamp, show why the 2-code case sits on an edge. While the line is held at the window start for about 1.2 us, VSIG settles to 2.6 mV (clamp) and 3.0 mV (no clamp) above VREF, and the comparator rises 0.65 us and 0.45 us before the window opens. Without the clamp the same case converted at tt in the release before only because its own scout placed the window a fraction of a code higher.
 
 **Window spread at tt.** With the 1u/16u discharge mirror, the cascoded buffer and each window case after its own previous row, window_spread at tt rose from 0.14 to 0.96 LSB, against 1 LSB (CI run), nearly all of it in the case that opens 2 codes above the crossing, whose reset code reads 0.8 to 1.1 codes earlier than the other three. A run with the 4u/4u mirror kept and the new bias read 0.13 LSB at tt, with the ramp's gain error after trim reaching -1.20 % at ff instead of -0.67 % (signoff sim runs of the window and ramp_trim benches). The discharge mirror's size so trades the ramp's gain drift against the window's spread, and this release keeps the 1u/16u mirror. With the VSIG clamp the 2-code case at tt finds the comparator set as its reset window opens, as the paragraph above describes.
 
