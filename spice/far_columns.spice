@@ -8,6 +8,7 @@
 .subckt far_columns VDD VSS VBN VBP VREF RAMP0 RAMP1 RAMP2 RAMP3 RAMP4 RAMP5 RAMP6 RAMP7 RAMP8 RAMP9 RAMP10 RAMP11 RAMP12 RAMP13 RAMP14 RAMP15 RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 RS8 RS9 RS10 RS11 RS12 RS13 RS14 RS15 RR0 RR1 RR2 RR3 RR4 RR5 RR6 RR7 RR8 RR9 RR10 RR11 RR12 RR13 RR14 RR15
 
 * Pixels, one lumped copy a row
+* Sizes as drawn in the column's pixel, so the row line sees the same gates.
 xamp0 drain0 pd0 RAMP0 VSS sg13_lv_nmos w=2u l=1u ng=1 m=127 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsel0 vsig RS0 drain0 VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=127 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrst0 drain0 RR0 pd0 VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=127 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -74,10 +75,12 @@ xrst15 drain15 RR15 pd15 VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=127 as=0.102p ad
 cphotodiode15 pd15 VSS 1.27p
 
 * Loads, and clamps on the macro's VREF
+* Sizes as in column_load and column_comparator, so VBP and VREF see the same devices.
 xload vsig VBP VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 m=127 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xclamp VSS VREF vsig VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=127 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Comparators, every device of column_comparator
+* Sizes as in column_comparator, so VBN and VREF carry the same gates and kickback.
 xpair_signal mirror vsig tail VSS sg13_lv_nmos w=2u l=1u ng=1 m=127 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpair_reference stage VREF tail VSS sg13_lv_nmos w=2u l=1u ng=1 m=127 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmirror mirror mirror VDD VDD sg13_lv_pmos w=1u l=2u ng=1 m=127 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -50,6 +50,7 @@ xdecode_row_reset14 row_reset14_buffered SEL14 ROW_RESET VDDD VSS sg13g2_and2_2
 xdecode_row_reset15 row_reset15_buffered SEL15 ROW_RESET VDDD VSS sg13g2_and2_2
 
 * Idle decode, high while no row is selected
+* Use the smallest cells, because the level changes only between rows and drives one ramp select.
 xidle_low idle_low SEL0 SEL1 SEL2 SEL3 VDDD VSS sg13g2_nor4_1
 xidle_middle_low idle_middle_low SEL4 SEL5 SEL6 SEL7 VDDD VSS sg13g2_nor4_1
 xidle_middle_high idle_middle_high SEL8 SEL9 SEL10 SEL11 VDDD VSS sg13g2_nor4_1
