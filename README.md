@@ -278,6 +278,6 @@ From the CI run of this release (`bash .ci/run` on a fresh clone, 8 cores with u
 | ramp_trim | tt, ss, ff and 3 samples at each | 26 to 35 s |
 | idle, park, boost, boost_droop, ramp_loop, reference_loop, buffer_range, buffer_loop, rowline, pixel, logic | their corners | 0 to 13 s |
 
-The runs take 224 minutes of one core (13368 s of simulation in signoff/nyacol.toml and 89 s in signoff/column.toml), and CI took 30.3 minutes on 8 cores. Both are above the project's targets of 200 minutes of one core, so that CI also finishes on a 2-core machine, and 30 minutes on 8 cores, and CI's time stands in signoff/pending as not met. An earlier CI run of this change, whose FPN windows opened 12 codes before the crossing, took 45 minutes and 275 minutes of one core on this machine, with every bench 20 to 30% slower, so the time also varies from run to run. Against the CI run of the release before (197 minutes of one core, 26.4 minutes), the FPN samples take 18.7 to 20.3 minutes instead of 16.6 to 17.9 with the far comparators in, the row bench 7.8 to 8.2 minutes instead of 6.3 to 6.5 with its settling run and trim search, each of the 21 whole-circuit runs repeats the trim search for its part, 19 of them run a macro scout (93 to 130 s), and row_gap is new. signoff starts the runs in the order of the benches in signoff/nyacol.toml, the FPN samples first.
+The runs take 224 minutes of one core (13368 s of simulation in signoff/nyacol.toml and 89 s in signoff/column.toml), and CI took 30.3 minutes on 8 cores. Both are above the project's targets of 200 minutes of one core, so that CI also finishes on a 2-core machine, and 30 minutes on 8 cores, and CI's time stands in signoff/pending as not met. An earlier CI run of this change, whose FPN windows opened 12 codes before the crossing, took 45 minutes and 275 minutes of one core on this machine, with every bench 20 to 30% slower, so the time also varies from run to run. A second CI run of the same design and benches, on a fresh clone after the comment-only changes that followed, printed the same figures and took 39.0 minutes and 289 minutes of one core (17247 s and 120 s of simulation), with the long benches 25 to 40% slower than in the run above. Against the CI run of the release before (197 minutes of one core, 26.4 minutes), the FPN samples take 18.7 to 20.3 minutes instead of 16.6 to 17.9 with the far comparators in, the row bench 7.8 to 8.2 minutes instead of 6.3 to 6.5 with its settling run and trim search, each of the 21 whole-circuit runs repeats the trim search for its part, 19 of them run a macro scout (93 to 130 s), and row_gap is new. signoff starts the runs in the order of the benches in signoff/nyacol.toml, the FPN samples first.
 
 doc/design_review.rst holds the reviews and where each finding is tested, doc/design_failures.md the failures met while designing, and doc/crossings.md the crossing-corner runs.
