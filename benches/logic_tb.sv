@@ -41,11 +41,11 @@ module logic_tb;
         int length, signal_expected, reset_expected, cds_expected;
         real held;
         length = window ? tester.WINDOW_LENGTH : tester.FULL_LENGTH;
-        signal_expected = tester.model.expected_code(tester.base_level - (window ? signal_window : 0) * LSB,
+        signal_expected = tester.model.expected_code(tester.signal_level - (window ? signal_window : 0) * LSB,
                                                      signal_crossing, window ? signal_window : 0, length,
                                                      tester.trim, PERIOD);
-        held = tester.model.ramp_after(tester.base_level, 32 * PERIOD, tester.trim);
-        reset_expected = tester.model.expected_code(tester.base_level - (window ? reset_window : 0) * LSB,
+        held = tester.model.ramp_after(tester.pixel_reset_level, 32 * PERIOD, tester.trim);
+        reset_expected = tester.model.expected_code(tester.reset_conversion_level - (window ? reset_window : 0) * LSB,
                                                     tester.model.crossing_after_reset(held),
                                                     window ? reset_window : 0, length, tester.trim, PERIOD);
         cds_expected = signal_expected == MISS ? 511 : signal_expected - reset_expected;

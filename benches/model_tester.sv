@@ -2,9 +2,11 @@
 
 `timescale 1ns / 1ps
 
-// The clock, the pins and the tester's VRAMP around one model, for the model's benches. The tester drives the
-// signal window's level at a row's first ramp reset, its base level (V_START, or 0.20 V in the trim) plus
-// reset_lift through the pixel reset, and the reset window's level at the third ramp reset.
+// The clock, the pins and the tester's VRAMP around one model, for the model's benches. The tester drives
+// VRAMP by the sequencer's phase, as it knows the row's timing: signal_level less the signal window at the
+// row's first ramp reset, pixel_reset_level through the pixel reset, reset_conversion_level less the reset
+// window at the third ramp reset, and V_START while no row runs. All three are V_START in use. The trim
+// moves the pixel reset to 0.22 V and runs its MODE = 1 conversion from signal_level = 0.20 V.
 module model_tester;
 
     localparam real PERIOD = 200e-9;
@@ -32,22 +34,22 @@ module model_tester;
     // Print each step of a bench
     bit verbose = 1'b0;
 
-    // Drive VRAMP at each ramp reset
-    real base_level = V_START;
-    real reset_lift = 0.0;
-    int  ramp_resets = 0;
-    always @(posedge start)
-        if (model.logic_top.sequencer.phase == model.logic_top.sequencer.IDLE)
-            ramp_resets = 0;
-    always @(posedge model.ramp_reset) begin
-        ramp_resets++;
-        case (ramp_resets)
-            1: model.drive_vramp(base_level - (win_en ? win_signal : 0) * LSB);
-            2: model.drive_vramp(base_level + reset_lift);
-            3: model.drive_vramp(base_level - (win_en ? win_reset : 0) * LSB);
-            default: model.drive_vramp(base_level);
+    // Drive VRAMP by phase
+    real signal_level = V_START;
+    real pixel_reset_level = V_START;
+    real reset_conversion_level = V_START;
+    always @(model.logic_top.sequencer.phase)
+        case (model.logic_top.sequencer.phase)
+            model.logic_top.sequencer.SELECT:
+                model.drive_vramp(signal_level - (win_en ? win_signal : 0) * LSB);
+            model.logic_top.sequencer.RUN_RESET:
+                model.drive_vramp(pixel_reset_level);
+            model.logic_top.sequencer.LEVEL_RESET:
+                model.drive_vramp(reset_conversion_level - (win_en ? win_reset : 0) * LSB);
+            model.logic_top.sequencer.IDLE:
+                model.drive_vramp(V_START);
+            default: ;
         endcase
-    end
 
     // Count the running row's faults of select and its pixel resets
     int expected_row = -1;

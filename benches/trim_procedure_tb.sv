@@ -2,23 +2,30 @@
 
 `timescale 1ns / 1ps
 
-// The tester resets a dark pixel with VRAMP at 0.22 V and converts its reset level from 0.20 V, then converts the
-// same pixel once in MODE = 1 from VRAMP = 0.45 V. The difference of the two counts is 0.25 V over the ramp's
-// step per count. The pixel reset sits 20 mV above the first start because a reset at 0.20 V leaves the pixel
-// crossing 85 codes into the conversion on a slow part, and 85 + 427 codes is past the counter's 511. A binary search over TRIM, MSB first, keeps the last code whose difference is at least 427
-// (a signal count of 511 reads as a slow slope), and a sixth measurement at the next code keeps whichever lies
-// nearer 426.7. The slope of each code comes from +code_slope_N and +code_bend_N. With +sweep=1 the bench also
-// scales every code's slope so that code 12 runs from 0.8 to 1.2 of the nominal slope, and prints the worst gain
-// error after trim.
+// Each trial starts after a wait with the macro idle, its ramp reset at V_START. The tester then runs a full row
+// that resets a dark pixel with VRAMP at 0.22 V and converts its reset level from 0.45 V, and right after it one
+// MODE = 1 conversion of the same pixel from VRAMP = 0.20 V. The difference of the two counts is 0.25 V over the
+// ramp's step per count. The conversion from 0.45 V comes first because the pixel, once past its crossing,
+// leaks while its column line sits low, about 3 mV over the rest of a full conversion at tt, and it then
+// crosses near the end of its conversion. The conversion from 0.20 V runs the ramp below the discharge mirror's
+// range (about 0.13 V) and saturates the ramp generator's drain-hold loop, which recovers during the next wait.
+// The pixel reset sits 20 mV above the low start because a reset at 0.20 V leaves the pixel crossing 85 codes
+// into the conversion on a slow part, and 85 + 427 codes is past the counter's 511. A binary search over TRIM,
+// MSB first, keeps the last code whose difference is at least 427 (a count of 511 from 0.45 V reads as a slow
+// slope), and a sixth measurement at the next code keeps whichever lies nearer 426.7. The slope of each code
+// comes from +code_slope_N and +code_bend_N. With +sweep=1 the bench also scales every code's slope so that code
+// 12 runs from 0.8 to 1.2 of the nominal slope, and prints the worst gain error after trim.
 module trim_procedure_tb;
 
     localparam real V_START = 0.45;
     localparam real V_LOW_START = 0.20;
-    localparam real RESET_LIFT = 0.02;
+    localparam real V_RESET = 0.22;
     localparam real V_END = 0.15;
     localparam real NOMINAL_SLOPE = 2930.0;
     localparam real TARGET = 426.7;
     localparam int DEFAULT_CODE = 12;
+    // Wait before each trial, for the drain-hold loop to recover from the trial before
+    localparam int WAIT_PERIODS = 250;
 
     model_tester tester ();
 
@@ -27,28 +34,31 @@ module trim_procedure_tb;
     int  failures = 0;
     int  measurements = 0;
 
-    // One trial: reset at 0.22 V, reset conversion from 0.20 V, then MODE = 1 from 0.45 V
+    // One trial: reset at 0.22 V and converted from 0.45 V, then MODE = 1 from 0.20 V
     task automatic measure_difference(input int code, output int difference);
-        bit seen_reset, seen_signal;
-        int reset_count, signal_count;
+        bit seen_high, seen_low;
+        int high_count, low_count;
         tester.trim = 5'(code);
-        tester.base_level = V_LOW_START;
-        tester.reset_lift = RESET_LIFT;
-        tester.run_row(0, 0, 0, 0, 0, seen_reset);
-        reset_count = tester.reset_code;
-        tester.base_level = V_START;
-        tester.reset_lift = 0.0;
-        tester.run_row(0, 1, 0, 0, 0, seen_signal);
-        signal_count = tester.signal_code;
-        difference = signal_count == 511 ? 511 : signal_count - reset_count;
+        repeat (WAIT_PERIODS) @(negedge tester.clk);
+        tester.signal_level = V_START;
+        tester.pixel_reset_level = V_RESET;
+        tester.reset_conversion_level = V_START;
+        tester.run_row(0, 0, 0, 0, 0, seen_high);
+        high_count = tester.reset_code;
+        tester.signal_level = V_LOW_START;
+        tester.pixel_reset_level = V_START;
+        tester.run_row(0, 1, 0, 0, 0, seen_low);
+        low_count = tester.signal_code;
+        tester.signal_level = V_START;
+        difference = high_count == 511 ? 511 : high_count - low_count;
         measurements++;
-        if (!seen_reset || !seen_signal || reset_count == 511) begin
+        if (!seen_high || !seen_low || low_count == 511) begin
             failures++;
-            $display("trim: code %0d failed (reset count %0d, VALID %0d %0d)", code, reset_count, seen_reset,
-                     seen_signal);
+            $display("trim: code %0d failed (count from 0.20 V %0d, VALID %0d %0d)", code, low_count, seen_high,
+                     seen_low);
         end
         if (tester.verbose)
-            $display("trim: code %0d reset %0d signal %0d difference %0d", code, reset_count, signal_count,
+            $display("trim: code %0d from 0.45 V %0d from 0.20 V %0d difference %0d", code, high_count, low_count,
                      difference);
     endtask
 

@@ -143,8 +143,10 @@ module nyacol_ctrl (
     assign selected = phase != IDLE;
     assign select = selected ? (16'd1 << active_row) : 16'd0;
     assign row_reset = phase == PIXEL_RESET;
-    assign ramp_reset = phase == SELECT || phase == RUN_RESET || phase == LEVEL_RESET;
-    assign ramp_hold = phase == PIXEL_RESET || phase == PIXEL_SETTLE || phase == CDS || phase == IDLE;
+    // Reset the ramp, not hold it, while no row runs. A conversion from a low start runs the ramp below the
+    // discharge mirror's range and saturates its drain-hold loop, which recovers only with the ramp in range.
+    assign ramp_reset = phase == IDLE || phase == SELECT || phase == RUN_RESET || phase == LEVEL_RESET;
+    assign ramp_hold = phase == PIXEL_RESET || phase == PIXEL_SETTLE || phase == CDS;
     assign converting = phase == SIGNAL_CONVERT || phase == RESET_CONVERT;
     assign signal_phase = phase == SIGNAL_CONVERT;
     assign cds_strobe = phase == CDS && timer == 10'd0;

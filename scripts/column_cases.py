@@ -2,7 +2,7 @@
 """Column cases: window stand-in, reset lag and row banding on the whole circuit
 
 Each case runs the macro at the sequencer's timing, with the logic out of the run, as the FPN benches do, and
-every case but trim converts at the trim code that the model's search picks for the part.
+converts at the trim code that the model's search picks for the part.
 
 window   converts one mid-scale pixel four times, each after a previous row like the scout's, with its
          crossings 2, 4, 8 and 12 codes into the 16-code windows, and prints the spread of its CDS code with
@@ -11,9 +11,10 @@ history  converts one pixel after its photodiode was saturated and then again af
          (lag), and another pixel with the far columns of its row dark and then saturated (banding).
 full     converts one mid-scale pixel in a full 512-code row and then in a window row, and prints the
          difference of the two CDS codes (a make target outside CI, full-row).
-trim     runs the trim's first conversion: a dark pixel reset with VRAMP at 0.22 V and converted from 0.20 V, in a
-         128-code window from VRAMP, and prints the code where it trips. The search runs this conversion at
-         every code it tries, so the case keeps the default code 12.
+trim     runs one trial of the production trim at the searched code, after the trial before's last row and the
+         tester's wait: a full row that resets a dark pixel at VRAMP = 0.22 V and converts it from 0.45 V, then
+         one MODE = 1 conversion from 0.20 V. Prints the difference of the two counts against the model's, and
+         where the conversion from 0.20 V trips.
 """
 
 import sys
@@ -22,11 +23,25 @@ import macro_deck
 import nyacol_measure as measure
 import ramp_trim_bench
 from macro_deck import EXPOSURE, FIRST_EDGE, LIGHT, on_grid
+from nyacol_measure import V_START
 from row_sequence import Row, Sequence
 from spice_run import LEVELS, Bench
 
 OFFSETS = (2, 4, 8, 12)
-TRIM_CODES = 128
+
+# Trim levels of the tester's VRAMP, its wait before each trial, and the gap between the trial's two rows
+# The drain-hold loop recovers within 30 us after a conversion from 0.20 V at tt.
+TRIM_LOW_START = 0.20
+TRIM_RESET_LEVEL = 0.22
+TRIM_WAIT = 50e-6
+TRIM_GAP = 1e-6
+WAIT_PROBES = (10e-6, 20e-6, 30e-6, 40e-6)
+
+# Codes of the conversion from 0.20 V that the run covers, past the slow part's crossing at 85 codes
+TRIM_LOW_CODES = 128
+
+RAMP = "v(xmacro.xanalog.ramp)"
+DAC_OUT = "v(xmacro.xanalog.xramp.dac_out)"
 
 # Saturating light: 450 pA over the exposure takes 10 fF from the reset level to about 0.2 V
 SATURATE = 450e-12
@@ -179,18 +194,71 @@ def full_case(bench):
 
 
 def trim_case(bench):
-    """The trim's first conversion: pixel reset with VRAMP at 0.22 V, reset-level conversion from 0.20 V."""
-    start, reset_level, length = 0.20, 0.22, TRIM_CODES + measure.SYNC_LATENCY
+    """The trim's two rows at the code that the model's search picks, against the model's count difference.
+
+    The run starts with the trial before's MODE = 1 conversion from 0.20 V, which runs the ramp below the
+    discharge mirror's range, then waits as the tester does before each trial."""
+    found = ramp_trim_bench.trimmed_search(bench)
+    code, model_difference = int(found["trim_code"]), int(found["d_code_diff"])
+
+    # Lay out the trial before's last row, the wait, the full row from V_START and the MODE = 1 row from 0.20 V
     sequence = Sequence()
-    previous = Row(FIRST_EDGE, row=5, length=length)
-    sequence.row(previous, 0, 0, start, reset_level)
-    row = Row(previous.time(previous.end + 1), row=5, length=length)
-    sequence.row(row, 0, 0, start, reset_level)
-    figures = measure.parse_figures(bench.run("trim", macro_deck.deck_body(sequence, [row], []), LEVELS))
-    macro_deck.print_deviations(macro_deck.reference_deviations(figures, ["5"], "trim"))
-    code = measure.fractional_code(figures.get("trip_reset5"), row.time(row.reset_start), 0, length)
-    print(f"trim: the reset-level conversion from {start} V trips {code:.3f} codes in", flush=True)
-    print(f"trim_reset_code = {code:.6g}")
+    before = Row(FIRST_EDGE, window=False, row=5, one_conversion=True)
+    sequence.one_conversion(before, TRIM_LOW_START)
+    first = Row(on_grid(before.time(before.end) + TRIM_WAIT), window=False, row=5)
+    sequence.row(first, 0, 0, V_START, TRIM_RESET_LEVEL)
+    second = Row(on_grid(first.time(first.end) + TRIM_GAP), window=False, row=5, one_conversion=True)
+    sequence.one_conversion(second, TRIM_LOW_START)
+    # End the run once every crossing from 0.20 V has passed
+    end = second.time(second.signal_start + TRIM_LOW_CODES)
+    body = macro_deck.deck_body(sequence, [first], [], names=["first"], trim_code=code, end=end)
+
+    # Read the MODE = 1 conversion and the drain-hold loop at each conversion's start and over the wait
+    control = body.index(".endc")
+    save = body.index(".control") + 1
+    body[save] += f" {RAMP} {DAC_OUT}"
+    starts = {"signal": first.time(first.signal_start), "run_to_level": first.time(first.run_to_level),
+              "reset": first.time(first.reset_start), "low": second.time(second.signal_start)}
+    lines = [f"meas tran trip_low when v(comparator)=half rise=1 td={starts['low']:.9g}",
+             f"let hold_error = {DAC_OUT} - {RAMP}"]
+    for name, when in starts.items():
+        lines.append(f"meas tran hold_error_{name} find hold_error at={when + 100e-9:.9g}")
+    for wait in WAIT_PROBES:
+        lines.append(f"meas tran hold_error_wait{wait * 1e6:.0f} find hold_error at={before.time(before.end) + wait:.9g}")
+    # Follow the photodiode from one trip to the other
+    for name, when in (("high", starts["reset"]), ("low", starts["low"])):
+        lines += [f"meas tran line_trip_{name} find {macro_deck.LINE.format(5)} when v(comparator)=half rise=1 td={when:.9g}",
+                  f"meas tran pd_trip_{name} find v(pd5) when v(comparator)=half rise=1 td={when:.9g}"]
+    body[control:control] = lines
+    figures = measure.parse_figures(bench.run("trim", body, LEVELS))
+    macro_deck.print_deviations(macro_deck.reference_deviations(figures, ["first"], "trim"))
+    for wait in WAIT_PROBES:
+        error = measure.require(figures, [f"hold_error_wait{wait * 1e6:.0f}"], "trim")[0]
+        print(f"trim: drain-hold error {wait * 1e6:.0f} us into the wait: {error * 1e3:.2f} mV", flush=True)
+    for name in starts:
+        error = measure.require(figures, [f"hold_error_{name}"], "trim")[0]
+        print(f"trim: drain-hold error 100 ns into the {name.replace('_', ' ')} phase: {error * 1e3:.2f} mV", flush=True)
+    for name in ("high", "low"):
+        line, photodiode = measure.require(figures, [f"line_trip_{name}", f"pd_trip_{name}"], "trim")
+        print(f"trim: the conversion from {'0.45' if name == 'high' else '0.20'} V trips with the line at {line:.5f} V "
+              f"and V_PD at {photodiode:.5f} V", flush=True)
+
+    # Count both conversions as the column logic would
+    high_trip, low_trip = figures.get("trip_resetfirst"), figures.get("trip_low")
+    high_count = measure.code_from_trip(high_trip, starts["reset"], 0, first.length)
+    low_count = measure.code_from_trip(low_trip, starts["low"], 0, TRIM_LOW_CODES)
+    if measure.MISS in (high_count, low_count):
+        raise measure.MeasureError(f"a trim conversion saw no crossing (count from 0.45 V {high_count}, from 0.20 V {low_count})")
+    high_code = measure.fractional_code(high_trip, starts["reset"], 0, first.length)
+    low_code = measure.fractional_code(low_trip, starts["low"], 0, TRIM_LOW_CODES)
+    difference = high_count - low_count
+    print(f"trim: code {code}: count {high_count} ({high_code:.3f}) from 0.45 V, {low_count} ({low_code:.3f}) from 0.20 V, "
+          f"difference {difference} against the model's {model_difference}", flush=True)
+    print(f"trim_low_code = {low_code:.6g}")
+    print(f"trim_difference = {difference}")
+    print(f"trim_difference_fine = {high_code - low_code:.6g}")
+    print(f"model_difference = {model_difference}")
+    print(f"difference_error_counts = {difference - model_difference}")
     return 0
 
 

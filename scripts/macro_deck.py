@@ -28,6 +28,10 @@ MARGIN = 8
 SCOUT_CODES = 64
 SCOUT_ABOVE = 32
 
+# Relative tolerance of the window scout's run
+# In a 40 us piece of an FPN sample's scout at ss it took 29% fewer time points than 1e-4.
+SCOUT_RELTOL = 3e-4
+
 # Periods of the photodiode reading ahead of a probed row
 PROBE_PERIODS = 10
 
@@ -214,13 +218,13 @@ def _light_sources(prefix, node, exposures):
 
 
 def scout_run(bench, estimate_signal, estimate_reset, light, row_index, previous_edge, codes=SCOUT_CODES, above=SCOUT_ABOVE,
-              probe=False, trim_code=12):
+              probe=False, trim_code=12, reltol=None):
     """One row of the macro converted with windows of `codes` codes opening `above` codes above the estimates.
 
     The row runs once as the previous frame's row from previous_edge, its photodiode is exposed, and the row is
     then converted. With probe, the row is first selected for PROBE_PERIODS with its line held at V_START, and its
     V_PD is read at the end of that as pd_previous<row>. Returns the row, its window codes by conversion, and the
-    deck's figures."""
+    deck's figures. reltol, where given, loosens the run's relative tolerance."""
     sequence = Sequence()
     previous = Row(previous_edge, window=True, row=row_index)
     sequence.row(previous, measure.window_for(estimate_signal, MARGIN), measure.window_for(estimate_reset, MARGIN))
@@ -235,6 +239,8 @@ def scout_run(bench, estimate_signal, estimate_reset, light, row_index, previous
     starts = {name: measure.window_for(level, above) for name, level in (("signal", estimate_signal), ("reset", estimate_reset))}
     sequence.row(row, starts["signal"], starts["reset"])
     body = deck_body(sequence, [row], [(row_index, exposure_start, light)], probes, trim_code=trim_code)
+    if reltol:
+        body.insert(0, f".option reltol={reltol:g}")
     return row, starts, measure.parse_figures(bench.run("scout_macro", body, LEVELS))
 
 
@@ -244,8 +250,9 @@ def scout(bench, estimate_signal, estimate_reset, light, row_index, previous_edg
 
     Returns the row line's levels at the signal and reset trips, then the codes at which they fall, with their
     fractions."""
+    # Loosen reltol to 3e-4, as the FPN runs do, since the scout only places windows 8 codes before its crossing
     row, starts, figures = scout_run(bench, estimate_signal, estimate_reset, light, row_index, previous_edge, codes, above,
-                                     trim_code=trim_code)
+                                     trim_code=trim_code, reltol=SCOUT_RELTOL)
 
     # Accept only trips inside the scout's windows
     levels, found = [], []

@@ -39,15 +39,20 @@ def search(bench, slopes, residues, sweep=True):
     return dict(zip(names, found))
 
 
-def trimmed_code(bench):
-    """The code that the production trim picks for the bench's process and mismatch sample: the ramp generator's
-    code slopes and the reset residues at 27 C and 1.2 V, then the model's search, as ramp_trim runs them.
-    Prints the code as trim_code."""
+def trimmed_search(bench):
+    """The production trim's search for the bench's process and mismatch sample: the ramp generator's code slopes
+    and the reset residues at 27 C and 1.2 V, then the model's search, as ramp_trim runs them. Prints the code as
+    trim_code and returns the search's figures."""
     found = search(bench, model_parameters.code_slopes(bench), model_parameters.trim_residues(bench), sweep=False)
     code = int(found["trim_code"])
     print(f"{bench.name}: the model's search picked trim code {code}", flush=True)
     print(f"trim_code = {code}")
-    return code
+    return found
+
+
+def trimmed_code(bench):
+    """The code that the production trim picks for the bench's part (trimmed_search)."""
+    return int(trimmed_search(bench)["trim_code"])
 
 
 def main():

@@ -20,11 +20,16 @@ EDGE = 1e-9
 class Row:
     """The phase boundaries of one row, in clock periods from its first edge."""
 
-    def __init__(self, first_edge, window=True, row=0, length=None):
-        self.first_edge, self.row = first_edge, row
+    def __init__(self, first_edge, window=True, row=0, length=None, one_conversion=False):
+        self.first_edge, self.row, self.one_conversion = first_edge, row, one_conversion
         self.length = length or (WINDOW_LENGTH if window else FULL_LENGTH)
         length = self.length
         self.signal_start = SELECT
+        # Run a MODE = 1 row: one conversion, then CDS
+        if one_conversion:
+            self.cds = SELECT + length
+            self.end = self.cds + CDS
+            return
         self.run_reset = SELECT + length
         self.run_to_level = self.run_reset + RESET_RAMP
         self.pixel_reset = self.run_to_level + SETTLE_RUN
@@ -74,17 +79,19 @@ class Sequence:
     def __init__(self):
         self.select = [Waveform() for _ in range(16)]
         self.row_reset = Waveform()
+        # Start idle: the ramp reset to the tester's V_START
         self.ramp_reset = Waveform()
+        self.ramp_reset.points = [(0.0, 1)]
         self.ramp_hold = Waveform()
-        self.ramp_hold.points = [(0.0, 1)]
         self.vramp = Analog(V_START)
 
-    def row(self, row, win_signal=0, win_reset=0, start=V_START, reset_level=None):
-        """A whole row, as the sequencer runs it (window mode when the row's length is the window's). start is the
-        tester's VRAMP level for the row, V_START in use and 0.20 V in the trim's first conversion. reset_level is
-        its level through the pixel reset, start unless given (0.22 V in the trim)."""
+    def row(self, row, win_signal=0, win_reset=0, start=V_START, reset_level=None, signal_level=V_START):
+        """A whole row, as the sequencer runs it (window mode when the row's length is the window's). signal_level
+        and start are the tester's VRAMP levels for the signal and the reset conversion, V_START in use, and start
+        is 0.20 V in the trim's full row. reset_level is its level through the pixel reset, start unless given
+        (0.22 V in the trim). VRAMP returns to V_START as the row ends."""
         edge = lambda periods: row.time(periods) + EDGE
-        self.vramp.set(row.time(0), start - win_signal * LSB)
+        self.vramp.set(row.time(0), signal_level - win_signal * LSB)
         self.select[row.row].set(edge(0), 1)
         self.ramp_reset.set(edge(0), 1)
         self.ramp_hold.set(edge(0), 0)
@@ -101,6 +108,25 @@ class Sequence:
         self.ramp_reset.set(edge(row.reset_start), 0)
         self.ramp_hold.set(edge(row.cds), 1)
         self.select[row.row].set(edge(row.end), 0)
+        self.idle(row)
+
+    def idle(self, row):
+        """The sequencer's idle state after a row: the ramp reset, not held, and VRAMP back at V_START."""
+        self.ramp_hold.set(row.time(row.end) + EDGE, 0)
+        self.ramp_reset.set(row.time(row.end) + EDGE, 1)
+        self.vramp.set(row.time(row.end), V_START)
+
+    def one_conversion(self, row, start=V_START):
+        """A MODE = 1 row, as the sequencer runs it: the ramp reset to start, one conversion, and no pixel reset."""
+        edge = lambda periods: row.time(periods) + EDGE
+        self.vramp.set(row.time(0), start)
+        self.select[row.row].set(edge(0), 1)
+        self.ramp_reset.set(edge(0), 1)
+        self.ramp_hold.set(edge(0), 0)
+        self.ramp_reset.set(edge(row.signal_start), 0)
+        self.ramp_hold.set(edge(row.cds), 1)
+        self.select[row.row].set(edge(row.end), 0)
+        self.idle(row)
 
     def pre_reset(self, row, first_edge):
         """The reset half of a row before exposure: the ramp reset to V_START, run 32 counts to the reset level and
@@ -117,6 +143,8 @@ class Sequence:
         self.row_reset.set(time(run_end), 1)
         self.row_reset.set(time(reset_end), 0)
         self.select[row].set(time(reset_end + PIXEL_SETTLE), 0)
+        self.ramp_hold.set(time(reset_end + PIXEL_SETTLE), 0)
+        self.ramp_reset.set(time(reset_end + PIXEL_SETTLE), 1)
         return first_edge + (reset_end + PIXEL_SETTLE + 1) * PERIOD
 
     def selected_at_start(self, row, first_edge, periods):
@@ -127,8 +155,6 @@ class Sequence:
         self.select[row].set(time(0), 1)
         self.ramp_reset.set(time(0), 1)
         self.ramp_hold.set(time(0), 0)
-        self.ramp_reset.set(time(periods), 0)
-        self.ramp_hold.set(time(periods), 1)
         self.select[row].set(time(periods), 0)
         return first_edge + (periods + 1) * PERIOD
 
