@@ -130,7 +130,7 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - Window mode was assumed, not shown, to stand in for full-ramp conversions.
      - major
      - Shown on the whole circuit.
-     - window, each case after a previous row like the scout's: window_spread_lsb 0.19 (tt), 0.21 (ss) and 0.37 LSB (ff) for crossings 2, 4, 8 and 12 codes into the window (row window_spread, at most 1 LSB), CI. In the release before, the 2-code case's reset window found the comparator set at tt and ss, and the row was listed as out of reach after three precharge and clamp attempts (doc/design_failures.md). ``make full-row`` at tt: full_minus_window_lsb 0.77 LSB (a plain run with the column's schematic in the release before, outside CI, not rerun).
+     - window, each case after a previous row like the scout's: window_spread_lsb 0.19 (tt), 0.21 (ss) and 0.37 LSB (ff) for crossings 2, 4, 8 and 12 codes into the window (row window_spread, at most 1 LSB), CI. In the release before, the 2-code case's reset window found the comparator set at tt and ss, and the row was listed as out of reach after three precharge and clamp attempts (doc/design_failures.md). ``make full-row`` at tt: full_minus_window_lsb -9.07 LSB on this release's design, from the row before, not from the window (row S22).
    * - F17
      - The ramp generator's drain-hold amplifier is a feedback loop with no stability run.
      - major
@@ -180,8 +180,8 @@ release named in the row.
    * - S22
      - The crossing corners, the full-row comparison and the plots come from an earlier design.
      - major
-     - Rerun on the release's design.
-     - Not rerun in this release. doc/crossings.md, ``make full-row`` and the ramp and row-line plots still come from the earlier design, as the datasheet says.
+     - Rerun on the release's design. verification/crossings.toml runs ramp_trim through its script, as the sign-off does, since the plain deck it named no longer held the ramp generator.
+     - ``make crossings`` on commit 48b02c8: 13 rows met at the four crossings, ramp_gain -0.69 to -0.08 % and ramp_loop_phase_margin 77.8 to 79.5 deg among them (doc/crossings.md). ``make plots`` on the same commit redrew doc/ramp.png (worst deviation from a line 0.026 LSB) and doc/row_line.png (rs 0.928 V above VDD). ``make full-row`` at tt: full_minus_window_lsb -9.07 LSB, because a pixel leaks after its trip in a full row's reset conversion and the next row's signal then crosses 9.3 codes later. It is listed as open in doc/design_failures.md (Previous-row mode), and no spec row covers full-mode conversions.
    * - S23
      - sigma_lsb is taken from integer codes, so quantisation alone gives 0.29 to 0.41 LSB and a pixel FPN below the grid is invisible.
      - minor
@@ -210,8 +210,8 @@ release named in the row.
    * - S28
      - The trim's conversion from 0.20 V runs the ramp past its discharge mirror's range, so the MODE = 1 conversion may start late and the search keep a code up to 0.5% fast. The search runs only on the model.
      - blocker
-     - The ramp is held past every possible crossing or the next ramp reset lets the loop recover, and the procedure's two rows run on the transistors.
-     - Not built in this release, listed in signoff/pending (trim_rows_transistors).
+     - The sequencer resets the ramp to VRAMP while idle, so the drain-hold loop recovers between rows. The tester waits 50 us before each trial, converts the reset level from 0.45 V first, with the pixel reset at 0.22 V, and then runs the MODE = 1 conversion from 0.20 V. No measured conversion then follows a ramp below its range, and the pixel's leak after its trip falls outside the two trips (doc/design_failures.md, section Trim). trim_rows replaces trim_start and keeps its row.
+     - trim_rows, one trial on the whole circuit at the searched code at 27 C and 1.2 V after the trial before's conversion from 0.20 V: difference 426, 427 and 425 against the model's 425, 426 and 425 at tt, ss and ff (row trim_rows_difference, within 1 count), the conversion from 0.20 V trips 27.4, 49.5 and 22.3 codes in (row trim_start_trip, at least 2), and the drain-hold error reads 0.05 to 0.12 mV 30 us into the wait, CI. In the plan's order the trial at tt read 366 against 425 with the ramp held while idle, and 431 against 425 with it reset while idle, the photodiode 3.2 mV lower at the second trip (signoff sim runs of the bench).
    * - S29
      - Drawn unit arrays in the ramp chain would push CI past its time.
      - major

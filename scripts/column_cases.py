@@ -163,7 +163,10 @@ def full_case(bench):
     estimate_signal, estimate_reset = macro_deck.estimate(bench)
     _, _, code_signal, code_reset = macro_deck.scout(bench, estimate_signal, estimate_reset, LIGHT["mid"], 5, FIRST_EDGE,
                                                      trim_code=code)
-    window = {"signal": macro_deck.window_before(code_signal), "reset": macro_deck.window_before(code_reset)}
+    # Open the window row's signal window at the scout's crossing, not 8 codes before it
+    # Its previous row is the full row, whose reset conversion keeps the pixel's line low for about 80 us after
+    # its trip, and the photodiode then crosses 7 to 8 codes later than after the scout's window row.
+    window = {"signal": macro_deck.window_before(code_signal, 0), "reset": macro_deck.window_before(code_reset)}
 
     # Lay out a previous row, then the full row and the window row, each after its exposure
     sequence = Sequence()

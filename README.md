@@ -232,7 +232,7 @@ signoff/nyacol.toml includes the locked limits (signoff/nyacol.limits.toml, neve
 | fpn_dark, fpn_mid | whole circuit driven at the sequencer's timing, 16 whole previous rows then 16 converted rows (scripts/fpn_bench.py) | sigma_lsb, sigma_fine_lsb (from the trip instants as fractional codes), sigma_raw_lsb, mean_shift_lsb, each pixel's V_PD and VSIG |
 | window | one pixel with its crossings 2, 4, 8 and 12 codes into its windows, each row after a previous row like the scout's (scripts/column_cases.py) | window_spread_lsb |
 | history | reset after a saturated photodiode, and a pixel with its row's far columns dark and then saturated | lag_lsb, banding_reset_lsb, banding_cds_lsb |
-| trim_start | the trim's first conversion, pixel reset at VRAMP = 0.22 V and converted from 0.20 V | trim_reset_code |
+| trim_rows | one trial of the production trim at the searched code on the whole circuit, at 27 C and 1.2 V of each process: the trial before's MODE = 1 conversion from 0.20 V, the tester's 50 us wait, a full row that resets a dark pixel at VRAMP = 0.22 V and converts it from 0.45 V, then a MODE = 1 conversion from 0.20 V (scripts/column_cases.py trim) | difference_error_counts (the two counts' difference less the model's), trim_low_code, the drain-hold loop's error over the wait |
 | idle | two pixels reselected after 5.25 ms and after 20 us on parked lines | idle_shift_lsb, drift_mv_per_ms |
 | park | park_level holding 15 idle lines, one line deselected | park_v, park_current_ua, settle_us |
 | ramp_trim | ramp generator with IBIAS_R sunk by the bias cell: slopes of the trim bits and the reset residues at 27 C and 1.2 V, the trim search on the model (benches/trim_procedure_tb.sv), then the transistor ramp at the corner with the picked code (also three mismatch samples; scripts/ramp_trim_bench.py) | trim_code, d_code_diff, d_next_diff, swept_gain_error_worst_pct, gain_error_pct, cover_low_pct, cover_high_pct, linearity_lsb |
@@ -252,9 +252,9 @@ signoff/nyacol.toml includes the locked limits (signoff/nyacol.limits.toml, neve
 | flow | the logic through the stock OpenROAD flow at the slow and fast Liberty corners (scripts/flow_bench.py) | setup_slack_ns, hold_slack_ns, route_violations |
 | column_fpn | the drawn column alone, lines from bench sources, dark (scripts/column_fpn.py) | sigma_lsb |
 
-Every whole-circuit bench except trim_start first runs the trim search for its part (the ramp generator's code slopes and the reset residues at 27 C and 1.2 V of its process and mismatch sample, then the model's search, as ramp_trim does), converts at the code that the search picks and prints it as trim_code. trim_start keeps code 12, because the search runs that conversion at every code it tries. Every whole-circuit bench also prints vbp_deviation_mv and vbn_deviation_mv, the largest deviations of VBP and VBN during a row from their levels just before it, and vref_deviation_mv, the largest deviation of VREF minus the sense node during a conversion from its value where the window opens.
+Every whole-circuit bench first runs the trim search for its part (the ramp generator's code slopes and the reset residues at 27 C and 1.2 V of its process and mismatch sample, then the model's search, as ramp_trim does), converts at the code that the search picks and prints it as trim_code. Every whole-circuit bench also prints vbp_deviation_mv and vbn_deviation_mv, the largest deviations of VBP and VBN during a row from their levels just before it, and vref_deviation_mv, the largest deviation of VREF minus the sense node during a conversion from its value where the window opens.
 
-Each whole-circuit bench places its 16-code windows on the macro itself: pixel copies give an estimate, the macro is run once with 64-code windows opening 32 codes above it, and each window then opens 8 codes above the crossing found there. Photodiodes are bench models, a photocurrent and 10 fF of n-well junction capacitance. Light is off during conversions. Whole-circuit runs start from zero with uic and ramp their supplies, because their operating point does not converge. ngspice's transient runs are noiseless, so no figure here includes temporal noise.
+Each whole-circuit bench places its 16-code windows on the macro itself: pixel copies give an estimate, the macro is run once with 64-code windows opening 32 codes above it, and each window then opens 8 codes above the crossing found there. The scout's run takes reltol=3e-4, as the FPN runs do, because it only places windows. Photodiodes are bench models, a photocurrent and 10 fF of n-well junction capacitance. Light is off during conversions. Whole-circuit runs start from zero with uic and ramp their supplies, because their operating point does not converge. ngspice's transient runs are noiseless, so no figure here includes temporal noise.
 
 The row bench copies the compiled logic into its run folder and gives d_cosim the file's name there, because ngspice lowers the case of the whole deck, d_cosim's file name too, and an absolute path with capitals does not open. ngspice 45 then waits for ever instead of stopping, so the bench runner stops any run whose log already shows a complaint and fails its bench.
 

@@ -50,9 +50,9 @@ Wait 10 us after power-up before the first row, while the bias's decouplings cha
 | reset conversion | 514 (18 in window mode) | as the signal conversion |
 | CDS | 2 | VALID for one period |
 
-A normal row takes 1117 periods (223 us), inside a 350 us row time. A MODE = 1 row stops after the signal conversion and takes 526 periods.
+A normal row takes 1117 periods (223 us), inside a 350 us row time. A MODE = 1 row stops after the signal conversion and takes 526 periods. While no row runs, the sequencer resets the ramp to VRAMP instead of holding it, so the ramp generator's drain-hold loop recovers from a conversion that ran the ramp below its range.
 
-In window mode you drive VRAMP to V_START minus the window code in LSB during each conversion's ramp reset, and hold it at V_START (0.45 V) through the ramp run and the pixel reset, so the reset level never moves with the window. A crossing in the k-th period of a window that starts at code w reads w + k + 1. A crossing outside its window reads 511 and is never clipped to the window's edge.
+Hold VRAMP at V_START (0.45 V) while no row runs. In window mode you drive VRAMP to V_START minus the window code in LSB during each conversion's ramp reset, and hold it at V_START through the ramp run and the pixel reset, so the reset level never moves with the window. A crossing in the k-th period of a window that starts at code w reads w + k + 1. A crossing outside its window reads 511 and is never clipped to the window's edge.
 
 ## Electrical characteristics
 
@@ -81,25 +81,35 @@ The columns left empty were not measured at that corner, or only the worst is gi
 
 The ramp's slope depends on the process and on the 20 pF MIM capacitor, so you trim each part once at 27 C and 1.2 V. The slope DAC has 56 fixed units plus 1, 2, 4, 8 and 16, so one code step is 1/(56 + code) of the slope, 1.47% at code 12.
 
-1. Run a normal full-mode row of a dark pixel with VRAMP at 0.22 V through the pixel reset and at 0.20 V at every ramp reset. Keep its RESET count.
-2. Set VRAMP to 0.45 V and run one MODE = 1 row of the same pixel. Keep its SIGNAL count. The difference of the two counts is 0.25 V over the ramp's step per count, 426.7 at the nominal slope. A SIGNAL of 511 reads as a slow slope (difference 511).
-3. Search TRIM MSB first over five steps: keep each trial bit whose difference is at least 427.
-4. Measure the difference once more at the found code plus one, and keep whichever of the two codes lies nearer 426.7.
-5. Write that code to TRIM. It holds over supply and temperature.
+Each trial of the search measures one count difference at one TRIM code:
 
-The procedure is the SystemVerilog bench benches/trim_procedure_tb.sv on the model. The ramp_trim bench gives the model the slope of each code from the ramp generator's transistor runs at 27 C and 1.2 V of the part's process, runs the search, and then runs the transistor ramp at the corner with the code that the search picked.
+1. Hold VRAMP at 0.45 V and leave the macro idle for at least 50 us. The idle sequencer resets the ramp to VRAMP, and the ramp generator's drain-hold loop recovers from the trial before.
+2. Run a normal full-mode row of a dark pixel with VRAMP at 0.45 V at its first ramp reset, 0.22 V through the ramp run and the pixel reset, and 0.45 V at its third ramp reset. Keep its RESET count, N_high.
+3. Right after it, set VRAMP to 0.20 V and run one MODE = 1 row of the same pixel. Keep its SIGNAL count, N_low. The difference N_high − N_low is 0.25 V over the ramp's step per count, 426.7 at the nominal slope. A RESET of 511 reads as a slow slope (difference 511).
 
-Hold the pixel reset 20 mV above the first start. A reset at 0.20 V leaves a slow part's pixel crossing about 85 codes into the conversion, and 85 plus 427 codes is past the counter's 511, so the search misread the right code as slow.
+The search then runs:
+
+1. Search TRIM MSB first over five trials: keep each trial bit whose difference is at least 427.
+2. Run one more trial at the found code plus one, and keep whichever of the two codes lies nearer 426.7.
+3. Write that code to TRIM. It holds over supply and temperature.
+
+The procedure is the SystemVerilog bench benches/trim_procedure_tb.sv on the model. The ramp_trim bench gives the model the slope of each code from the ramp generator's transistor runs at 27 C and 1.2 V of the part's process, runs the search, and then runs the transistor ramp at the corner with the code that the search picked. The trim_rows bench runs one trial on the whole circuit at that code, after the trial before's conversion from 0.20 V and the 50 us wait, and compares its count difference with the model's.
+
+Keep this order and the wait. A conversion from 0.20 V runs the ramp below its discharge mirror's range (about 0.13 V) toward 0 V, where the drain-hold loop saturates and needs 20 to 30 us to recover. A pixel past its crossing leaks while its column line sits low, and after a trip early in a full conversion the line stays low for about 97 us. In the order reversed, with the conversion from 0.20 V first, the photodiode lost 3.2 mV between the two trips at tt and the difference read 431 against the model's 425. Converting from 0.45 V first puts the first trip near the end of its conversion.
+
+Hold the pixel reset 20 mV above the low start. A reset at 0.20 V leaves a slow part's pixel crossing about 85 codes into the conversion from 0.20 V, and 85 plus 427 codes is past the counter's 511, so the search misread the right code as slow.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Code picked by the model's search | 15 | 22 | 8 |
 | Worst gain error after trim, untrimmed slope 0.8 to 1.2 of nominal (model) | +0.90 % | +0.89 % | -0.69 % |
 | Gain error at the corner with the picked code | -0.28 % | +0.15 % | -1.03 % |
+| Trial at that code on the whole circuit, N_high and N_low (trim_rows) | 455, 29 | 478, 51 | 449, 24 |
+| Count difference on the whole circuit, and the model's (within 1 count) | 426, 425 | 427, 426 | 425, 425 |
 | Codes picked in three mismatch samples | 15, 13, 16 | 22, 20, 23 | 8, 6, 8 |
 | Gain error at the corner, three mismatch samples | -0.67 to -0.20 % | -0.70 to +0.11 % | -0.81 to -0.33 % |
 
-These figures come from ramp_trim's runs at each corner, nominal and with three mismatch samples, in the CI run of this release. Every whole-circuit bench runs the same search for its part and converts at the code it picks.
+These figures come from ramp_trim's runs at each corner, nominal and with three mismatch samples, and from trim_rows at 27 C and 1.2 V of each process, in the CI run of this release. Every whole-circuit bench runs the same search for its part and converts at the code it picks.
 
 ## Power
 
@@ -126,9 +136,10 @@ These come from signoff sim runs of the noise bench in this work (no row uses it
 ## Known limits
 
 - At ff 70 C M_AMP's thin gate oxide still leaks from its drain into the floating photodiode, about six times less than with the drain at VDD. It bends the transfer at ff (INL 1.30 LSB against 0.87 LSB at tt), and a pixel left selected with M_AMP off drifts up.
+- A pixel leaks after its trip while its column line stays low, so in full mode the next frame's signal conversion reads more light than after a window row. At tt mid-scale the window row after a full row read a CDS 9.07 LSB above the full row's (`make full-row`, a plain run with the column's schematic). It was not measured over pixels or corners. Every spec figure here is taken in window mode.
 - Temporal noise is an estimate from .noise and is about 1.3 LSB rms in a CDS code.
 - The transfer and FPN plots below were drawn by `make signoff-plots` from the sign-off run of this release.
-- The ramp and row-line plots below were drawn by `make plots` on the design of the release before, with the ramp at code 12, and were not redrawn for the shared references of this release. The crossing corners in doc/crossings.md also come from that design.
+- The ramp and row-line plots below were drawn by `make plots` on the design of this release (commit 48b02c8), with the ramp at code 12. The crossing corners in doc/crossings.md come from `make crossings` on the same commit.
 
 ## Plots
 

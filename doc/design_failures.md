@@ -133,6 +133,14 @@ The model's INL did not follow the range. With the line straight (the ramp_line 
 
 **The 2-code window converts again.** With the far comparators in, the reference follower on VREF and the ramp buffer on its own bias, every case of the window bench converts at every corner, and window_spread reads 0.19, 0.21 and 0.37 LSB at tt, ss and ff (signoff sim runs). Review copies at tt read 0.15 LSB at code 12 instead of the searched 15, and 0.22 LSB without the idle select, so neither of those made the difference. It came with the shared references' changes, and which of the follower and the buffer's own bias matters more was not separated. The row's out_of_reach list and its three attempt records were removed.
 
+## Trim
+
+**The trim's first row left the drain-hold loop saturated.** The first run of the procedure's two rows on the whole circuit, in the order of the plan (a full row converted from 0.20 V, then MODE = 1 from 0.45 V 0.8 us later), read a count difference of 366 against the model's 425 at tt (trim_rows at tt, `signoff sim`). The full row's signal conversion from 0.20 V ran the ramp toward 0 V, below the discharge mirror's range, and the drain-hold loop drove the mirror's gate to the rail. The loop then needs 20 to 30 us to come back, so the run to the reset level fell fast, the pixel's crossing came out 30 mV low and it tripped at count 79 instead of 29, and the MODE = 1 conversion started early. The sequencer now resets the ramp to VRAMP while idle instead of holding it, the tester waits 50 us before each trial, and the full row's signal conversion starts from 0.45 V.
+
+**The pixel leaked between the trim's two trips.** With the loop recovered, the same order read 431 against 425 at tt (trim_rows at tt, `signoff sim`). After its trip in the conversion from 0.20 V the pixel kept its column line low for the rest of the full conversion, about 97 us, and its photodiode lost 3.2 mV before the MODE = 1 trip, 6 counts. The procedure now converts from 0.45 V first, where the pixel trips near the end of the conversion, and runs MODE = 1 from 0.20 V after it. The two trips then see the photodiode within 0.03 to 0.29 mV of each other.
+
+**The crossing corners' ramp_trim no longer ran.** verification/crossings.toml still gave ramp_trim as the plain deck benches/ramp_trim.sp, which became the corner part of the ramp trim bench and no longer instantiates the ramp generator, so `make crossings` failed the three trim rows as errors. It now runs scripts/ramp_trim_bench.py, as the sign-off does.
+
 ## Simulation
 
 **Reset levels depended on the time step.** In the column_fpn bench at tt, two of 16 identical pixels read their reset 1 and 5 codes late, and the column's mean moved by 2 codes between a 10 ns and a 5 ns step limit. ngspice's charge tolerance (chgtol) defaults to 1e-14 C, which is 1 mV on a 10 fF photodiode, so the charge injected by M_RST was integrated loosely. Every configuration and the plain runs now set chgtol=1e-15, with device bypass on. With it every pixel reads alike, and the column's CDS is within 0.17 LSB of a run with 5 ns steps. chgtol=1e-17 agreed within 0.01 LSB but doubled the whole-circuit run time.
@@ -171,6 +179,6 @@ The model's INL did not follow the range. With the line straight (the ramp_line 
 
 
 
-**Previous-row mode.** In `make full-row` at tt the window row after a full row crossed 7 codes later than the scout, whose previous row was a window row. A full reset-level conversion runs the line to 0.15 V with the row's pixels conducting for about 80 us, which moves their photodiodes. Both conversions of a row move alike, so the CDS of the two rows differed by only 0.77 LSB, but the benches place every window from a scout whose previous row is a window row.
+**Previous-row mode.** In `make full-row` at tt (a plain run with the column's schematic, on commit 48b02c8 with the window placement below) the window row after a full row crossed 9.3 codes later in its signal conversion than the full row did, while both reset conversions landed within 0.3 codes, so full_minus_window_lsb read -9.07 LSB. A copy of the bench that holds the ramp while idle, as the release before did, read -9.29 LSB, so the idle ramp reset is not the cause. After its reset conversion trips, a pixel in a full row keeps its column line low for about 85 us while the ramp runs on to 0.15 V, and its photodiode leaks, as in the trim's reversed order (section Trim). In window mode the ramp stops 8 codes after the crossing. The full-row bench now opens its window row's signal window at the scout's crossing instead of 8 codes before it, since with 8 codes the crossing fell just past the window's end. The release before read 0.77 LSB on an earlier design. The effect is the same in every frame of full-mode rows, but it was not measured over pixels or corners, and no spec row covers full-mode conversions.
 
 **The ramp buffer's phase margin above V_START.** buffer_loop breaks the loop at 0.3 V only. In plain runs of its deck at ss with the pixels conducting, the phase margin read 70.2 deg at 0.45 V and 21.9 deg at 0.6 V (18.9 deg with the last output sink). The ramp never starts above the pad's 0.45 V, and park_level, not the buffer, holds idle lines at 0.52 V, so no row uses the buffer there. A pad level above V_START is outside this design.
