@@ -84,7 +84,7 @@ in this release's CI run (``build/signoff/nyacol/spec/table.md``), and the other
 
 The reviewers also found sound, and this release did not contradict: the code order and sign (CDS positive
 for light), the cancellation of M_AMP's threshold in CDS, the slope and timing arithmetic, the row-line drop,
-column power (0.80 uW in the CI run of the shared references' release against 0.8 uW planned, the VSIG clamp included) and ramp,
+column power (0.81 uW in the CI run of the trim rows' release against 0.8 uW planned, the VSIG clamp included) and ramp,
 buffer and driver power (203 uW in that run against 80 uW planned, after the buffer's current was raised and its load cascoded for
 the banding case, and with the reference follower and the buffer's own bias branch). The buffer's load step is printed by
 rowline as load_step_lsb (0.18 LSB at tt and 0.27 LSB at ff, CI), above the plan's 0.24 mV, and has no limit.
@@ -110,17 +110,17 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - VREF followed VDD while VSIG after a pixel reset sits at V_PD, so at ff 1.32 V 70 C the reset conversion never tripped, and at ss a window opened with VSIG only 10 to 50 mV above VREF.
      - blocker
      - VREF from a replica of M_AMP held in reset on the selected line's sense node, 16 copies at four times I_LOAD, so it sits n U_T ln 4 below the pixel's reset level at every corner and follows the line.
-     - row: cds_error_lsb -0.96 (tt), 0.49 (ss), 0.14 (ff), 1.65 at 1.0 V, rows conversion_typical and conversion_corners, CI. The trim's first conversion, with the pixel reset at VRAMP = 0.22 V and converted from 0.20 V, trips 27.8 codes in at tt and 24.2 codes in at ff, 27 C 1.2 V (row trim_start_trip), CI.
+     - row: cds_error_lsb -0.96 (tt), 0.49 (ss), 0.11 (ff), 1.65 at 1.0 V, rows conversion_typical and conversion_corners, CI. The trim's MODE = 1 conversion from 0.20 V, after the pixel reset at VRAMP = 0.22 V, trips 27.4 (tt), 49.5 (ss) and 22.3 codes in (ff) at 27 C 1.2 V (row trim_start_trip, trim_rows), CI.
    * - F13
      - A conversion's trip depended on where VSIG started, and the FPN pre-reset left rows in different states, so 15 of 16 dark signal conversions at ss missed their windows.
      - blocker
      - Every row is reset by a whole previous row (reset conversion included), with the same interval and exposure for every row. A precharge or clamp of VSIG near the reset level was tried three ways and each made the start worse (doc/design_failures.md, section Column state and references). The clamp now in the comparator cell sits a PMOS threshold above VREF, for M_AMP's gate leak, and is off near the crossing. With VREF from the replica and VBP stiff, VSIG reaches its own equilibrium within each ramp reset, and the window bench shows that the code does not depend on where the window opens.
-     - fpn_dark sigma_lsb 0.34 to 0.45 LSB and fpn_mid 0.25 to 0.58 LSB at ss over three samples (CI), with each pixel's V_PD and VSIG printed after its previous row, after its own reset and at each window start. The drawn column alone: column_fpn_dark 0.25 to 0.34 LSB, CI. Reset lag after a saturated photodiode 0.00 LSB at every corner (row reset_lag, at most 0.5 LSB), CI.
+     - fpn_dark sigma_lsb 0.34 to 0.45 LSB and fpn_mid 0.34 to 0.58 LSB at ss over three samples (CI), with each pixel's V_PD and VSIG printed after its previous row, after its own reset and at each window start. The drawn column alone: column_fpn_dark 0.25 to 0.34 LSB, CI. Reset lag after a saturated photodiode 0.00 LSB at every corner (row reset_lag, at most 0.5 LSB), CI.
    * - F14
      - VBP was kicked by 50 to 70 mV whenever the row's column lines swung together, and was still settling 13 us after the start.
      - blocker
      - 20 pF of cap_cmim from VBP to VDD, and the load reference at 4.8 uA (32 load copies), so VBP recovers with a time constant near 0.15 us. Benches start their first row at 10.1 us, after the bias has settled (row bench, row S20).
-     - VBP's largest excursion during a row, vbp_excursion_mv 1.9 mV in the row bench at tt, 12.0 mV at ss and 1.1 mV at ff, CI. Banding with the other 127 columns dark against saturated, every measured row after the same idle gap: reset -0.14 to +0.08 LSB and dark CDS -0.03 (tt), +0.22 (ss) and -0.47 (ff) LSB (rows banding_reset and banding_cds, at most 0.5 LSB), CI. The dark CDS at ff read -1.18 LSB before the VSIG clamp, which now keeps the far columns' lines about 0.4 V above VREF before their crossing instead of at VDD.
+     - VBP's largest excursion during a row, vbp_excursion_mv 2.1 mV in the row bench at tt, 12.3 mV at ss and 1.2 mV at ff, CI. Banding with the other 127 columns dark against saturated, every measured row after the same idle gap: reset -0.14 to +0.08 LSB and dark CDS -0.03 (tt), +0.22 (ss) and -0.48 (ff) LSB (rows banding_reset and banding_cds, at most 0.5 LSB), CI. The dark CDS at ff read -1.18 LSB before the VSIG clamp, which now keeps the far columns' lines about 0.4 V above VREF before their crossing instead of at VDD.
    * - F15
      - Idle lines at VDD charged the floating photodiodes through M_AMP's gate overlap.
      - blocker
@@ -130,7 +130,7 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - Window mode was assumed, not shown, to stand in for full-ramp conversions.
      - major
      - Shown on the whole circuit.
-     - window, each case after a previous row like the scout's: window_spread_lsb 0.19 (tt), 0.21 (ss) and 0.37 LSB (ff) for crossings 2, 4, 8 and 12 codes into the window (row window_spread, at most 1 LSB), CI. In the release before, the 2-code case's reset window found the comparator set at tt and ss, and the row was listed as out of reach after three precharge and clamp attempts (doc/design_failures.md). ``make full-row`` at tt: full_minus_window_lsb -9.07 LSB on this release's design, from the row before, not from the window (row S22).
+     - window, each case after a previous row like the scout's: window_spread_lsb 0.24 (tt), 0.26 (ss) and 0.37 LSB (ff) for crossings 2, 4, 8 and 12 codes into the window (row window_spread, at most 1 LSB), CI. In the release before, the 2-code case's reset window found the comparator set at tt and ss, and the row was listed as out of reach after three precharge and clamp attempts (doc/design_failures.md). ``make full-row`` at tt: full_minus_window_lsb -9.07 LSB on this release's design, from the row before, not from the window (row S22).
    * - F17
      - The ramp generator's drain-hold amplifier is a feedback loop with no stability run.
      - major
@@ -140,7 +140,7 @@ this release. ``CI`` is again the sign-off run of ``make check``.
      - The CI time of the FPN runs was not recomputed.
      - major
      - FPN samples only at ss. The column-alone bench drives its lines from the bench. The bench wall times are a table in the README.
-     - The bench-driven whole-circuit decks and the row bench limit the step to 100 ns instead of 40 and 20 ns, and the whole-circuit runs solve with KLU. The runs took 197 minutes of one core and CI 26.4 minutes on 8 cores in the release before. With the far comparators, the trim search in every whole-circuit run and row_gap, they take 224 minutes of one core, the six FPN samples 18.7 to 20.3 minutes each, and the CI run of this release took 30.3 minutes on 8 cores (CI), above the 200 minutes and 30 minutes that CI is held to. CI's time stands in signoff/pending as not met. The README's table gives each bench's wall time.
+     - The bench-driven whole-circuit decks and the row bench limit the step to 100 ns instead of 40 and 20 ns, the whole-circuit runs solve with KLU, and the window scouts run at reltol=3e-4. The runs took 197 minutes of one core and CI 26.4 minutes on 8 cores two releases before. With the far comparators, the trim search in every whole-circuit run, row_gap and trim_rows, they take 226 minutes of one core, the six FPN samples 18.3 to 19.7 minutes each, and the CI run of this release took 30.4 minutes on 8 cores (CI), above the 200 minutes and 30 minutes that CI is held to. CI's time stands in signoff/pending as not met. The README's table gives each bench's wall time.
    * - F19
      - buffer_range took its operating point from ngspice's transient fallback.
      - minor
@@ -171,7 +171,7 @@ release named in the row.
      - The far columns carried no comparators, so VBN and VREF, each shared by 128 comparators, never carried a whole row's gates or kickback. With them added, the row read 0.77 (tt), 2.58 (ss) and 1.07 LSB (ff), 2.79 LSB at 1.0 V, and the dark CDS banded by -3.63 LSB at ff (+9.3 LSB with only VBN loaded).
      - blocker
      - spice/far_columns.spice carries every device of a column, the comparator included, as one lumped copy with m = 127, its output on 0.64 pF. VBN feeds only the comparators, from ten diode units with 20 pF of cap_cmim to VSS. The ramp buffer, park_level and the new reference_follower take VBN_BUFFER, a diode of their own, because on VBN the buffer's bias moved the row line while the row decided. reference_follower, a two-stage follower at 6.6 uA, drives VREF from the replica's level (doc/design_failures.md, section Shared references).
-     - history: banding_cds -0.03 (tt), +0.22 (ss), -0.47 LSB (ff), banding_reset -0.06, -0.14 and +0.08 LSB (rows banding_cds and banding_reset, at most 0.5 LSB); row: cds_error_lsb -0.96 (tt), 0.49 (ss), 0.14 LSB (ff), 1.65 LSB at 1.0 V, CI. The references bench, one column deciding with the row's other 127 and its own bias, reads -0.12, -0.17 and +0.21 LSB against 3.9 LSB at ff with the replica alone and the buffer on VBN (plain runs, not part of CI). The row bench prints the bias's settling from power-up, bias_settle_us 5.3 (tt), 5.9 (ss) and 4.6 us (ff), CI, and fails where it passes the first row at 10.1 us.
+     - history: banding_cds -0.03 (tt), +0.22 (ss), -0.48 LSB (ff), banding_reset -0.06, -0.14 and +0.08 LSB (rows banding_cds and banding_reset, at most 0.5 LSB); row: cds_error_lsb -0.96 (tt), 0.49 (ss), 0.11 LSB (ff), 1.65 LSB at 1.0 V, CI. The references bench, one column deciding with the row's other 127 and its own bias, reads -0.12, -0.17 and +0.21 LSB against 3.9 LSB at ff with the replica alone and the buffer on VBN (plain runs, not part of CI). The row bench prints the bias's settling from power-up, bias_settle_us 5.4 (tt), 6.2 (ss) and 4.6 us (ff), CI, and fails where it passes the first row at 10.1 us.
    * - S21
      - Every whole-circuit bench converted at code 12, while the search picks 15 (tt), 22 (ss) and 8 (ff), so the FPN rows were not after trim and at ss every code spanned 13% less voltage.
      - major
@@ -186,22 +186,22 @@ release named in the row.
      - sigma_lsb is taken from integer codes, so quantisation alone gives 0.29 to 0.41 LSB and a pixel FPN below the grid is invisible.
      - minor
      - fpn_dark and fpn_mid also print sigma_fine_lsb, the sigma of the CDS taken from the trip instants as fractional codes.
-     - sigma_fine_lsb 0.025 to 0.033 LSB in fpn_dark and 0.14 to 0.16 LSB in fpn_mid at ss over three samples, against sigma_lsb 0.25 to 0.58 LSB from the integer codes, CI. The measurement has tests with a known answer, with swapped edges and with garbled input (tests/test_measure.py, FineCds).
+     - sigma_fine_lsb 0.024 to 0.034 LSB in fpn_dark and 0.14 to 0.16 LSB in fpn_mid at ss over three samples, against sigma_lsb 0.34 to 0.58 LSB from the integer codes, CI. The measurement has tests with a known answer, with swapped edges and with garbled input (tests/test_measure.py, FineCds).
    * - S24
      - The model agrees at mid-scale and is checked only there. Two held-out light levels read +1, +1 (tt) and -2 LSB (ff).
      - minor
      - None in the plan. The datasheet states that the model is compared with the transistors at mid-scale.
-     - Not rerun in this release. model_match at mid-scale: 0 LSB at tt and ff (signoff sim runs).
+     - The held-out levels were not rerun in this release. model_match at mid-scale: +1 (tt), +2 (ss) and -1 LSB (ff) (row model_agreement, within 2 LSB), CI.
    * - S25
      - The buffer's loop closed only through the selected row's sense switch, so between rows the replica charged the floating sense node, the bus railed low and a select pulled the parked line toward 0 V.
      - major
      - A seventeenth ramp select, on while no SEL is (a NOR of the 16 selects in standard cells), ties BUS to SENSE between rows.
-     - row_gap at tt, the row bench's pixel after a 12 us gap and after a normal row's 127 us gap: at each select the line falls from the park level (0.549 V) only to the window start (0.2425 V), the bus from 0.378 to 0.237 V and the sense node from 0.378 to 0.243 V, VBP stays within 1.1 mV, and gap_cds_lsb is 0.06 LSB (row gap_cds, at most 0.5 LSB), CI. A review copy without the idle select read the sense node at 1.21 V before the select, the line at 8.5 mV after it, VBP within 14.9 mV, and gap_cds_lsb 0.17 LSB (signoff sim run).
+     - row_gap at tt, the row bench's pixel after a 12 us gap and after a normal row's 127 us gap: at each select the line falls from the park level (0.549 V) only to the window start (0.2425 V), the bus from 0.449 to 0.237 V and the sense node from 0.450 to 0.243 V (the ramp now sits at V_START while idle), VBP stays within 2.5 mV, and gap_cds_lsb is 0.11 LSB (row gap_cds, at most 0.5 LSB), CI. A review copy without the idle select read the sense node at 1.21 V before the select, the line at 8.5 mV after it, VBP within 14.9 mV, and gap_cds_lsb 0.17 LSB (signoff sim run).
    * - S26
      - banding_cds already read -0.35 LSB at ff without the far comparators, so a VREF allowance of 0.25 LSB alone would not fit, and VREF's excursion follows the line.
      - major
      - VREF, VBN and VBP together may add 0.15 LSB at ff. Every whole-circuit bench prints VREF minus the sense node over each conversion against its value at the window start, and VBN's and VBP's deviations from their levels before the row.
-     - In the 16-code windows of the row, window, history and FPN benches, vref_deviation_mv reads 0.72 to 0.93 mV, vbn_deviation_mv 8.4 to 11.6 mV (15.6 to 16.5 mV in the FPN runs), and vbp_deviation_mv 0.4 to 1.7 mV at tt and ff and 7.2 to 10.3 mV at 1.08 and 1.0 V, where the loads leave triode at the row's crossings, CI. VREF minus the sense node moves in proportion to the window's length, about 0.07 mV a code of ramp, so it reads 4.1 to 4.4 mV over the 64-code windows of row_gap and model_match and 34.4 mV over the power bench's full conversion. banding_cds at ff reads -0.47 LSB, 0.12 LSB beyond the -0.35 LSB before the far comparators, CI.
+     - In the 16-code windows of the row, window, history and FPN benches, vref_deviation_mv reads 0.72 to 0.94 mV, vbn_deviation_mv 8.4 to 11.6 mV (15.6 to 16.5 mV in the FPN runs), and vbp_deviation_mv 0.4 to 2.5 mV at tt and ff and 7.7 to 10.4 mV at 1.08 and 1.0 V, where the loads leave triode at the row's crossings, CI. VREF minus the sense node moves in proportion to the window's length, about 0.07 mV a code of ramp, so it reads 4.1 to 4.4 mV over the 64-code windows of row_gap and model_match and 34.4 mV over the power bench's full conversion. banding_cds at ff reads -0.48 LSB, 0.13 LSB beyond the -0.35 LSB before the far comparators, CI.
    * - S27
      - More replica current through the sense switch would lower VREF's impedance but put the line up to 15 mV below the ramp at its top, about 3% of gain at ss.
      - major

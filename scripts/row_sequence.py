@@ -87,9 +87,9 @@ class Sequence:
 
     def row(self, row, win_signal=0, win_reset=0, start=V_START, reset_level=None, signal_level=V_START):
         """A whole row, as the sequencer runs it (window mode when the row's length is the window's). signal_level
-        and start are the tester's VRAMP levels for the signal and the reset conversion, V_START in use, and start
-        is 0.20 V in the trim's full row. reset_level is its level through the pixel reset, start unless given
-        (0.22 V in the trim). VRAMP returns to V_START as the row ends."""
+        and start are the tester's VRAMP levels for the signal and the reset conversion, V_START in use.
+        reset_level is its level through the pixel reset, start unless given (0.22 V in the trim's full row).
+        VRAMP returns to V_START as the row ends."""
         edge = lambda periods: row.time(periods) + EDGE
         self.vramp.set(row.time(0), signal_level - win_signal * LSB)
         self.select[row.row].set(edge(0), 1)

@@ -51,21 +51,21 @@ Two conversions read the same code only if they start from the same column state
 
 ## Results
 
-The table is the one that `make check` leaves in build/signoff/nyacol/spec/table.md, from the CI run of this release (`bash .ci/run` on a fresh clone with an empty HOME), at the corners tt, ss and ff. Every whole-circuit bench (row, row_gap, fpn_dark, fpn_mid, window, history, trim_start, model_match, power) simulates the drawn column from its capacitance-only extraction with the other blocks as schematics. signoff labels such a mixed netlist "schematic" in its Status column. The block benches are schematics, and the model rows run the real-number model on parameters from block runs at the same corner.
+The table is the one that `make check` leaves in build/signoff/nyacol/spec/table.md, from the CI run of this release (`bash .ci/run` on a fresh clone with an empty HOME), at the corners tt, ss and ff. Every whole-circuit bench (row, row_gap, fpn_dark, fpn_mid, window, history, trim_rows, model_match, power) simulates the drawn column from its capacitance-only extraction with the other blocks as schematics. signoff labels such a mixed netlist "schematic" in its Status column. The block benches are schematics, and the model rows run the real-number model on parameters from block runs at the same corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole-circuit row conversion, CDS code against the row-line levels at the two comparator trips, typical | at least -5, at most 5 | -0.95761 | LSB | tt_1p20V_27C | -0.95761 | -0.95761 | met on the schematic |
-| Whole-circuit row conversion, CDS code against the row-line levels at the two comparator trips, every corner | at least -5, at most 5 | -0.95761 | LSB | tt_1p20V_27C | -0.95761 | 0.48597 | met on the schematic |
-| Whole-circuit row conversion at 1.0 V | at least -5, at most 5 | 1.6546 | LSB | tt_1p20V_27C vdd=1.0 | 1.6546 | 1.6546 | met on the schematic (stretch) |
+| Whole-circuit row conversion, CDS code against the row-line levels at the two comparator trips, typical | at least -5, at most 5 | -0.96085 | LSB | tt_1p20V_27C | -0.96085 | -0.96085 | met on the schematic |
+| Whole-circuit row conversion, CDS code against the row-line levels at the two comparator trips, every corner | at least -5, at most 5 | -0.96085 | LSB | tt_1p20V_27C | -0.96085 | 0.48717 | met on the schematic |
+| Whole-circuit row conversion at 1.0 V | at least -5, at most 5 | 1.6488 | LSB | tt_1p20V_27C vdd=1.0 | 1.6488 | 1.6488 | met on the schematic (stretch) |
 | Pixel FPN after CDS and trim, dark, sigma about the column mean | at most 1.5 | 0.44721 | LSB | ss_1p08V_0C sample 2 | 0.34157 | 0.44721 | met on the schematic |
-| Pixel FPN after CDS and trim, mid-scale, sigma about the column mean | at most 1.5 | 0.57735 | LSB | ss_1p08V_0C sample 1 | 0.25 | 0.57735 | met on the schematic |
+| Pixel FPN after CDS and trim, mid-scale, sigma about the column mean | at most 1.5 | 0.57735 | LSB | ss_1p08V_0C sample 1 | 0.34157 | 0.57735 | met on the schematic |
 | fpn_dark_stretch | at most 0.75 | 0.44721 | LSB | ss_1p08V_0C sample 2 | 0.34157 | 0.44721 | met on the schematic (stretch) |
-| fpn_mid_stretch | at most 0.75 | 0.57735 | LSB | ss_1p08V_0C sample 1 | 0.25 | 0.57735 | met on the schematic (stretch) |
-| Pixel FPN before CDS, dark (printed) | no limit | 0.80623 | LSB | ss_1p08V_0C sample 1 | 0.80623 | 0.92871 | measured on the schematic (stretch) |
+| fpn_mid_stretch | at most 0.75 | 0.57735 | LSB | ss_1p08V_0C sample 1 | 0.34157 | 0.57735 | met on the schematic (stretch) |
+| Pixel FPN before CDS, dark (printed) | no limit | 0.80623 | LSB | ss_1p08V_0C sample 1 | 0.80623 | 0.88506 | measured on the schematic (stretch) |
 | Pixel FPN before CDS, mid-scale (printed) | no limit | 0.85635 | LSB | ss_1p08V_0C sample 1 | 0.68007 | 0.85635 | measured on the schematic (stretch) |
-| Shift of the column mean CDS code, dark (printed) | no limit | -0.013213 | LSB | ss_1p08V_0C sample 1 | -0.14402 | -0.013213 | measured on the schematic (stretch) |
-| Shift of the column mean CDS code, mid-scale (printed) | no limit | 0.73142 | LSB | ss_1p08V_0C sample 1 | 0.5893 | 0.73142 | measured on the schematic (stretch) |
+| Shift of the column mean CDS code, dark (printed) | no limit | 0.068195 | LSB | ss_1p08V_0C sample 1 | -0.082235 | 0.068195 | measured on the schematic (stretch) |
+| Shift of the column mean CDS code, mid-scale (printed) | no limit | 0.79986 | LSB | ss_1p08V_0C sample 1 | 0.64562 | 0.79986 | measured on the schematic (stretch) |
 | Ramp full-scale gain error at the trim code that the model's search picks | at least -1.5, at most 1.5 | -1.025 | % | ff_1p32V_70C | -1.025 | 0.15214 | met on the schematic |
 | Untrimmed slope deficit that the trim can correct | at least 20 | 21.703 | % | ff_1p32V_70C | 21.703 | 21.814 | met on the schematic |
 | Untrimmed slope excess that the trim can correct | at least 20 | 21.243 | % | ff_1p32V_70C | 21.243 | 21.401 | met on the schematic |
@@ -73,33 +73,34 @@ The table is the one that `make check` leaves in build/signoff/nyacol/spec/table
 | Bootstrapped level droop over a 350 us row | at most 30 | 6.494 | mV | ff_1p32V_70C | 6.494 | 6.494 | met on the schematic |
 | Ramp difference from near to far end of a 128-pixel row line at peak M_AMP current | at most 0.5 | 0.21504 | LSB | ss_1p08V_0C | 0.20425 | 0.21504 | met on the schematic |
 | INL from photodiode voltage to CDS code about a best-fit line, all codes (model) | at most 2 | 1.3005 | LSB | ff_1p32V_70C | 0.8637 | 1.3005 | met on the schematic |
-| Power of one analog column | at most 2 | 0.79829 | uW | tt_1p20V_27C | 0.79829 | 0.79829 | met on the schematic |
-| Power of the ramp generator, ramp buffer and bootstrap drivers together | at most 250 | 203.28 | uW | tt_1p20V_27C | 203.28 | 203.28 | met on the schematic |
+| Power of one analog column | at most 2 | 0.81242 | uW | tt_1p20V_27C | 0.81242 | 0.81242 | met on the schematic |
+| Power of the ramp generator, ramp buffer and bootstrap drivers together | at most 250 | 202.88 | uW | tt_1p20V_27C | 202.88 | 202.88 | met on the schematic |
 | Ramp buffer loop phase margin in unity gain on the row line, the lower of before and after the row crosses | at least 60 | 84.179 | deg | ff_1p32V_70C | 84.179 | 90.188 | met on the schematic |
-| Mid-scale CDS code, model minus transistors | at least -2, at most 2 | 2 | LSB | ss_1p08V_0C | 0 | 2 | met on the schematic |
+| Mid-scale CDS code, model minus transistors | at least -2, at most 2 | 2 | LSB | ss_1p08V_0C | -1 | 2 | met on the schematic |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.6855 | ns | tt_1p20V_27C | 9.6855 | 9.6855 | met |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1192 | ns | tt_1p20V_27C | 0.1192 | 0.1192 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.706 | ns | tt_1p20V_27C | 9.706 | 9.706 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1105 | ns | tt_1p20V_27C | 0.1105 | 0.1105 | met |
 | Routing and DRC violations after the stock flow | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
 | M_SEL current over I_LOAD at the end of the pixel reset, rs = rr = VDD + 0.6 V | at least 0.95 | 0.99535 |  | ss_1p08V_0C | 0.99535 | 0.99535 | met on the schematic |
 | VSIG below VDD - 0.15 V at the end of the pixel reset, so the load stays saturated | at least 0 | 0.17512 | V | ss_1p08V_0C | 0.17512 | 0.17512 | met on the schematic |
 | Highest ramp buffer input within 1 LSB of follower error | at least 0.55 | 0.68848 | V | ss_1p08V_0C | 0.68848 | 0.68848 | met on the schematic |
 | Ramp generator drain-hold loop phase margin, the lowest of the ramp's top, middle and bottom | at least 60 | 77.833 | deg | ff_1p32V_70C | 77.833 | 79.39 | met on the schematic |
 | Reference follower loop phase margin on the row's 128 comparator inputs, the lowest of the ramp's top, middle and bottom, before and after the row crosses | at least 60 | 63.899 | deg | ff_1p32V_70C | 63.899 | 68.109 | met on the schematic |
-| Spread of one pixel's CDS code with its crossings 2, 4, 8 and 12 codes into the window | at most 1 | 0.37305 | LSB | ff_1p32V_70C | 0.19165 | 0.37305 | met on the schematic |
-| Reset code after a saturated photodiode minus the reset code after a dark one | at least -0.5, at most 0.5 | -0.0011 | LSB | ss_1p08V_0C | -0.0011 | -0.00075 | met on the schematic |
-| One pixel's reset code with the other 127 columns saturated minus with them dark | at least -0.5, at most 0.5 | -0.1395 | LSB | ss_1p08V_0C | -0.1395 | 0.083 | met on the schematic |
-| One pixel's dark CDS code with the other 127 columns saturated minus with them dark | at least -0.5, at most 0.5 | -0.4725 | LSB | ff_1p32V_70C | -0.4725 | 0.2185 | met on the schematic |
-| One pixel's CDS code after a normal row's 127 us gap minus after a 12 us gap | at least -0.5, at most 0.5 | 0.0648 | LSB | tt_1p20V_27C | 0.0648 | 0.0648 | met on the schematic |
-| Trim's first conversion, pixel reset at VRAMP = 0.22 V and converted from 0.20 V: codes into the conversion where it trips | at least 2 | 24.175 |  | ff_1p32V_70C temp=27 vdd=1.2 | 24.175 | 27.756 | met on the schematic |
+| Spread of one pixel's CDS code with its crossings 2, 4, 8 and 12 codes into the window | at most 1 | 0.37465 | LSB | ff_1p32V_70C | 0.2385 | 0.37465 | met on the schematic |
+| Reset code after a saturated photodiode minus the reset code after a dark one | at least -0.5, at most 0.5 | -0.00425 | LSB | ff_1p32V_70C | -0.00425 | -0.0007 | met on the schematic |
+| One pixel's reset code with the other 127 columns saturated minus with them dark | at least -0.5, at most 0.5 | -0.1435 | LSB | ss_1p08V_0C | -0.1435 | 0.083 | met on the schematic |
+| One pixel's dark CDS code with the other 127 columns saturated minus with them dark | at least -0.5, at most 0.5 | -0.478 | LSB | ff_1p32V_70C | -0.478 | 0.2155 | met on the schematic |
+| One pixel's CDS code after a normal row's 127 us gap minus after a 12 us gap | at least -0.5, at most 0.5 | 0.1134 | LSB | tt_1p20V_27C | 0.1134 | 0.1134 | met on the schematic |
+| Trim's MODE = 1 conversion from VRAMP = 0.20 V after the pixel reset at 0.22 V: codes into the conversion where it trips | at least 2 | 22.276 |  | ff_1p32V_70C temp=27 vdd=1.2 | 22.276 | 49.453 | met on the schematic |
+| Trim's count difference on the whole circuit at the searched code, less the model's | at least -1, at most 1 | 1 | counts | tt_1p20V_27C temp=27 vdd=1.2 | 0 | 1 | met on the schematic |
 | Level of the idle row lines | at least 0.45, at most 0.6 | 0.58853 | V | ff_1p32V_70C | 0.52834 | 0.58853 | met on the schematic |
 | Crossing of a pixel reselected after 5.25 ms idle minus after 20 us idle | at least -4, at most 4 | -3.8153 | LSB | tt_1p20V_27C | -3.8153 | -1.5845 | met on the schematic |
 | Ramp full-scale gain error with the slope DAC's own mismatch, three fixed-seed samples | at least -1.5, at most 1.5 | -0.80822 | % | ff_1p32V_70C sample 1 | -0.80822 | 0.10849 | met on the schematic |
 
 The drawn column alone (signoff/column.toml, `make check`) signs off with SIGNOFF PASS: zero DRC errors in the kit's deck, LVS match, 10.0 um by 195.5 um, and column_fpn_dark 0.25 to 0.34 LSB at ss over three samples. Its planted layout fault (pixel 7's VSIG via left out) fails LVS.
 
-The macro's run ends SIGNOFF PASS, with every row met with the far comparators in, among them the model's INL (0.86 to 1.30 LSB), its agreement with the whole circuit (0 to +2 LSB), banding_reset (-0.14 to +0.08 LSB) and banding_cds (-0.47 to +0.22 LSB). The three planted faults in tests/faults (the row driver's well switch on VDD, the inverted trim bit 3 in the ramp generator and the synchroniser cleared low in the logic) each fail the row that guards them. signoff/ramp_generator.toml and signoff/ramp_buffer.toml end SIGNOFF OPEN, because those two blocks are not drawn yet and their own rows and layouts stand in signoff/pending as not built. signoff/pending also lists two items of the project's own, the trim procedure's two rows on the transistors (not built) and CI's time (not met, see Bench wall times).
+The macro's run ends SIGNOFF PASS, with every row met with the far comparators in, among them the model's INL (0.86 to 1.30 LSB), its agreement with the whole circuit (-1 to +2 LSB), banding_reset (-0.14 to +0.08 LSB), banding_cds (-0.48 to +0.22 LSB) and the trim's two rows on the whole circuit (their count difference within 0 to +1 count of the model's at tt, ss and ff). The three planted faults in tests/faults (the row driver's well switch on VDD, the inverted trim bit 3 in the ramp generator and the synchroniser cleared low in the logic) each fail the row that guards them. signoff/ramp_generator.toml and signoff/ramp_buffer.toml end SIGNOFF OPEN, because those two blocks are not drawn yet and their own rows and layouts stand in signoff/pending as not built. signoff/pending also lists one item of the project's own, CI's time (not met, see Bench wall times).
 
 ## Blocks
 
@@ -260,24 +261,24 @@ The row bench copies the compiled logic into its run folder and gives d_cosim th
 
 ### Bench wall times
 
-From the CI run of this release (`bash .ci/run` on a fresh clone, 8 cores with up to 8 runs at once, 30.3 minutes in all):
+From the CI run of this release (`bash .ci/run` on a fresh clone, 8 cores with up to 8 runs at once, 30.4 minutes in all):
 
 | Bench | Runs | Wall time of one run |
 |---|---|---|
-| fpn_dark, fpn_mid | 3 samples each at ss | 18.7 to 20.3 min |
-| row | tt, ss, ff and tt at 1.0 V | 7.8 to 8.2 min |
-| window | tt, ss, ff | 7.6 to 8.3 min |
-| history | tt, ss, ff | 6.0 to 6.3 min |
-| model_match | tt, ss, ff | 3.1 to 3.2 min |
-| row_gap | tt | 2.9 min |
-| power | tt | 2.3 min |
+| fpn_dark, fpn_mid | 3 samples each at ss | 18.3 to 19.7 min |
+| window | tt, ss, ff | 8.5 to 8.7 min |
+| row | tt, ss, ff and tt at 1.0 V | 6.8 to 7.0 min |
+| history | tt, ss, ff | 6.8 to 7.1 min |
+| row_gap | tt | 3.7 min |
+| model_match | tt, ss, ff | 2.9 to 3.1 min |
+| trim_rows | tt, ss and ff at 27 C, 1.2 V | 2.6 to 2.8 min |
+| power | tt | 2.4 min |
 | flow | one run on two threads | 1.8 min |
-| trim_start | tt and ff at 27 C, 1.2 V | 1.7 to 1.8 min |
-| model_inl | tt, ss, ff | 1.0 min |
-| column_fpn (signoff/column.toml) | 3 samples at ss | 0.5 min |
-| ramp_trim | tt, ss, ff and 3 samples at each | 26 to 35 s |
-| idle, park, boost, boost_droop, ramp_loop, reference_loop, buffer_range, buffer_loop, rowline, pixel, logic | their corners | 0 to 13 s |
+| model_inl | tt, ss, ff | 1.0 to 1.1 min |
+| column_fpn (signoff/column.toml) | 3 samples at ss | 0.5 to 0.6 min |
+| ramp_trim | tt, ss, ff and 3 samples at each | 28 to 35 s |
+| idle, park, boost, boost_droop, ramp_loop, reference_loop, buffer_range, buffer_loop, rowline, pixel, logic | their corners | 0 to 16 s |
 
-The runs take 224 minutes of one core (13368 s of simulation in signoff/nyacol.toml and 89 s in signoff/column.toml), and CI took 30.3 minutes on 8 cores. Both are above the project's targets of 200 minutes of one core, so that CI also finishes on a 2-core machine, and 30 minutes on 8 cores, and CI's time stands in signoff/pending as not met. An earlier CI run of this change, whose FPN windows opened 12 codes before the crossing, took 45 minutes and 275 minutes of one core on this machine, with every bench 20 to 30% slower, so the time also varies from run to run. A second CI run of the same design and benches, on a fresh clone after the comment-only changes that followed, printed the same figures and took 39.0 minutes and 289 minutes of one core (17247 s and 120 s of simulation), with the long benches 25 to 40% slower than in the run above. Against the CI run of the release before (197 minutes of one core, 26.4 minutes), the FPN samples take 18.7 to 20.3 minutes instead of 16.6 to 17.9 with the far comparators in, the row bench 7.8 to 8.2 minutes instead of 6.3 to 6.5 with its settling run and trim search, each of the 21 whole-circuit runs repeats the trim search for its part, 19 of them run a macro scout (93 to 130 s), and row_gap is new. signoff starts the runs in the order of the benches in signoff/nyacol.toml, the FPN samples first.
+The runs take 226 minutes of one core (13451 s of simulation in signoff/nyacol.toml and 99 s in signoff/column.toml), and CI took 30.4 minutes on 8 cores. Both are above the project's targets of 200 minutes of one core, so that CI also finishes on a 2-core machine, and 30 minutes on 8 cores, and CI's time stands in signoff/pending as not met. The window scouts of this release run at reltol=3e-4 and took 86 s each on average, 1641 s in all over 19 scouts, against 93 to 130 s each at reltol=1e-4 in the faster CI run of the release before. This is the first recorded attempt at CI's time. trim_rows takes three runs of about 2.7 minutes where trim_start took two runs of 1.7 to 2.6 minutes. The two CI runs of the release before, of one design and one set of benches, took 30.3 and 39.0 minutes on 8 cores and 224 and 289 minutes of one core, so the time also varies from run to run by up to 30%. signoff starts the runs in the order of the benches in signoff/nyacol.toml, the FPN samples first.
 
-doc/design_review.rst holds the reviews and where each finding is tested, doc/design_failures.md the failures met while designing, and doc/crossings.md the crossing-corner runs.
+doc/design_review.rst holds the reviews and where each finding is tested, doc/design_failures.md the failures met while designing, and doc/crossings.md the crossing-corner runs on this release's design.

@@ -38,7 +38,7 @@ The ramp buffer, the bootstrapped row drivers and the shared column references (
 
 ## Row timing
 
-Wait 10 us after power-up before the first row, while the bias's decouplings charge. The shared references settle within 4.6 to 5.9 us at the three corners (bias_settle_us of the row bench in the CI run of this release, the last instant at which VBN or VBP leaves 1 mV of its final level or VREF leaves 0.3 mV of the replica's level). A row runs these phases, each a whole number of CLK periods (T = 200 ns):
+Wait 10 us after power-up before the first row, while the bias's decouplings charge. The shared references settle within 4.6 to 6.2 us at the three corners (bias_settle_us of the row bench in the CI run of this release, the last instant at which VBN or VBP leaves 1 mV of its final level or VREF leaves 0.3 mV of the replica's level). A row runs these phases, each a whole number of CLK periods (T = 200 ns):
 
 | Phase | Periods | What happens |
 |---|---|---|
@@ -60,16 +60,16 @@ The figures come from the sign-off run in the CI run of this release (`make chec
 
 | Characteristic | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Row conversion, CDS code against the line levels at the two trips | -0.96 LSB | 0.49 LSB | 0.14 LSB | within 5 LSB | extracted |
+| Row conversion, CDS code against the line levels at the two trips | -0.96 LSB | 0.49 LSB | 0.11 LSB | within 5 LSB | extracted |
 | Pixel FPN after CDS, dark, three samples | | 0.34 to 0.45 LSB | | 1.5 LSB | extracted |
-| Pixel FPN after CDS, mid-scale, three samples | | 0.25 to 0.58 LSB | | 1.5 LSB | extracted |
-| Pixel FPN from the trip instants as fractional codes, dark and mid-scale | | 0.03 LSB, 0.14 to 0.16 LSB | | no limit | extracted |
+| Pixel FPN after CDS, mid-scale, three samples | | 0.34 to 0.58 LSB | | 1.5 LSB | extracted |
+| Pixel FPN from the trip instants as fractional codes, dark and mid-scale | | 0.02 to 0.03 LSB, 0.14 to 0.16 LSB | | no limit | extracted |
 | INL, photodiode level to CDS code, all codes | 0.87 LSB | 0.86 LSB | 1.30 LSB | 2 LSB | model |
-| Model minus transistors, mid-scale CDS code | 0 LSB | +2 LSB | 0 LSB | within 2 LSB | model and extracted |
+| Model minus transistors, mid-scale CDS code | +1 LSB | +2 LSB | -1 LSB | within 2 LSB | model and extracted |
 | Ramp gain error after trim | -0.28 % | +0.15 % | -1.03 % | within 1.5 % | schematic |
-| Banding, dark CDS with the row's other columns saturated against dark | -0.03 LSB | +0.22 LSB | -0.47 LSB | within 0.5 LSB | extracted |
+| Banding, dark CDS with the row's other columns saturated against dark | -0.03 LSB | +0.22 LSB | -0.48 LSB | within 0.5 LSB | extracted |
 | Banding, reset code with the row's other columns saturated against dark | -0.06 LSB | -0.14 LSB | +0.08 LSB | within 0.5 LSB | extracted |
-| Window spread, crossings 2 to 12 codes into the window | 0.19 LSB | 0.21 LSB | 0.37 LSB | 1 LSB | extracted |
+| Window spread, crossings 2 to 12 codes into the window | 0.24 LSB | 0.26 LSB | 0.37 LSB | 1 LSB | extracted |
 | Trim cover, slope deficit and excess | 21.8 %, 21.4 % | | 21.7 %, 21.2 % (worst) | 20 % | schematic |
 | Bootstrapped rs and rr above VDD at 1.08 V | 0.84 V | 0.82 V | 0.80 V | at least 0.6 V | schematic |
 | Row line near-to-far drop | | 0.22 LSB (worst) | | 0.5 LSB | schematic |
@@ -115,7 +115,7 @@ These figures come from ramp_trim's runs at each corner, nominal and with three 
 
 | Part | Power at 1.2 V, tt | Limit | Source |
 |---|---|---|---|
-| One analog column | 0.80 uW | 2 uW | extracted |
+| One analog column | 0.81 uW | 2 uW | extracted |
 | Ramp generator, ramp buffer and row drivers | 203 uW | 250 uW | schematic |
 
 Both are from the power bench, a whole 350 us row at mid-scale, in the CI run of this release. The VSIG clamp takes I_LOAD to VSS while M_AMP is off, so each of the 128 columns draws its 0.15 uA through the whole row instead of only after its crossing.
