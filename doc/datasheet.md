@@ -95,7 +95,7 @@ The search then runs:
 
 The procedure is the SystemVerilog bench benches/trim_procedure_tb.sv on the model. The ramp_trim bench gives the model the slope of each code from the ramp generator's transistor runs at 27 C and 1.2 V of the part's process, runs the search, and then runs the transistor ramp at the corner with the code that the search picked. The trim_rows bench runs one trial on the whole circuit at that code, after the trial before's conversion from 0.20 V and the 50 us wait, and compares its count difference with the model's.
 
-Keep this order and the wait. A conversion from 0.20 V runs the ramp below its discharge mirror's range (about 0.13 V) toward 0 V, where the drain-hold loop saturates and needs 20 to 30 us to recover. A pixel past its crossing leaks while its column line sits low, and after a trip early in a full conversion the line stays low for about 97 us. In the order reversed, with the conversion from 0.20 V first, the photodiode lost 3.2 mV between the two trips at tt and the difference read 431 against the model's 425. Converting from 0.45 V first puts the first trip near the end of its conversion.
+Keep this order and the wait. A conversion from 0.20 V runs the ramp below its discharge mirror's range (about 0.13 V) toward 0 V, where the drain-hold loop saturates and needs 20 to 30 us to recover (trim_rows over its wait, CI run of this release). A pixel past its crossing leaks while its column line sits low, and after a trip early in a full conversion the line stays low for about 97 us. In the order reversed, with the conversion from 0.20 V first, the photodiode lost 3.2 mV between the two trips at tt and the difference read 431 against the model's 425 (a `signoff sim` run of trim_rows in that order). Converting from 0.45 V first puts the first trip near the end of its conversion.
 
 Hold the pixel reset 20 mV above the low start. A reset at 0.20 V leaves a slow part's pixel crossing about 85 codes into the conversion from 0.20 V, and 85 plus 427 codes is past the counter's 511, so the search misread the right code as slow.
 
