@@ -279,6 +279,6 @@ From the CI run of this release (`bash .ci/run` on a fresh clone, 8 cores with u
 | ramp_trim | tt, ss, ff and 3 samples at each | 28 to 35 s |
 | idle, park, boost, boost_droop, ramp_loop, reference_loop, buffer_range, buffer_loop, rowline, pixel, logic | their corners | 0 to 16 s |
 
-The runs take 226 minutes of one core (13451 s of simulation in signoff/nyacol.toml and 99 s in signoff/column.toml), and CI took 30.4 minutes on 8 cores. Both are above the project's targets of 200 minutes of one core, so that CI also finishes on a 2-core machine, and 30 minutes on 8 cores, and CI's time stands in signoff/pending as not met. The window scouts of this release run at reltol=3e-4 and took 86 s each on average, 1641 s in all over 19 scouts, against 93 to 130 s each at reltol=1e-4 in the faster CI run of the release before. This is the first recorded attempt at CI's time. trim_rows takes three runs of about 2.7 minutes where trim_start took two runs of 1.7 to 2.6 minutes. The two CI runs of the release before, of one design and one set of benches, took 30.3 and 39.0 minutes on 8 cores and 224 and 289 minutes of one core, so the time also varies from run to run by up to 30%. signoff starts the runs in the order of the benches in signoff/nyacol.toml, the FPN samples first.
+The runs take 226 minutes of one core (13451 s of simulation in signoff/nyacol.toml and 99 s in signoff/column.toml), and CI took 30.4 minutes on 8 cores. Both are above the project's targets of 200 minutes of one core, so that CI also finishes on a 2-core machine, and 30 minutes on 8 cores, and CI's time stands in signoff/pending as not met. The window scouts of this release run at reltol=3e-4 and took 86 s each on average, 1641 s in all over 19 scouts, against 93 to 130 s each at reltol=1e-4 in the faster CI run of the release before. This is the first recorded attempt at CI's time. A second CI run, on a fresh clone of the last commit (which changes only text after the run above), printed the same table and took 37.7 minutes and 280 minutes of one core (16626 s and 93 s of simulation). trim_rows takes three runs of about 2.7 minutes where trim_start took two runs of 1.7 to 2.6 minutes. The two CI runs of the release before, of one design and one set of benches, took 30.3 and 39.0 minutes on 8 cores and 224 and 289 minutes of one core, so the time also varies from run to run by up to 30%. signoff starts the runs in the order of the benches in signoff/nyacol.toml, the FPN samples first.
 
 doc/design_review.rst holds the reviews and where each finding is tested, doc/design_failures.md the failures met while designing, and doc/crossings.md the crossing-corner runs on this release's design.

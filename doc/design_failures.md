@@ -173,7 +173,7 @@ The model's INL did not follow the range. With the line straight (the ramp_line 
 
 ## Open
 
-**CI's time with a whole row.** With the far comparators in every whole-circuit run, the trim search in each of the 24 whole-circuit runs, row_gap and the three trim_rows runs, CI took 30.4 minutes on 8 cores and 226 minutes of one core (CI run of this release), against 30 minutes and 200 minutes. The first attempt at it runs the 19 window scouts at reltol=3e-4, which only place windows, and they took 86 s each, against 93 to 130 s at 1e-4 in the faster CI run of the release before. That saving went to trim_rows. The two CI runs of the release before, of one design, took 30.3 and 39.0 minutes and 224 and 289 minutes of one core, so the time varies from run to run by up to 30%. The six FPN samples alone take 18.3 to 19.7 minutes each. Their 16 whole previous rows before the 16 converted rows are what makes each converted row start from a rolling frame's state, and no window, sample or row was cut. In a 40 us piece of an FPN scout at ss (plain runs), over half of the accepted time points were steps below 2 ns at the sequencer's edges, where the kit's standard cells and the bootstrapped drivers switch, `bypass` made no difference, and ngspice's trapezoidal method took 25% fewer points than gear, which the benches use and which was not changed. The column decks of fpn_dark and fpn_mid sample 1 from the CI run, rerun as plain runs with trapezoidal integration, took 933 s each with two runs at once and moved every trip by 0.27 to 0.29 periods on average against the CI run's gear, at most 0.43 periods. Their wall times cannot be compared with CI's eight runs at once, and the change was not adopted. CI's time stands in signoff/pending as not met.
+**CI's time with a whole row.** With the far comparators in every whole-circuit run, the trim search in each of the 24 whole-circuit runs, row_gap and the three trim_rows runs, CI took 30.4 minutes on 8 cores and 226 minutes of one core (CI run of this release), and 37.7 minutes and 280 minutes in a second CI run of the same design, against 30 minutes and 200 minutes. The first attempt at it runs the 19 window scouts at reltol=3e-4, which only place windows, and they took 86 s each, against 93 to 130 s at 1e-4 in the faster CI run of the release before. That saving went to trim_rows. The two CI runs of the release before, of one design, took 30.3 and 39.0 minutes and 224 and 289 minutes of one core, so the time varies from run to run by up to 30%. The six FPN samples alone take 18.3 to 19.7 minutes each. Their 16 whole previous rows before the 16 converted rows are what makes each converted row start from a rolling frame's state, and no window, sample or row was cut. In a 40 us piece of an FPN scout at ss (plain runs), over half of the accepted time points were steps below 2 ns at the sequencer's edges, where the kit's standard cells and the bootstrapped drivers switch, `bypass` made no difference, and ngspice's trapezoidal method took 25% fewer points than gear, which the benches use and which was not changed. The column decks of fpn_dark and fpn_mid sample 1 from the CI run, rerun as plain runs with trapezoidal integration, took 933 s each with two runs at once and moved every trip by 0.27 to 0.29 periods on average against the CI run's gear, at most 0.43 periods. Their wall times cannot be compared with CI's eight runs at once, and the change was not adopted. CI's time stands in signoff/pending as not met.
 
 **Solver tolerance on floating photodiodes.** In the model's crossing sweep at reltol=1e-4 one copy's crossing moved by 6 mV when only the other copies' start levels changed, and at 1e-5 to 1e-7 it agreed within 0.3 uV, so the model's pixel decks run at 1e-5. The whole-circuit benches run at 1e-4 (3e-4 in the FPN decks) and were not rerun at 1e-5.
 
