@@ -35,12 +35,12 @@ in this release's CI run (``build/signoff/nyacol/spec/table.md``), and the other
      - The 5-step MSB-first trim search truncates by up to one DAC step, 1.58% of gain error with drift.
      - blocker
      - Sixth measurement at c + 1, the nearer difference kept; cascoded DAC units and bias mirrors.
-     - ramp_trim prints trim_code, d_code_diff, d_next_diff and gain_error_pct -0.28 % (tt), +0.15 % (ss), -1.03 % (ff), CI. ramp_trim now searches on the model (benches/trim_procedure_tb.sv) with each code's slope from transistor runs at 27 C and 1.2 V, and sweeps the untrimmed slope from 0.8 to 1.2 of nominal: worst gain error after trim +0.90 % (tt), +0.89 % (ss) and -0.69 % (ff), and with three mismatch samples -0.67 to -0.20 % (tt), -0.70 to +0.11 % (ss) and -0.81 to -0.33 % (ff) at the corner (row ramp_gain_mismatch), CI.
+     - ramp_trim prints trim_code, d_code_diff, d_next_diff and gain_error_pct -0.28 % (tt), +0.15 % (ss), -1.03 % (ff), CI. ramp_trim now searches on the model (benches/trim_procedure_tb.sv) with each code's slope from transistor runs at 27 C and 1.2 V, and sweeps the untrimmed slope at code 12 from 0.8 to 1.2 of nominal: worst gain error after trim +0.90 % (tt), +0.89 % (ss) and -0.69 % (ff), and with three mismatch samples -0.67 to -0.20 % (tt), -0.70 to +0.11 % (ss) and -0.81 to -0.33 % (ff) at the corner (row ramp_gain_mismatch), CI.
    * - R5
      - Trim conversions starting at 0.40 and 0.65 V leave the buffer's input range and can need more than 511 counts.
      - major
      - Trim starts at 0.20 and 0.45 V; a count saturated at 511 reads as a slow slope. The pixel is reset at 0.22 V, because after a reset at 0.20 V a slow part's reset count of 85 left the right code's signal count at 511 or past it.
-     - ramp_trim searches with those starts and reads a saturated count as 511, and its model bench sweeps the untrimmed slope from 0.8 to 1.2 of nominal; cover_low_pct 21.7 % and cover_high_pct 21.2 % at worst, CI. With the pixel reset at 0.20 V a mismatch sample at ss read -1.59 % (CI run of an earlier release), and with it at 0.22 V the reset counts are 51 to 54 at ss and the three samples read -0.27 to +0.46 % (signoff sim run).
+     - ramp_trim searches with those starts and reads a saturated count as 511, and its model bench sweeps the untrimmed slope at code 12 from 0.8 to 1.2 of nominal; cover_low_pct 21.7 % and cover_high_pct 21.2 % at worst, CI. With the pixel reset at 0.20 V a mismatch sample at ss read -1.59 % (CI run of an earlier release), and with it at 0.22 V the reset counts are 51 to 54 at ss and the three samples read -0.27 to +0.46 % (signoff sim run).
    * - R6
      - Window mode moved the pixel reset level with VRAMP, so one window code could not cover both conversions.
      - blocker

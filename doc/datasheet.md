@@ -70,7 +70,7 @@ The figures come from the sign-off run in the CI run of this release (`make chec
 | Banding, dark CDS with the row's other columns saturated against dark | -0.03 LSB | +0.22 LSB | -0.48 LSB | within 0.5 LSB | extracted |
 | Banding, reset code with the row's other columns saturated against dark | -0.06 LSB | -0.14 LSB | +0.08 LSB | within 0.5 LSB | extracted |
 | Window spread, crossings 2 to 12 codes into the window | 0.24 LSB | 0.26 LSB | 0.37 LSB | 1 LSB | extracted |
-| Trim cover, slope deficit and excess | 21.8 %, 21.4 % | | 21.7 %, 21.2 % (worst) | 20 % | schematic |
+| Trim cover, slope deficit and excess, from the slope at code 12 against nominal | 21.8 %, 21.4 % | | 21.7 %, 21.2 % (worst) | 20 % | schematic |
 | Bootstrapped rs and rr above VDD at 1.08 V | 0.84 V | 0.82 V | 0.80 V | at least 0.6 V | schematic |
 | Row line near-to-far drop | | 0.22 LSB (worst) | | 0.5 LSB | schematic |
 | Ramp buffer phase margin | | | 84.2 deg (worst) | at least 60 deg | schematic |
@@ -80,6 +80,8 @@ The columns left empty were not measured at that corner, or only the worst is gi
 ## Trim procedure
 
 The ramp's slope depends on the process and on the 20 pF MIM capacitor, so you trim each part once at 27 C and 1.2 V. The slope DAC has 56 fixed units plus 1, 2, 4, 8 and 16, so one code step is 1/(56 + code) of the slope, 1.47% at code 12.
+
+The untrimmed slope and the trim cover are taken at code 12 against the nominal slope. A typical part already trims to code 15 (71 units), so a part whose slope is 20 % below a typical part's would need 89 units, past the 87 of code 31, and is outside the cover.
 
 Each trial of the search measures one count difference at one TRIM code:
 
@@ -102,7 +104,7 @@ Hold the pixel reset 20 mV above the low start. A reset at 0.20 V leaves a slow 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Code picked by the model's search | 15 | 22 | 8 |
-| Worst gain error after trim, untrimmed slope 0.8 to 1.2 of nominal (model) | +0.90 % | +0.89 % | -0.69 % |
+| Worst gain error after trim, untrimmed slope at code 12, 0.8 to 1.2 of nominal (model) | +0.90 % | +0.89 % | -0.69 % |
 | Gain error at the corner with the picked code | -0.28 % | +0.15 % | -1.03 % |
 | Trial at that code on the whole circuit, N_high and N_low (trim_rows) | 455, 29 | 478, 51 | 449, 24 |
 | Count difference on the whole circuit, and the model's (within 1 count) | 426, 425 | 427, 426 | 425, 425 |
